@@ -1,0 +1,71 @@
+# Kit rules and the ring gap
+
+import shutil
+
+import pytest
+
+from incgm.kit import Kit, KitError, si_number
+
+
+def test_rules_from_the_kit(kit):
+    print(f"grid {kit.grid}, MIM {kit.mim_area_ff} fF/um2 + {kit.mim_perimeter_ff} fF/um, Mim_i {kit.magic_rules['Mim_i']}")
+    assert kit.grid == 0.005
+    assert kit.layer("MIM.drawing") == (36, 0)
+    assert kit.layer("TopMetal1.drawing") == (126, 0)
+    # MIM capacitance: a 10 x 10 um plate is 150 fF of area and 1.6 fF of perimeter
+    assert kit.mim_capacitance(10, 10) == pytest.approx(151.6, abs=1e-9)
+
+
+def test_ring_gap_at_the_plan_width(kit):
+    # Metal5: 1.05 um tap, 0.24 um wide-line space, 0.6 um enclosure (1.89 um)
+    # TopMetal1: a 1.9 um strap for one TopVia2 over a 1.14 um MIM, twice 0.38 um plus 1.64 um (2.40 um)
+    geometry = kit.mim_geometry(1.14)
+    print(geometry)
+    assert geometry.ring_gap_metal5 == pytest.approx(1.89)
+    assert geometry.ring_gap_topmetal1 == pytest.approx(2.40)
+    assert geometry.ring_gap == pytest.approx(2.40)
+    # Without the TopVia2 landing the strap is 1.64 um and the gap 2.14 um, as in the design review
+    assert 2 * (1.64 - 1.14) / 2 + 1.64 == pytest.approx(2.14)
+    assert kit.mim_geometry(1.4).ring_gap == pytest.approx(2.14)
+
+
+def test_width_just_below_mim_a_fails(kit):
+    kit.mim_geometry(1.14)
+    with pytest.raises(KitError, match="below Mim_a"):
+        kit.mim_geometry(1.135)
+
+
+def test_unknown_kit_fails():
+    with pytest.raises(KitError, match="nokit"):
+        Kit("nokit")
+
+
+def test_missing_kit_file_fails(tmp_path, kit):
+    copy = tmp_path / "pdk" / kit.name / "libs.tech" / "klayout" / "tech"
+    copy.mkdir(parents=True)
+    shutil.copy(kit.file("klayout/tech/sg13g2.lyp"), copy)
+    partial = Kit(kit.name, pdk_root=tmp_path / "pdk")
+    assert partial.layer("MIM.drawing") == (36, 0)
+    with pytest.raises(KitError, match="missing file"):
+        partial.rules
+
+
+def test_garbled_rule_file_fails(tmp_path, kit):
+    rules = tmp_path / "pdk" / kit.name / "libs.tech" / "klayout/tech/drc/rule_decks"
+    rules.mkdir(parents=True)
+    (rules / "sg13g2_tech_default.json").write_text('{"drc_rules": {"grid": 0.005, "Mim_a": ')
+    with pytest.raises(KitError, match="cannot read"):
+        Kit(kit.name, pdk_root=tmp_path / "pdk").rules
+
+
+def test_unset_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(KitError, match="PDK_ROOT"):
+        Kit()
+
+
+def test_si_numbers():
+    assert si_number("1.5m") == pytest.approx(1.5e-3)
+    assert si_number("40p") == pytest.approx(40e-12)
+    with pytest.raises(KitError):
+        si_number("40 pF")

@@ -1,0 +1,3 @@
+# The kit's xschem set-up, then this project's schematics
+source $env(PDK_ROOT)/$env(PDK)/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]
