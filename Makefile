@@ -15,7 +15,7 @@ ifndef PDK_ROOT
 $(error PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2)
 endif
 
-.PHONY: all size netlist layout check-layout test pytest signoff clean
+.PHONY: all size netlist layout check-layout check-caps test pytest signoff clean
 
 all: size netlist layout check-layout
 
@@ -38,6 +38,10 @@ build/gds/caparray.gds: $(DESIGN)/params.json $(SOURCES)
 
 check-layout: build/gds/caparray.gds
 	$(INCGM) check-layout --gds build/gds/caparray.gds --params $(DESIGN)/params.json
+
+# Capacitances of the netlist in ngspice against the sizing
+check-caps: netlist/caparray.spice
+	$(PYTHON) -m incgm.capsim
 
 # Tests and sign-off
 test: pytest signoff

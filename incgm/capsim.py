@@ -1,0 +1,293 @@
+# Capacitor array against ngspice
+
+import argparse
+import json
+import math
+import re
+import resource
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+from types import SimpleNamespace
+
+from . import caps, emit, kit, spec, spice
+from .netlist import spice_number
+
+LIMIT = 1e-3
+CELL = "caparray"
+MODEL = "cap_cmim"
+
+
+class CapsimError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    measured_ff: float
+    predicted_ff: float
+
+    @property
+    def error(self):
+        return (self.measured_ff - self.predicted_ff) / self.predicted_ff
+
+
+@dataclass
+class Report:
+    rows: list
+    problems: list = field(default_factory=list)
+    limit: float = LIMIT
+    cpu_seconds: float = 0.0
+
+    @property
+    def worst(self):
+        return worst(self.rows)
+
+    @property
+    def passed(self):
+        return (bool(self.rows) and not self.problems
+                and all(abs(row.error) <= self.limit for row in self.rows))
+
+    def lines(self):
+        out = [f"{'figure':<16} {'measured fF':>12} {'drawn fF':>12} {'error %':>9}"]
+        for row in self.rows:
+            flag = "" if abs(row.error) <= self.limit else "  FAIL"
+            out.append(f"{row.name:<16} {row.measured_ff:12.4f} {row.predicted_ff:12.4f} "
+                       f"{100 * row.error:+9.4f}{flag}")
+        out += [f"netlist: {problem}" for problem in self.problems]
+        if self.rows:
+            row = self.worst
+            out.append(f"worst: {row.name} {100 * row.error:+.2e} % (limit {100 * self.limit:g} %)")
+        out.append(f"ngspice CPU time: {self.cpu_seconds:.2f} s")
+        return out
+
+
+def worst(rows):
+    if not rows:
+        raise CapsimError("no capacitances to compare")
+    return max(rows, key=lambda row: abs(row.error))
+
+
+# Netlist text
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    nodes: tuple
+    params: dict
+
+
+def read_cell(path, cell=CELL):
+    """The ports and MIM devices of one .subckt in a numeric netlist."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise CapsimError(f"{path}: cannot read the netlist ({error.strerror})") from None
+    ports, devices, state = None, [], "before"
+    for number, line in enumerate(text.splitlines(), 1):
+        where = f"{path}:{number}"
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            raise CapsimError(f"{where}: continuation lines are not expected in a numeric netlist")
+        tokens = stripped.split()
+        card = tokens[0].lower()
+        if card == ".subckt":
+            if state != "before":
+                raise CapsimError(f"{where}: a second .subckt")
+            if len(tokens) < 2 or tokens[1] != cell:
+                raise CapsimError(f"{where}: .subckt is not {cell}")
+            ports, state = tokens[2:], "inside"
+        elif card == ".ends":
+            if state != "inside":
+                raise CapsimError(f"{where}: .ends without .subckt")
+            state = "after"
+        elif card == ".end" and state != "inside":
+            continue
+        elif state != "inside":
+            raise CapsimError(f"{where}: {tokens[0]} outside .subckt {cell}")
+        else:
+            devices.append(parse_device(tokens, where))
+    if state == "before":
+        raise CapsimError(f"{path}: no .subckt {cell}")
+    if state == "inside":
+        raise CapsimError(f"{path}: .subckt {cell} has no .ends")
+    return ports, devices
+
+
+def parse_device(tokens, where):
+    positional = [token for token in tokens if "=" not in token]
+    if not tokens[0].upper().startswith("X") or len(positional) != 4:
+        raise CapsimError(f"{where}: not a two-terminal {MODEL} instance: {' '.join(tokens)}")
+    if positional[3] != MODEL:
+        raise CapsimError(f"{where}: {tokens[0]} is a {positional[3]}, not a {MODEL}")
+    params = {}
+    for token in tokens[4:]:
+        key, _, value = token.partition("=")
+        number_value = spice_number(value)
+        if number_value is None:
+            raise CapsimError(f"{where}: {token} is not a number")
+        params[key.lower()] = number_value
+    for key in ("w", "l"):
+        if key not in params:
+            raise CapsimError(f"{where}: {tokens[0]} has no {key}=")
+    return Device(tokens[0], (positional[1], positional[2]), params)
+
+
+def topology(ports, devices, array):
+    """Problems with the plates: each top plate on sum, each dummy wholly on VSS."""
+    problems = []
+    bottoms = [f"b{k}" for k in range(len(array.segments))]
+    expected = ["sum", "out"] + bottoms + ["VSS"]
+    if ports != expected:
+        problems.append(f"ports are {' '.join(ports)}, not {' '.join(expected)}")
+
+    # Check multipliers
+    for device in devices:
+        if device.params.get("m", 1.0) != 1.0:
+            problems.append(f"{device.name} has m={device.params['m']:g}")
+
+    # Check the segments and Cf
+    for plate, label in [(node, f"C{k}") for k, node in enumerate(bottoms)] + [("out", "Cf")]:
+        found = [device for device in devices if plate in device.nodes]
+        if len(found) != 1:
+            problems.append(f"{label}: {len(found)} devices on {plate}, not one")
+            continue
+        device = found[0]
+        if device.nodes == (plate, "sum"):
+            problems.append(f"{label} ({device.name}): plates swapped, top plate on {plate}")
+        elif device.nodes != ("sum", plate):
+            problems.append(f"{label} ({device.name}): on {' '.join(device.nodes)}, "
+                            f"not sum {plate}")
+
+    # Check the dummies
+    plates = set(bottoms) | {"out"}
+    dummies = [device for device in devices if not plates & set(device.nodes)]
+    for device in dummies:
+        if device.nodes != ("VSS", "VSS"):
+            problems.append(f"dummy {device.name}: on {' '.join(device.nodes)}, not VSS VSS")
+    for length, count, label in ((array.dummy_end_length_um, array.dummy_end_count, "end"),
+                                 (array.dummy_side_length_um, array.dummy_side_count, "side")):
+        found = sum(1 for device in dummies if math.isclose(device.params["l"], length * 1e-6,
+                                                               rel_tol=1e-6))
+        if found != count:
+            problems.append(f"{found} {label} dummies of L = {length:g} um, not {count}")
+    return problems
+
+
+# Simulation
+
+def deck(bench, netlist, select):
+    """The bench with its two includes pointed at the files under test."""
+    try:
+        text = Path(bench).read_text()
+    except OSError as error:
+        raise CapsimError(f"{bench}: cannot read the bench ({error.strerror})") from None
+    targets = {f"{CELL}.spice": Path(netlist).resolve(), "select.spice": Path(select).resolve()}
+    found = set()
+
+    def point(match):
+        name = Path(match.group(2)).name
+        if name not in targets:
+            return match.group(0)
+        found.add(name)
+        return f"{match.group(1)}{targets[name]}"
+
+    text = re.sub(r"^(\s*\.include\s+)(\S+)\s*$", point, text, flags=re.MULTILINE | re.IGNORECASE)
+    missing = sorted(set(targets) - found)
+    if missing:
+        raise CapsimError(f"{bench}: no .include of {', '.join(missing)}")
+    return text
+
+
+def measured(result, name):
+    value = result.measures.get(name)
+    if value is None or not math.isfinite(value):
+        raise CapsimError(f"{result.folder}: ngspice printed no value for {name}")
+    return value * 1e15
+
+
+def simulate(array, netlist, words, bench, folder, source="words.txt"):
+    """Run the bench once; return the rows and the CPU seconds ngspice took."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    select = folder / "select.spice"
+    table = SimpleNamespace(words=words)
+    select.write_text(emit.select_spice(table, f"python -m incgm.capsim --words {source}"))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        result = spice.run(deck(bench, netlist, select), folder, name="caparray_cap.spice")
+    except spice.SpiceError as error:
+        raise CapsimError(str(error)) from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+    rows = []
+    for code in range(len(array.words)):
+        rows.append(Row(f"sampled_{code}", measured(result, f"sampled_{code}"),
+                        array.sampled_ff(code)))
+    for code in range(len(array.words)):
+        rows.append(Row(f"feedback_{code}", measured(result, f"feedback_{code}"),
+                        array.feedback.drawn_ff))
+    for code in range(len(array.words)):
+        rows.append(Row(f"total_{code}", measured(result, f"total_{code}"), array.summing_ff()))
+
+    # Compare the codes with each other: Cf and the total must not move with the code
+    for kind in ("feedback", "total"):
+        values = [row.measured_ff for row in rows if row.name.startswith(kind + "_")]
+        rows.append(Row(f"{kind}_spread", max(values), min(values)))
+    return rows, cpu
+
+
+def sized_c0(params):
+    try:
+        return float(json.loads(Path(params).read_text())["caps"]["c0_ff"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise CapsimError(f"{params}: cannot read C0 ({error})") from None
+
+
+def check(netlist="netlist/caparray.spice", words="design/pga1db/words.txt",
+          spec_path="specs/pga1db.toml", bench="benches/caparray_cap.spice",
+          folder="build/capsim/caparray", limit=LIMIT, params="design/pga1db/params.json"):
+    array = caps.design(spec.load(spec_path), kit.Kit(), c0_ff=sized_c0(params))
+    ports, devices = read_cell(netlist)
+    problems = topology(ports, devices, array)
+
+    # Read the selection table the stage would use
+    try:
+        table = emit.read_words(words)
+    except emit.EmitError as error:
+        raise CapsimError(str(error)) from None
+    if len(table) != len(array.words):
+        raise CapsimError(f"{words}: {len(table)} codes, the array has {len(array.words)}")
+
+    rows, cpu = simulate(array, netlist, table, bench, folder, words)
+    return Report(rows, problems, limit, cpu)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m incgm.capsim",
+                                     description="Simulate the array against caps.py.")
+    parser.add_argument("--netlist", default="netlist/caparray.spice")
+    parser.add_argument("--words", default="design/pga1db/words.txt")
+    parser.add_argument("--spec", default="specs/pga1db.toml")
+    parser.add_argument("--params", default="design/pga1db/params.json")
+    parser.add_argument("--bench", default="benches/caparray_cap.spice")
+    parser.add_argument("--folder", default="build/capsim/caparray")
+    args = parser.parse_args(argv)
+    try:
+        report = check(args.netlist, args.words, args.spec, args.bench, args.folder,
+                       params=args.params)
+    except (CapsimError, spec.SpecError, kit.KitError, caps.CapsError) as error:
+        print(f"capsim: {error}", file=sys.stderr)
+        return 2
+    for line in report.lines():
+        print(line)
+    print(f"capsim {CELL}: {'PASS' if report.passed else 'FAIL'}")
+    return 0 if report.passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

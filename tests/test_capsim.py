@@ -1,0 +1,174 @@
+# Capacitor array in ngspice against caps.py
+
+import re
+
+import pytest
+
+from incgm import capsim
+
+NETLIST = "netlist/caparray.spice"
+WORDS = "design/pga1db/words.txt"
+
+
+@pytest.fixture(autouse=True)
+def at_root(root, monkeypatch):
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+    monkeypatch.chdir(root)
+
+
+def run(tmp_path, netlist=NETLIST, words=WORDS, bench="benches/caparray_cap.spice"):
+    report = capsim.check(netlist, words, bench=bench, folder=tmp_path / "run")
+    for line in report.lines():
+        print(line)
+    return report
+
+
+def patched(tmp_path, name, change):
+    text = change(open(NETLIST).read())
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def scale_length(text, device, factor):
+    def scaled(match):
+        return f"{match.group(1)}{float(match.group(2)) * factor:.9g}"
+    pattern = rf"^({re.escape(device)} .* l=)(\S+)"
+    changed, count = re.subn(pattern, scaled, text, flags=re.MULTILINE)
+    assert count == 1
+    return changed
+
+
+def length_for_error(array, kit, error):
+    """Cf's length change that moves it by `error`."""
+    slope = kit.mim_area_ff * array.width_um + 2 * kit.mim_perimeter_ff
+    return 1 + error * array.feedback.drawn_ff / slope / array.feedback.length_um
+
+
+@pytest.fixture(scope="module")
+def array(spec, kit):
+    from incgm import caps
+    return caps.design(spec, kit)
+
+
+def test_clean_netlist_passes(tmp_path):
+    report = run(tmp_path)
+    assert report.passed and not report.problems
+    assert len(report.rows) == 3 * 16 + 2
+    assert abs(report.worst.error) < capsim.LIMIT
+
+
+def test_doubled_segment_fails(tmp_path):
+    report = run(tmp_path, patched(tmp_path, "c5_doubled.spice",
+                                   lambda text: scale_length(text, "XC5", 2.0)))
+    assert not report.passed
+    failed = {row.name for row in report.rows if abs(row.error) > capsim.LIMIT}
+    assert "sampled_4" not in failed and {"sampled_5", "sampled_15", "total_0"} <= failed
+
+
+@pytest.mark.parametrize("error, passes", [(0.002, False), (-0.002, False), (0.0005, True)])
+def test_feedback_off_by(tmp_path, array, kit, error, passes):
+    factor = length_for_error(array, kit, error)
+    report = run(tmp_path, patched(tmp_path, "cf_off.spice",
+                                   lambda text: scale_length(text, "XCf", factor)))
+    row = next(row for row in report.rows if row.name == "feedback_0")
+    assert row.error == pytest.approx(error, rel=0.01)
+    assert report.passed is passes
+
+
+def test_swapped_plates_fail(tmp_path):
+    path = patched(tmp_path, "c9_swapped.spice",
+                   lambda text: text.replace("XC9 sum b9 ", "XC9 b9 sum "))
+    report = run(tmp_path, path)
+    assert report.problems == ["C9 (XC9): plates swapped, top plate on b9"]
+    assert not report.passed
+
+
+def test_dummy_off_vss_fails(tmp_path):
+    path = patched(tmp_path, "dummy_on_sum.spice",
+                   lambda text: text.replace("XCDS[3] VSS VSS ", "XCDS[3] VSS sum "))
+    report = run(tmp_path, path)
+    assert "dummy XCDS[3]: on VSS sum, not VSS VSS" in report.problems
+    assert not report.passed
+
+
+def test_multiplier_fails(tmp_path):
+    path = patched(tmp_path, "m2.spice",
+                   lambda text: re.sub(r"^(XCDE\[0\] .*)m=1$", r"\1m=2", text, flags=re.MULTILINE))
+    report = run(tmp_path, path)
+    assert "XCDE[0] has m=2" in report.problems
+    assert not report.passed
+
+
+def test_select_skipping_c4_fails(tmp_path, root):
+    words = tmp_path / "words.txt"
+    text = (root / WORDS).read_text()
+    assert "\n4 111100000000000\n" in text
+    words.write_text(text.replace("\n4 111100000000000\n", "\n4 111000000000000\n"))
+    report = run(tmp_path, words=words)
+    failed = [row.name for row in report.rows if abs(row.error) > capsim.LIMIT]
+    assert failed == ["sampled_4"]
+    assert not report.passed
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(capsim.CapsimError, match="cannot read the netlist"):
+        run(tmp_path, tmp_path / "none.spice")
+
+
+def test_truncated_netlist_fails(tmp_path):
+    path = patched(tmp_path, "truncated.spice", lambda text: text.split("XCDE[5]")[0])
+    with pytest.raises(capsim.CapsimError, match="has no .ends"):
+        run(tmp_path, path)
+
+
+def test_garbled_device_fails(tmp_path):
+    path = patched(tmp_path, "garbled.spice", lambda text: text.replace("l=6.75e-06", "l=six"))
+    with pytest.raises(capsim.CapsimError, match="l=six is not a number"):
+        run(tmp_path, path)
+
+
+def test_garbled_words_fail(tmp_path):
+    words = tmp_path / "words.txt"
+    words.write_text("0 000\n1 100\n2 110\n3 111\n")
+    with pytest.raises(capsim.CapsimError, match="4 codes, the array has 16"):
+        run(tmp_path, words=words)
+
+
+def test_missing_measure_fails(tmp_path, root):
+    bench = tmp_path / "bench.spice"
+    text = (root / "benches/caparray_cap.spice").read_text()
+    bench.write_text(text.replace("  print total_$code\n", ""))
+    with pytest.raises(capsim.CapsimError, match="no value for total_0"):
+        run(tmp_path, bench=bench)
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(capsim.CapsimError, match="ngspice is not on PATH"):
+        run(tmp_path)
+
+
+@pytest.mark.parametrize("error, passes", [(0.0011, False), (-0.0011, False), (0.0009, True),
+                                           (-0.0009, True)])
+def test_limit_edges(error, passes):
+    rows = [capsim.Row("sampled_0", 50.0 * (1 + error), 50.0)]
+    assert capsim.Report(rows).passed is passes
+
+
+def test_nothing_compared_is_no_pass():
+    assert not capsim.Report([]).passed
+
+
+def test_worst_in_both_orders():
+    small = capsim.Row("sampled_1", 100.05, 100.0)
+    large = capsim.Row("sampled_2", 99.92, 100.0)
+    assert capsim.worst([small, large]) is large
+    assert capsim.worst([large, small]) is large
+    with pytest.raises(capsim.CapsimError):
+        capsim.worst([])
+
+
+def test_missing_sizing_parameters_fail(tmp_path):
+    with pytest.raises(capsim.CapsimError, match="cannot read C0"):
+        capsim.check(params=tmp_path / "absent.json", folder=tmp_path / "run")
