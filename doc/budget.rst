@@ -1,0 +1,181 @@
+Simulation budget
+=================
+
+CI must end within 60 minutes, and the spec check is what it pays for. Every condition of the
+specification costs one transient run of the stage testbench (``benches/stage.spice``), which
+prints every binding figure, so the cost of CI is the number of runs times the cost of one run.
+This document records what a run costs on this machine and what the whole CI run becomes. The
+budget itself is set in incgm: architecture, section 7, and the reason it had to be measured is
+in Design review of the first release, finding 6.
+
+Each figure below names the command that made it. When you change a bench, run its command
+again and replace the row.
+
+Budget probe
+------------
+
+The stage testbench needs the finished stage, so its cost is measured now with a probe
+(``benches/budget_probe.spice``) that holds the parts of the stage that the solver pays for:
+
+- both sides of the sized array, C0 to C15 and Cf as the kit's ``cap_cmim``, with lengths from
+  ``design/pga1db/params.spice``,
+- the 2 x 16 bottom-plate switch pairs as transmission gates (W = 2 um, L = 0.13 um), one to
+  the input on p1 when the segment is selected and one to vcm otherwise and in p2,
+- the summing-node resets on p1e and the output resets on p1 (transmission gates of 8 um),
+- one inverter per gate control and per reset clock, which gives each gate its complement,
+- a folded-cascode stand-in OTA of sg13_lv devices (NMOS input pair, PMOS folding sources and
+  cascodes, NMOS cascodes and sinks) with 0.5 pF on each output,
+- clocks p1, p1e and p2 at 20 MS/s, a sine input and the code stepping through 0, 7, 15 and 3
+  through ``design/pga1db/select.spice``.
+
+Ideal sources stand in for the OTA's bias, its CMFB and the logic that combines p1 and p2 with
+each select, because those blocks are not sized yet. The transient runs 60 clock cycles (3 us)
+at the kit's ``tt`` corner with ngspice's default tolerances and ``.tran 0.1n 3u``, which limits
+the time step to 0.1 ns. It starts from the computed operating point.
+
+The probe checks its own output, so a broken circuit cannot pass as a cheap one. At eight
+amplify phases, two per code, the output must lie between 0.90 and 1.02 of the ideal gain times
+the sampled input, and the output common mode must lie within 20 mV of vcm. A code one step off
+moves the ratio by 12 %, which leaves the band on either side. Any ngspice error, failed measure
+or missing solver statistic fails the probe.
+
+To measure the cost, run this from the repository root:
+
+.. code-block:: sh
+
+   build/venv/bin/python benches/budget_probe.py
+
+It runs the deck three times, one after the other, each on one thread in ``build/budget_probe``
+through ``incgm/spice.py``, and prints the median. CPU time is the user and system time of the
+ngspice process. The option ``--tmax`` adds a largest time step to the ``.tran`` line, and
+``--json FILE`` writes the figures to a file as well.
+
+Measured cost
+-------------
+
+The figures below come from ``build/venv/bin/python benches/budget_probe.py`` and
+``build/venv/bin/python benches/budget_probe.py --tmax 1n`` on this machine (8 cores, CPU
+model "AMD EPYC" in ``/proc/cpuinfo``, ngspice-45 with one thread).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - figure
+     - ``.tran 0.1n 3u``
+     - ``--tmax 1n``
+   * - MOS devices (PSP, sg13_lv)
+     - 218
+     - 218
+   * - MIM capacitors (``cap_cmim``)
+     - 34
+     - 34
+   * - other elements
+     - 48 B, 12 V, 3 I, 2 C
+     - 48 B, 12 V, 3 I, 2 C
+   * - circuit equations
+     - 921
+     - 921
+   * - CPU-s for 60 cycles, three runs
+     - 76.34, 76.12, 77.47
+     - 20.78, 19.24, 20.28
+   * - median CPU-s for 60 cycles
+     - 76.34
+     - 20.28
+   * - median CPU-s per clock cycle
+     - 1.272
+     - 0.338
+   * - time points (rejected)
+     - 32932 (399)
+     - 7190 (236)
+   * - Newton iterations
+     - 72069
+     - 20802
+   * - device load, share of the transient time
+     - 68.8 of 75.5 s
+     - 18.0 of 19.7 s
+   * - output over ideal gain, eight phases
+     - 0.9314 to 0.9776
+     - 0.9315 to 0.9778
+
+The MOS count is 128 switch devices, 68 inverter devices, 8 reset devices and 14 OTA and bias
+devices. Each ``cap_cmim`` holds a capacitor and a 55 mOhm resistor, so ngspice sees 34 more of
+each. ngspice's ``listing expand`` of the deck gives the same count as the script.
+
+Device evaluation takes about 90 % of the time, so the cost follows the number of devices and
+time points, and the choice of matrix solver hardly matters. The default run is limited by its
+0.1 ns largest step. With ``--tmax 1n`` the solver takes 4.6 times fewer time points, and the
+eight sampled outputs move by at most 0.082 mV (0.024 % of that output). That is a quarter of
+the settling limit, so a coarser step must be chosen against a run with tight tolerances before
+the stage testbench uses it.
+
+The machine is shared, and CPU time moves with its load. The same command on the same circuit,
+run earlier while the machine carried other jobs, gave 92.59, 90.84 and 101.58 CPU-s. One run of
+the default deck under ``/usr/bin/time -v ngspice -b budget_probe.spice`` in
+``build/budget_probe`` took 82.99 CPU-s (82.80 user, 0.19 system).
+
+Note that a batch deck which also holds a ``.control`` block with ``run`` runs its analysis
+twice (65864 time points and 156.5 CPU-s for this deck), so keep the stage testbench a plain
+batch deck.
+
+CI budget
+---------
+
+The spec check runs ``benches/stage.spice`` 85 times (45 corner conditions and 40 mismatch
+samples), about 10 times for the stretch rows and 20 times for the faults, 115 runs in all. A
+run is about 35 clock cycles and three holds. The architecture's own figures (40 CPU-s per run
+at 46 CPU-s per 60 cycles) make that about 52 cycle lengths, and the same length is used here.
+The runs are taken as equal in length and packed onto the cores in rounds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - architecture
+     - ``.tran 0.1n 3u``
+     - ``--tmax 1n``
+   * - CPU-s per clock cycle
+     - 0.77
+     - 1.272
+     - 0.338
+   * - CPU-s per run (52 cycles)
+     - 40
+     - 66.2
+     - 17.6
+   * - CPU-minutes for 115 runs
+     - about 75
+     - 126.8
+     - 33.7
+   * - minutes on 8 cores (15 rounds)
+     - 10
+     - 16.5
+     - 4.4
+   * - minutes on 2 cores (58 rounds)
+     - 40
+     - 64.0
+     - 17.0
+
+With the default time step, a run costs 66 CPU-s against the budget of 40 CPU-s, because the
+probe holds more than the architecture's estimate did (218 MOS devices with the clock inverters
+and resets, against 143). On the 8 cores of this machine the spec check then takes 16.5 of the
+60 minutes. On 2 cores it takes 64 minutes by itself and CI cannot end in time. For 2 cores the
+spec check alone must stay below 62 CPU-s per run (3600 s over 58 rounds), and the rest of CI
+needs its share of that hour too.
+
+These figures are for the schematic. The budget applies to the extracted netlist, whose RC
+network adds nodes and time points that are not measured yet, and the four faults that
+re-extract the layout add their extraction time. Conditions are never cut to fit. If the stage
+testbench exceeds its budget, it must be made cheaper (a time step chosen against a tight run,
+as the ``--tmax 1n`` column shows is possible) or the budget must be reopened.
+
+Table build
+-----------
+
+The cost of building the gm/ID tables is recorded with the tables, which are later work.
+
+Benches
+-------
+
+The cost of the OTA and bias testbenches is recorded with those testbenches, which are later
+work.

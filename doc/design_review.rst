@@ -1,0 +1,143 @@
+Design review
+=============
+
+The plan of the first release was read once before design work, by three readers working
+concrete cases with the kit's models and rules, and a second time by reading alone. This table
+keeps each finding with the case that failed, what the design does about it and what covers it
+now. Where the part is not built yet, the row of ``signoff/pending`` that holds it is named,
+and the rule the part must follow is written into that row.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 26 30 32
+
+   * - #
+     - severity
+     - failing case
+     - fix, or reason for none
+     - covered by
+   * - 1
+     - high
+     - Dummies at the MIM space (0.6 um) merge their Metal5 plates with the segment's, so every
+       bottom plate joins the dummy net and the stage has no gain.
+     - ``kit.py`` derives one ring gap from the kit's rules. The Metal5 term is the bottom-plate
+       tap (Via4 kept 0.81 um off the MIM, 0.19 um via, 0.05 um end enclosure), the wide-line
+       space and the dummy's own 0.6 um enclosure (1.89 um). The TopMetal1 term is the 1.64 um
+       space plus both strap overhangs. The strap is 1.9 um wide so that one TopVia2 lands on it,
+       which gives 2.40 um at W = 1.14 um (the review's 2.14 um had a 1.64 um strap with no
+       TopVia2). Generator and check read the same value from ``params.json``.
+     - ``tests/test_kit.py`` (ring gap at 1.14 and 1.4 um, width just below Mim_a);
+       ``tests/test_layoutcheck.py`` (dummy at 0.6 um, one grid step either side of the gap,
+       a missing dummy on each side); faults ``caparray_dummy_at_mim_space`` and
+       ``caparray_dummy_removed`` in ``signoff/pga1db.toml``; drc, lvs and pex of caparray.
+   * - 2
+     - high
+     - A 1/0.13 um transmission gate sized at tt reaches 184 kOhm at ss, -40 C, 1.08 V, so
+       sampling leaves 1.3 % and the vcm switches add a 5.3 ns pole.
+     - Not built. ``switches.py`` must size every switch at ss, -40 C, 1.08 V over vcm +- 0.2 V,
+       budget its time constant inside the settling error and count its capacitance in beta and
+       CL,eff, bootstrapping where the width costs too much beta.
+     - ``incgm:cell:pga1db``; rows ``gain_code0*`` and ``settling*``.
+   * - 3
+     - high
+     - One common mode cannot serve an NMOS input pair (vcm >= 0.65 V at ss, -40 C) and the
+       output's top stack (vcm <= 0.68 V) at 1.08 V.
+     - The spec file gives two common modes (vcm = 0.6 V for the output and bottom plates,
+       vcmi = 0.7 V for the OTA input), and ``spec.py`` refuses a vcm whose swing does not fit
+       under vdd_min. The VDS margin of every device at the four extreme crossings comes with
+       the OTA.
+     - ``tests/test_spec.py`` (vcm just past each edge, vcmi at vdd_min); ``incgm:cell:ota_fc``.
+   * - 4
+     - high
+     - A plain folded cascode reaches about 55 dB, so 1/(A beta) is -0.118 dB and the worst of
+       40 mismatch samples of code 0 is -0.174 dB.
+     - Not built. The OTA is gain-boosted, sized for 70 dB at mid-swing and 60 dB at
+       vcm +- 0.2 V at 1.08 V and 85 C, both predicted from the gm/ID tables.
+     - ``incgm:cell:ota_fc``; rows ``gain_code0*``.
+   * - 5
+     - high
+     - A 0.8 mV linearity bound on the swing figure failed row 4 at tt where rows 2 and 3 passed.
+     - Not built. The swing figure is measured as the specification words it: err_pct within
+       row 3 and the settled output within 0.1 dB of G_small v_in.
+     - ``pga1db:spec:swing`` and its ``_tv``, ``_tx``, ``_mc`` rows.
+   * - 6
+     - high
+     - The CI compute budget was scaled from an inverter chain and did not close.
+     - A probe deck with the 2 x 16 bottom-plate switches, the sized MIM segments and a
+       transistor-level folded cascode measures the CPU time per clock cycle on one thread;
+       ``doc/budget.rst`` records it with its command.
+     - ``benches/budget_probe.spice``; ``doc/budget.rst``. The stage bench's own figure waits
+       for ``benches/stage.spice`` (``pga1db:spec:*`` rows).
+   * - 7
+     - medium
+     - With Cf reset every p1 no amplify phase steps from -0.4 to +0.4 V, and one hold for three
+       codes leaves two codes without a final value.
+     - Not built. Each of codes 0, 7 and 15 gets its own hold, and the step is measured from
+       reset with targets of +0.4 and -0.4 V.
+     - ``pga1db:spec:settling`` and its ``_tv``, ``_tx``, ``_mc`` rows.
+   * - 8
+     - medium
+     - C0 chosen from geometry alone (37.5 fF) leaves beta at 0.044 and needs 570 uA per input
+       device.
+     - ``caps.py`` computes the least C0 that the 2.505 um shortest segment allows (37.4 fF at
+       W = 1.14 um) and refuses a smaller one. C0 is 50 fF, a provisional key of the spec file,
+       until the OTA sizing solves C0, beta and gm1 together.
+     - ``tests/test_caps.py`` (C0 0.1 % either side of the least); ``incgm:provisional:c0``.
+   * - 9
+     - medium
+     - The output noise was taken as 2kT/C0, low by the factor 1/beta.
+     - Not built. The noise prediction is 2kT/(beta Cf) plus the OTA's, and C0 grows toward the
+       noise target only while the binding rows keep their margins.
+     - ``incgm:stretch:noise``; ``incgm:cell:ota_fc``.
+   * - 10
+     - medium
+     - Shorting Cf on p1 lets the input switches open against a driven summing node, a 2.1 %
+       gain error at code 0.
+     - Not built. Every switch on the summing node opens on p1e, and Cf is reset by tying the
+       output to vcm on p1.
+     - ``incgm:cell:pga1db``; rows ``gain_code0*``.
+   * - 11
+     - medium
+     - The bias draws 18 % more at 85 C than at 27 C, and the closed-form constant-gm current
+       misses by 22 to 28 %.
+     - Not built. ``bias.py`` solves VGS1(I) = VGS2(I, VSB = I R) + I R from the tables, and
+       row 5 is budgeted at ss, 85 C.
+     - ``incgm:cell:bias_cgm``; rows ``supply_current*``.
+   * - 12
+     - medium
+     - Cutting C7 by 20 % fails step 6-7 (0.809 dB) but not step 7-8 (1.021 dB).
+     - None to the design. The fault names row 1 and fails it at step 6-7; step 7-8 is a listed
+       miss with this arithmetic.
+     - ``tests/test_caps.py`` (step 6-7 fails; step 7-8 as an expected failure);
+       ``incgm:fault:c7_step_7_8``; ``incgm:fault:c7_length_cut``.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - case
+     - what the design does
+     - covered by
+   * - 1
+     - The load capacitance sets gm1 and most of the current, yet no row names it. An OTA sized
+       for 0.2 pF settles in 2.9 time constants on an ADC that samples on 1 pF, a 5 % error.
+     - The spec file fixes the load at 0.5 pF on each output, ``spec.py`` requires the key, and
+       ``params.spice`` passes it to the benches as ``cload``. Every sizing and every bench of
+       rows 1 to 5 must use that value, and the datasheet must state it as their condition. The
+       ADC's own sampling capacitance is still to be confirmed by the user.
+     - ``tests/test_spec.py`` (a missing key fails); ``incgm:condition:load``.
+   * - 2
+     - A constant-gm loop also rests at zero current. Runs that start from the operating point
+       pass whether or not the start-up works, for example at ss, -40 C, 1.08 V with a slow
+       VDD ramp.
+     - Not built. The bias gets a transient start-up bench on its extracted netlist: every node
+       at 0 V, a fast and a slow VDD ramp, every process corner at the temperature and supply
+       extremes, and the final current within the operating point's.
+     - ``incgm:bench:bias_startup``.
