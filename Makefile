@@ -39,6 +39,12 @@ build/gds/caparray.gds: $(DESIGN)/params.json $(SOURCES)
 check-layout: build/gds/caparray.gds
 	$(INCGM) check-layout --gds build/gds/caparray.gds --params $(DESIGN)/params.json
 
+# gm/ID tables of the kit's devices, every corner and temperature
+.PHONY: tables
+tables: build/gmid/tables.json
+build/gmid/tables.json: incgm/gmid.py incgm/spice.py
+	$(INCGM) tables --out build/gmid
+
 # Capacitances of the netlist in ngspice against the sizing
 check-caps: netlist/caparray.spice
 	$(PYTHON) -m incgm.capsim

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import caps, emit, kit, netlist, spec
+from . import caps, emit, gmid, kit, netlist, spec
 
 
 def command_size(args):
@@ -40,6 +40,31 @@ def command_netlist(args):
     return 0
 
 
+def command_tables(args):
+    grid = gmid.Grid(lengths_um=tuple(args.lengths), vgs_step=args.vgs_step, vds_step=args.vds_step,
+                     vsb=tuple(args.vsb))
+    command = " ".join(["incgm", *args.argv])
+    decks = len(args.corners) * len(args.temps)
+    print(f"incgm tables: {decks} deck{'s' if decks != 1 else ''} of {grid.points} points each, "
+          f"{len(args.lengths)} lengths, devices {' '.join(args.devices)}")
+    summary = gmid.build(args.out, args.corners, args.temps, grid, tuple(args.devices), command,
+                         width=args.jobs, runs=args.runs)
+    for deck in summary.decks:
+        print(f"  {deck['corner']} {deck['temp']:>4} C: {deck['cpu_seconds']:.1f} CPU-s")
+    print(f"incgm tables: wrote {len(summary.files)} tables to {args.out}/ in {summary.wall_seconds:.1f} s "
+          f"on {summary.workers} workers; CPU: ngspice {summary.cpu_seconds:.1f} s, "
+          f"conversion {summary.python_cpu_seconds:.1f} s")
+    if args.plots:
+        return command_plot_tables(argparse.Namespace(tables=args.out, out=None, vds=0.3))
+    return 0
+
+
+def command_plot_tables(args):
+    paths = gmid.plot(args.tables, args.out, vds=args.vds)
+    print(f"incgm plot-tables: wrote {len(paths)} plots to {paths[0].parent}/")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="incgm", description="Size, draw and hand off the gain stage.")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -67,11 +92,32 @@ def main(argv=None):
     net.add_argument("--command", default="make netlist")
     net.set_defaults(run=command_netlist)
 
+    tables = sub.add_parser("tables", help="gm/ID tables from ngspice DC sweeps of the kit's devices")
+    tables.add_argument("--out", default="build/gmid")
+    tables.add_argument("--corners", nargs="+", default=list(gmid.CORNERS))
+    tables.add_argument("--temps", nargs="+", type=int, default=list(gmid.TEMPS))
+    tables.add_argument("--devices", nargs="+", default=list(gmid.DEVICES))
+    tables.add_argument("--lengths", nargs="+", type=float, default=list(gmid.LENGTHS_UM), metavar="UM")
+    tables.add_argument("--vgs-step", type=float, default=gmid.Grid.vgs_step, metavar="V")
+    tables.add_argument("--vds-step", type=float, default=gmid.Grid.vds_step, metavar="V")
+    tables.add_argument("--vsb", nargs="+", type=float, default=list(gmid.Grid.vsb), metavar="V")
+    tables.add_argument("--runs", help="folder for the decks and their logs (default OUT/runs)")
+    tables.add_argument("--jobs", type=int, help="ngspice runs at once (at most the cores)")
+    tables.add_argument("--plots", action="store_true", help="also write the gm/ID plots")
+    tables.set_defaults(run=command_tables)
+
+    plots = sub.add_parser("plot-tables", help="gm/ID plots from built tables")
+    plots.add_argument("--tables", default="build/gmid")
+    plots.add_argument("--out", help="output folder (default TABLES/plots)")
+    plots.add_argument("--vds", type=float, default=0.3)
+    plots.set_defaults(run=command_plot_tables)
+
     args = parser.parse_args(argv)
+    args.argv = list(sys.argv[1:] if argv is None else argv)
     try:
         return args.run(args)
     except (spec.SpecError, kit.KitError, caps.CapsError, emit.EmitError,
-            netlist.NetlistError) as error:
+            netlist.NetlistError, gmid.GmidError) as error:
         print(f"incgm {args.command}: {error}", file=sys.stderr)
         return 2
 
