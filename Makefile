@@ -52,7 +52,7 @@ check-caps: netlist/caparray.spice
 # Tests and sign-off
 test: pytest signoff
 
-pytest: all
+pytest: all tables
 	$(PYTHON) -m pytest -q
 
 signoff: all

@@ -172,7 +172,27 @@ as the ``--tmax 1n`` column shows is possible) or the budget must be reopened.
 Table build
 -----------
 
-The cost of building the gm/ID tables is recorded with the tables, which are later work.
+``make tables`` (``incgm tables --out build/gmid``) runs one deck per process corner and
+temperature, 15 in all, each holding both device types at the ten lengths and sweeping VGS and
+VDS from 0 to 1.2 V in 25 mV steps at VSB of 0 to 0.6 V in 0.1 V steps and 0.8 and 1.0 V
+(21,609 points a deck). The decks run on a pool as wide as the cores, one thread each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - figure
+     - ``make tables``, 8 cores
+   * - ngspice CPU-s, sum over 15 decks
+     - 113.5 (167 with other jobs on the machine)
+   * - CPU-s to convert the raw files
+     - 23.4
+   * - wall time
+     - 19.3 s on 8 workers, 84 s with ``--jobs 2``
+   * - disk
+     - 426 MB of tables in ``build/gmid``, and up to 680 MB of raw files until they are converted
+
+On 2 cores the build takes under 1.5 minutes of the hour.
 
 Benches
 -------

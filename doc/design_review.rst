@@ -39,7 +39,10 @@ Findings of the first review
        sampling leaves 1.3 % and the vcm switches add a 5.3 ns pole.
      - Not built. ``switches.py`` must size every switch at ss, -40 C, 1.08 V over vcm +- 0.2 V,
        budget its time constant inside the settling error and count its capacitance in beta and
-       CL,eff, bootstrapping where the width costs too much beta.
+       CL,eff, bootstrapping where the width costs too much beta. The project's gm/ID tables
+       give 6.7 kOhm at tt, 27 C, 1.2 V and 89 kOhm at ss, -40 C, 1.08 V with the signal at
+       0.55 V for a 1/0.13 um pair, about half of the review's figures, so the switches are sized
+       from the tables.
      - ``incgm:cell:pga1db``; rows ``gain_code0*`` and ``settling*``.
    * - 3
      - high
@@ -104,7 +107,9 @@ Findings of the first review
      - The bias draws 18 % more at 85 C than at 27 C, and the closed-form constant-gm current
        misses by 22 to 28 %.
      - Not built. ``bias.py`` solves VGS1(I) = VGS2(I, VSB = I R) + I R from the tables, and
-       row 5 is budgeted at ss, 85 C.
+       row 5 is budgeted at ss, 85 C. Solved from the project's gm/ID tables, the review's 4:1
+       loop (L = 1 um, 4.18 kOhm, 39.7 uA at tt, 27 C) gives gm R = 0.92 and 35 % more current at
+       85 C, against the review's 1.28 and 18 %, so the bias is budgeted from the tables.
      - ``incgm:cell:bias_cgm``; rows ``supply_current*``.
    * - 12
      - medium

@@ -444,3 +444,35 @@ def test_raw_file_without_data_fails(tmp_path):
     path.write_text("Title: cut\nNo. Variables: 2\nNo. Points: 3\nVariables:\n\t0\tv(a)\tvoltage\n")
     with pytest.raises(spice.SpiceError, match="no Binary: line"):
         spice.read_raw(path)
+
+
+@pytest.fixture(scope="module")
+def built(root):
+    folder = root / "build/gmid"
+    if not (folder / "tables.json").is_file():
+        pytest.fail("build/gmid has no tables: run `make tables` first")
+    return gmid.Tables(folder)
+
+
+def off_grid(tmp_path, built, kit, device, l_um):
+    # Between grid points in VGS, VDS and VSB: 0.4375, 0.3125 and 0.15 V
+    vgs, vds, vsb = 0.4375, 0.3125, 0.15
+    if device == NMOS:
+        deck = op_deck(kit, device, l_um, gate=vgs, drain=vds, source=0, bulk=-vsb)
+    else:
+        deck = op_deck(kit, device, l_um, gate=1.2 - vgs, drain=1.2 - vds, source=1.2, bulk=1.2 + vsb)
+    result = spice.run(deck, tmp_path / "op")
+    print(f"{device} at L {l_um} um, |VGS| {vgs} V, |VDS| {vds} V, |VSB| {vsb} V:")
+    return compare(built.get(device, "tt", 27), result.measures, l_um, vgs, vds, vsb)
+
+
+SHORT_L_MISS = pytest.mark.xfail(strict=True, reason=(
+    "listed miss: the NMOS threshold moves fast with L below 1 um, so interpolation in L misses "
+    "id, gm, gds and gmb by 1.5 % at 0.6 um and 3 % at 0.3 um; the sizing picks lengths on the grid"))
+
+
+@pytest.mark.parametrize("device, l_um", [
+    (NMOS, 0.75), (PMOS, 0.75), pytest.param(NMOS, 0.6, marks=SHORT_L_MISS), (PMOS, 2.5),
+    pytest.param(NMOS, 0.3, marks=SHORT_L_MISS), (PMOS, 0.3)])
+def test_interpolation_between_points_against_op(tmp_path, built, kit, device, l_um):
+    assert off_grid(tmp_path, built, kit, device, l_um) < 0.01
