@@ -19,10 +19,10 @@ endif
 
 all: size netlist layout check-layout
 
-# Size the array
+# Size the array and the OTA
 size: $(DESIGN)/params.json
-$(DESIGN)/params.json $(DESIGN)/params.spice $(DESIGN)/words.txt &: $(SPEC) $(SOURCES)
-	$(INCGM) size $(SPEC)
+$(DESIGN)/params.json $(DESIGN)/params.spice $(DESIGN)/words.txt &: $(SPEC) $(SOURCES) build/gmid/tables.json
+	$(INCGM) size $(SPEC) --tables build/gmid
 
 # Netlist the schematics with the sizes in numbers
 netlist: $(CELLS:%=netlist/%.spice)

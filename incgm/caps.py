@@ -87,6 +87,8 @@ def thermometer(codes):
 def design(spec, kit, c0_ff=None):
     a = spec.step_ratio
     c0 = spec.c0_ff if c0_ff is None else c0_ff
+    if c0 is None:
+        raise CapsError("C0 is neither in the spec file nor solved with the OTA")
     width = snap(spec.width_um if spec.width_um is not None else kit.rule("Mim_a"), kit.grid)
     geometry = kit.mim_geometry(width)
     grid = kit.grid

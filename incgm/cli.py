@@ -4,17 +4,21 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import caps, emit, gmid, kit, netlist, spec
+from . import caps, emit, gmid, kit, netlist, ota, spec
 
 
 def command_size(args):
+
     given = spec.load(args.spec)
-    design = caps.design(given, kit.Kit())
+    chip = kit.Kit()
+    design = ota.size(given, chip, gmid.Tables(args.tables))
     command = f"incgm size {args.spec}"
     folder = Path(args.out or f"design/{given.name}")
-    emit.write_all(folder, emit.size_outputs(design, given, command))
-    print(f"incgm size: C0 = {design.c0_ff:g} fF (provisional), W = {design.width_um} um, "
-          f"ring gap {design.ring_gap_um} um; wrote {folder}/")
+    emit.write_all(folder, emit.size_outputs(design.array, given, command, design, chip))
+    print(f"incgm size: C0 = {design.array.c0_ff:.2f} fF, W = {design.array.width_um} um, "
+          f"ring gap {design.array.ring_gap_um} um; OTA ID1 = {design.id1 * 1e6:.1f} uA at "
+          f"L = {design.l1} um, gm/ID {design.gm_id1:g}, {design.supply_current * 1e6:.0f} uA in all; "
+          f"worst settling at {design.worst.label}; wrote {folder}/")
     return 0
 
 
@@ -72,6 +76,7 @@ def main(argv=None):
     size = sub.add_parser("size", help="size the capacitor array and write design/NAME/")
     size.add_argument("spec")
     size.add_argument("--out", help="output folder (default design/NAME)")
+    size.add_argument("--tables", default="build/gmid", help="gm/ID tables (incgm tables)")
     size.set_defaults(run=command_size)
 
     layout = sub.add_parser("layout", help="draw the capacitor array with klayout.db")
@@ -116,7 +121,7 @@ def main(argv=None):
     args.argv = list(sys.argv[1:] if argv is None else argv)
     try:
         return args.run(args)
-    except (spec.SpecError, kit.KitError, caps.CapsError, emit.EmitError,
+    except (spec.SpecError, kit.KitError, caps.CapsError, emit.EmitError, ota.OtaError,
             netlist.NetlistError, gmid.GmidError) as error:
         print(f"incgm {args.command}: {error}", file=sys.stderr)
         return 2

@@ -21,6 +21,12 @@ SCHEMA = {
         "swing_vpp": (float, 0.05, 2.4, True),
         "load_pf": (float, 0.01, 20.0, True),
         "noise_uv": (float, 1.0, 1.0e5, False),
+        "idd_max_ma": (float, 0.01, 100.0, True),
+        "area_max_um2": (float, 100.0, 1.0e7, True),
+    },
+    "clock": {
+        "nonoverlap_ns": (float, 0.0, 100.0, True),
+        "early_ns": (float, 0.0, 100.0, True),
     },
     "supply": {
         "vdd": (float, 0.9, 1.5, True),
@@ -32,7 +38,7 @@ SCHEMA = {
         "vcmi": (float, 0.1, 1.4, True),
     },
     "caps": {
-        "c0_provisional_ff": (float, 1.0, 5000.0, True),
+        "c0_ff": (float, 1.0, 5000.0, False),
         "width_um": (float, 0.5, 75.0, False),
     },
 }
@@ -49,12 +55,16 @@ class Spec:
     swing_vpp: float
     load_pf: float
     noise_uv: float | None
+    idd_max_ma: float
+    area_max_um2: float
+    nonoverlap_ns: float
+    early_ns: float
     vdd: float
     vdd_min: float
     vdd_max: float
     vcm: float
     vcmi: float
-    c0_ff: float
+    c0_ff: float | None
     width_um: float | None
 
     @property
@@ -127,12 +137,20 @@ def load(path):
     if not half_swing < values["vcm"] < values["vdd_min"] - half_swing:
         raise SpecError(f"{path}: [common_mode] vcm = {values['vcm']}: the swing of "
                         f"+-{half_swing:g} V on each output does not fit between 0 and vdd_min")
+    half_period = 500.0 / values["fs_mhz"]
+    if not values["early_ns"] < values["nonoverlap_ns"] + half_period / 4:
+        raise SpecError(f"{path}: [clock] early_ns must be well inside a phase")
+    if not 2 * values["nonoverlap_ns"] < half_period:
+        raise SpecError(f"{path}: [clock] nonoverlap_ns = {values['nonoverlap_ns']} leaves no "
+                        f"amplify phase at {values['fs_mhz']} MHz")
     if not values["vcmi"] < values["vdd_min"]:
         raise SpecError(f"{path}: [common_mode] vcmi = {values['vcmi']}: not below vdd_min")
 
     return Spec(path=str(path), name=values["name"], step_db=values["step_db"], bits=values["bits"],
                 fs_mhz=values["fs_mhz"], settling_pct=values["settling_pct"],
                 swing_vpp=values["swing_vpp"], load_pf=values["load_pf"],
-                noise_uv=values["noise_uv"], vdd=values["vdd"], vdd_min=values["vdd_min"],
+                noise_uv=values["noise_uv"], idd_max_ma=values["idd_max_ma"],
+                area_max_um2=values["area_max_um2"], nonoverlap_ns=values["nonoverlap_ns"],
+                early_ns=values["early_ns"], vdd=values["vdd"], vdd_min=values["vdd_min"],
                 vdd_max=values["vdd_max"], vcm=values["vcm"], vcmi=values["vcmi"],
-                c0_ff=values["c0_provisional_ff"], width_um=values["width_um"])
+                c0_ff=values["c0_ff"], width_um=values["width_um"])

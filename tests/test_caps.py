@@ -14,7 +14,7 @@ def step_db(array, code):
 
 @pytest.fixture(scope="module")
 def array(spec, kit):
-    return caps.design(spec, kit)
+    return caps.design(spec, kit, c0_ff=50.0)
 
 
 def test_totals_recomputed(array):

@@ -46,9 +46,9 @@ def length_for_error(array, kit, error):
 
 
 @pytest.fixture(scope="module")
-def array(spec, kit):
+def array(spec, kit, root):
     from incgm import caps
-    return caps.design(spec, kit)
+    return caps.design(spec, kit, c0_ff=capsim.sized_c0(root / "design/pga1db/params.json"))
 
 
 def test_clean_netlist_passes(tmp_path):
@@ -123,7 +123,11 @@ def test_truncated_netlist_fails(tmp_path):
 
 
 def test_garbled_device_fails(tmp_path):
-    path = patched(tmp_path, "garbled.spice", lambda text: text.replace("l=6.75e-06", "l=six"))
+    def garble(text):
+        changed, count = re.subn(r"^(XC7 .* l=)\S+", r"\1six", text, flags=re.MULTILINE)
+        assert count == 1
+        return changed
+    path = patched(tmp_path, "garbled.spice", garble)
     with pytest.raises(capsim.CapsimError, match="l=six is not a number"):
         run(tmp_path, path)
 

@@ -14,6 +14,12 @@ fs_mhz = 20.0
 settling_pct = 0.1
 swing_vpp = 0.8
 load_pf = 0.5
+idd_max_ma = 1.5
+area_max_um2 = 30000.0
+
+[clock]
+nonoverlap_ns = 1.0
+early_ns = 0.5
 
 [supply]
 vdd = 1.2
@@ -25,7 +31,7 @@ vcm = 0.6
 vcmi = 0.7
 
 [caps]
-c0_provisional_ff = 50.0
+c0_ff = 50.0
 """
 
 
@@ -62,6 +68,9 @@ def test_good_spec_reads(tmp_path):
     ("vcm = 0.6", "vcm = 0.881", "vcm = 0.881"),
     ("vcmi = 0.7", "vcmi = 1.08", "vcmi = 1.08: not below vdd_min"),
     ("[caps]", "[capacitors]", "unknown table [capacitors]"),
+    ("idd_max_ma = 1.5", "", "[stage] idd_max_ma: missing"),
+    ("nonoverlap_ns = 1.0", "nonoverlap_ns = 12.5", "leaves no amplify phase"),
+    ("early_ns = 0.5", "early_ns = 7.3", "early_ns must be well inside a phase"),
     ("name = \"pga1db\"", "name = \"pga 1db\"", "name: expected a name"),
 ])
 def test_bad_spec_fails(tmp_path, old, new, words):
