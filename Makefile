@@ -6,7 +6,7 @@ DESIGN   := design/$(NAME)
 PYTHON   ?= $(shell [ -x build/venv/bin/python ] && echo build/venv/bin/python || echo python3)
 INCGM    := $(PYTHON) -m incgm
 XSCHEM   := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
-CELLS    := caparray
+CELLS    := caparray ota_fc
 SOURCES  := $(wildcard incgm/*.py incgm/layout/*.py)
 
 export PDK := ihp-sg13g2
@@ -15,13 +15,13 @@ ifndef PDK_ROOT
 $(error PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2)
 endif
 
-.PHONY: all size netlist layout check-layout check-caps test pytest signoff clean
+.PHONY: all size netlist layout check-layout check-caps check-ota test pytest signoff clean
 
 all: size netlist layout check-layout
 
 # Size the array and the OTA
 size: $(DESIGN)/params.json
-$(DESIGN)/params.json $(DESIGN)/params.spice $(DESIGN)/words.txt &: $(SPEC) $(SOURCES) build/gmid/tables.json
+$(DESIGN)/params.json $(DESIGN)/params.spice $(DESIGN)/words.txt $(DESIGN)/predicted.json &: $(SPEC) $(SOURCES) build/gmid/tables.json
 	$(INCGM) size $(SPEC) --tables build/gmid
 
 # Netlist the schematics with the sizes in numbers
@@ -30,6 +30,9 @@ netlist/%.spice: xschem/%.sch xschem/%.sym $(DESIGN)/params.spice $(SOURCES)
 	@mkdir -p build/xschem $(HOME)/.xschem
 	$(XSCHEM) -o build/xschem -N $*.spice $<
 	$(INCGM) netlist build/xschem/$*.spice $@ --params $(DESIGN)/params.spice --command "make netlist"
+
+# The OTA's netlist holds its boosters too
+netlist/ota_fc.spice: xschem/booster_n.sch xschem/booster_n.sym xschem/booster_p.sch xschem/booster_p.sym
 
 # Draw and check the layout
 layout: build/gds/caparray.gds
@@ -48,6 +51,10 @@ build/gmid/tables.json: incgm/gmid.py incgm/spice.py
 # Capacitances of the netlist in ngspice against the sizing
 check-caps: netlist/caparray.spice
 	$(PYTHON) -m incgm.capsim
+
+# OTA benches in ngspice against the sizing's predictions
+check-ota: $(CELLS:%=netlist/%.spice) $(DESIGN)/predicted.json
+	$(PYTHON) -m incgm.otasim
 
 # Tests and sign-off
 test: pytest signoff

@@ -197,5 +197,27 @@ On 2 cores the build takes under 1.5 minutes of the hour.
 Benches
 -------
 
-The cost of the OTA and bias testbenches is recorded with those testbenches, which are later
-work.
+``make check-ota`` (``build/venv/bin/python -m incgm.otasim``) runs the two OTA testbenches at
+the five process corners at 27 C and 1.2 V, ten runs side by side on one thread each. The
+figures below are the ngspice CPU time of each run from that command on this machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - testbench
+     - CPU-s per run
+     - what it runs
+   * - ``benches/ota_ac.spice``
+     - 1.4 to 2.3
+     - operating point, AC sweep to 100 GHz, four more operating points and an AC sweep at the
+       swing edge
+   * - ``benches/ota_step.spice``
+     - 8.6 to 10.5
+     - a switched-capacitor transient over four amplify phases and a long hold
+   * - the ten runs
+     - 58.5 (user, whole command)
+     - 12.8 s wall on 8 cores
+
+``make check-caps`` (``build/venv/bin/python -m incgm.capsim``) runs one AC deck of 48 points in
+0.12 CPU-s.

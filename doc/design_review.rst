@@ -48,18 +48,26 @@ Findings of the first review
      - high
      - One common mode cannot serve an NMOS input pair (vcm >= 0.65 V at ss, -40 C) and the
        output's top stack (vcm <= 0.68 V) at 1.08 V.
-     - The spec file gives two common modes (vcm = 0.6 V for the output and bottom plates,
-       vcmi = 0.7 V for the OTA input), and ``spec.py`` refuses a vcm whose swing does not fit
-       under vdd_min. The VDS margin of every device at the four extreme crossings comes with
-       the OTA.
-     - ``tests/test_spec.py`` (vcm just past each edge, vcmi at vdd_min); ``incgm:cell:ota_fc``.
+     - The spec file gives two common modes. The OTA has a PMOS input pair with its bulk on the
+       tail, so its input common mode is low (vcmi = 0.3 V), and vcm = 0.54 V serves the output
+       and the bottom plates. ``spec.py`` refuses a vcm whose swing does not fit under vdd_min,
+       and ``ota.py`` checks VDS - Vdsat of every device at both swing edges at ss and ff, -40
+       and 85 C, 1.08 V, keeping 20 mV. The sinks, sources and cascodes run at gm/ID = 20 so
+       that the 0.4 V of swing per output fits in 1.08 V.
+     - ``tests/test_spec.py`` (vcm just past each edge, vcmi at vdd_min);
+       ``tests/test_ota.py`` (every margin at least 20 mV, vcm 2 mV past the tightest margin
+       fails).
    * - 4
      - high
      - A plain folded cascode reaches about 55 dB, so 1/(A beta) is -0.118 dB and the worst of
        40 mismatch samples of code 0 is -0.174 dB.
-     - Not built. The OTA is gain-boosted, sized for 70 dB at mid-swing and 60 dB at
-       vcm +- 0.2 V at 1.08 V and 85 C, both predicted from the gm/ID tables.
-     - ``incgm:cell:ota_fc``; rows ``gain_code0*``.
+     - Both cascodes are gain-boosted by folded-cascode boosters (a PMOS-input one for the NMOS
+       cascodes, an NMOS-input one for the PMOS cascodes). ``ota.py`` predicts the DC gain at
+       mid-swing and with the outputs at vcm +- 0.2 V from the tables, and requires 70 and
+       60 dB at 1.08 V and 85 C. The boosters' unity-gain frequency is set three times above
+       the loop's crossover and checked below the folding-node pole.
+     - ``tests/test_ota.py`` (gain at every process corner at 1.08 V, 85 C; booster between
+       crossover and fold pole); ``benches/ota_ac.spice``; rows ``gain_code0*``.
    * - 5
      - high
      - A 0.8 mV linearity bound on the swing figure failed row 4 at tt where rows 2 and 3 passed.
@@ -85,16 +93,21 @@ Findings of the first review
      - medium
      - C0 chosen from geometry alone (37.5 fF) leaves beta at 0.044 and needs 570 uA per input
        device.
-     - ``caps.py`` computes the least C0 that the 2.505 um shortest segment allows (37.4 fF at
-       W = 1.14 um) and refuses a smaller one. C0 is 50 fF, a provisional key of the spec file,
-       until the OTA sizing solves C0, beta and gm1 together.
-     - ``tests/test_caps.py`` (C0 0.1 % either side of the least); ``incgm:provisional:c0``.
+     - ``ota.py`` solves C0, beta (with the input pair's own capacitance), gm1 and the currents
+       together. It starts from the least C0 that the 2.505 um shortest segment allows
+       (37.4 fF at W = 1.14 um), searches the input pair's length and gm/ID for the least
+       current that settles at every corner and temperature at 1.08 V, and raises C0 while
+       the current falls.
+     - ``tests/test_caps.py`` (C0 0.1 % either side of the least); ``tests/test_ota.py``
+       (every condition settles, 1 % less current does not).
    * - 9
      - medium
      - The output noise was taken as 2kT/C0, low by the factor 1/beta.
-     - Not built. The noise prediction is 2kT/(beta Cf) plus the OTA's, and C0 grows toward the
-       noise target only while the binding rows keep their margins.
-     - ``incgm:stretch:noise``; ``incgm:cell:ota_fc``.
+     - ``ota.py`` predicts the noise as 2kT/(beta Cf) plus the OTA's thermal noise, and grows
+       C0 toward the spec file's target only while the current stays within 0.7 of row 5's
+       limit and the two arrays within 0.6 of row 6's. The arrays reach that area first, so
+       the predicted noise stays above the 400 uV target.
+     - ``design/pga1db/predicted.json``; ``incgm:stretch:noise``.
    * - 10
      - medium
      - Shorting Cf on p1 lets the input switches open against a driven summing node, a 2.1 %

@@ -43,8 +43,9 @@ FIXED = {
 }
 INPUT_LENGTHS = (0.13, 0.18, 0.25)
 INPUT_GM_ID = tuple(float(value) for value in range(8, 25))
-FINGER_UM = 10.0            # wider single fingers of sg13_lv behave oddly, so split past this
+FINGER_UM = gmid.WIDTH_UM   # the tables' own width: a device of such fingers has their density
 LEAST_WIDTH_UM = 0.15
+RATIOED = ("tail", "input", "cas", "sink", "btail")
 
 # Budget choices
 CAS_RATIO = 0.5             # Icas / ID1: wide output cascodes load the output, so they carry half
@@ -117,12 +118,17 @@ class Design:
 
     @property
     def currents(self):
-        return {"tail": 2 * self.id1, "cas": self.icas, "sink": self.id1 + self.icas, "boost": self.ib}
+        d = self.devices
+        return {"tail": d["m0"].current, "cas": d["m3"].current, "sink": d["m6"].current,
+                "boostn": d["bn5"].current, "boostp": d["bp5"].current}
 
     @property
     def supply_current(self):
-        """Current from VDD with ideal bias: tail, two sources, four boosters of 4 Ib."""
-        return 2 * self.id1 + 2 * self.icas + 16 * self.ib
+        """Current from VDD with ideal bias: the tail, two sources and four boosters."""
+        d = self.devices
+        booster_n = d["bn0"].current + 2 * d["bn3"].current
+        booster_p = 2 * d["bp6"].current
+        return d["m0"].current + 2 * d["m3"].current + 2 * (booster_n + booster_p)
 
 
 def conditions(spec):
@@ -130,10 +136,15 @@ def conditions(spec):
             for vdd in (spec.vdd_min, spec.vdd, spec.vdd_max)]
 
 
-def fingers(width):
-    count = max(1, math.ceil(width / FINGER_UM - 1e-9))
-    per = max(LEAST_WIDTH_UM, snap(width / count, 0.005))
-    return count, round(per * count, 4)
+def fingers(width, whole=True):
+    """Fingers of the tables' width, so that devices on one gate line share a current density.
+
+    A device narrower than half a finger that mirrors nothing (whole=False) keeps one narrow
+    finger; its density then differs from the tables' by the narrow-width effect."""
+    if whole or width >= FINGER_UM / 2:
+        count = max(1, round(width / FINGER_UM))
+        return count, round(count * FINGER_UM, 4)
+    return 1, max(LEAST_WIDTH_UM, snap(width, 0.005))
 
 
 class Model:
@@ -191,7 +202,7 @@ def size_device(model, name, current, l_um=None, gm_id=None, vds=0.2, vsb=0.0):
         point = model.table(kind, reference).at_gm_id(gm_id, l_um, vds, vsb)
     except gmid.GmidError as error:
         raise OtaError(f"{name}: {error}") from None
-    ng, width = fingers(current / point.id_w)
+    ng, width = fingers(current / point.id_w, whole=PLAN[name][3] in RATIOED)
     return Device(name, kind, width, l_um, ng, current)
 
 
@@ -204,7 +215,22 @@ def build_devices(model, id1, icas, ib, l1, gm_id1):
             devices[name] = size_device(model, name, roles[role], l1, gm_id1, vds)
         else:
             devices[name] = size_device(model, name, roles[role], vds=vds)
-    return devices
+    return mirrored(devices)
+
+
+def mirrored(devices):
+    """Currents as the gate lines give them: each finger of a line carries its master's share."""
+    per_p = devices["m0"].current / devices["m0"].ng        # vbp: m0, bn0, bp6
+    per_n = devices["m6"].current / devices["m6"].ng        # vbn: m6, bn6, bp0
+    tail_n, fold_n = per_p * devices["bn0"].ng, per_n * devices["bn6"].ng
+    tail_p, fold_p = per_n * devices["bp0"].ng, per_p * devices["bp6"].ng
+    branch_n, branch_p = fold_n - tail_n / 2, fold_p - tail_p / 2
+    if branch_n <= 0.25 * tail_n or branch_p <= 0.25 * tail_p:
+        raise OtaError("a booster's folded branch carries too little of its tail current")
+    currents = {"bn0": tail_n, "bn6": fold_n, "bn1": tail_n / 2, "bn5": branch_n, "bn3": branch_n,
+                "bp0": tail_p, "bp6": fold_p, "bp1": tail_p / 2, "bp5": branch_p, "bp3": branch_p}
+    return {name: replace(device, current=currents.get(name, device.current))
+            for name, device in devices.items()}
 
 
 def rout(gm, gmb, gds_cascode, boost, r_below):

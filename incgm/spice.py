@@ -13,7 +13,7 @@ import numpy
 from .kit import Kit
 
 FAILURES = (
-    re.compile(r"^\s*error", re.IGNORECASE | re.MULTILINE),
+    re.compile(r"\berror\b", re.IGNORECASE),
     re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
     re.compile(r"timestep too small", re.IGNORECASE),
     re.compile(r"could not find a valid modelname", re.IGNORECASE),

@@ -135,3 +135,17 @@ def test_fingers_stay_narrow(design):
     for device in design.devices.values():
         assert device.w_um / device.ng <= ota.FINGER_UM + 1e-9
         assert device.w_um / device.ng >= ota.LEAST_WIDTH_UM - 1e-9
+
+
+def test_spec_file_with_an_unmeetable_load_writes_nothing(design, root, tmp_path, monkeypatch, capsys):
+    from incgm import cli
+    narrow(monkeypatch, design)
+    text = (root / "specs/pga1db.toml").read_text().replace("load_pf = 0.5 ", "load_pf = 20.0 ")
+    assert "load_pf = 20.0" in text
+    path = tmp_path / "heavy.toml"
+    path.write_text(text)
+    out = tmp_path / "design"
+    code = cli.main(["size", str(path), "--out", str(out), "--tables", str(root / "build/gmid")])
+    assert code == 2
+    assert "no input pair settles" in capsys.readouterr().err
+    assert not out.exists()

@@ -1,0 +1,251 @@
+* ota_fc closed-loop settling of the amplify phase at code 0
+
+* Each side holds the array with its sum port on the OTA input of the opposite sign. Ideal
+* switches do the stage's clocking: in p1e the summing nodes are reset to vcmi, in p1 the outputs
+* are reset to vcm and the selected bottom plates take the input, and in p2 every bottom plate
+* goes to vcm. The input makes the target +0.4 V and then -0.4 V differential. Cycles 1 and 2
+* are normal, and the amplify phases of cycles 3 and 4 are held for t_hold, which gives the
+* settled output of each sign.
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.include ../design/pga1db/params.spice
+.include ../design/pga1db/select.spice
+.include ../netlist/ota_fc.spice
+.include ../netlist/caparray.spice
+.include ota_bias.spice
+
+.temp 27
+.param vsupply = vdd_nominal
+.param code_under_test = 0
+.param vsel = 1
+* Differential output target, which is also the input because the gain is 1 at code 0
+.param v_target = 0.4
+.param t_hold = 120n
+.param cmfb_start = 0.8
+
+* Cycle timing: cycle n starts with p1 at s_n
+.param t_period = {1 / fs}
+.param t_half = {0.5 / fs}
+.param t_amp = {t_half - t_nonoverlap}
+.param t_edge = 0.1n
+.param s2 = {t_period}
+.param s3 = {2 * t_period}
+.param s4 = {s3 + t_half + t_hold + t_nonoverlap}
+.param t_stop = {s4 + t_half + t_hold}
+
+* Timing and targets for the measurements
+.csparam p2_1 = {t_half}
+.csparam p2_2 = {s2 + t_half}
+.csparam p2_3 = {s3 + t_half}
+.csparam p2_4 = {s4 + t_half}
+.csparam amp_time = {t_amp}
+.csparam hold_time = {t_hold}
+.csparam edge_time = {t_edge}
+.csparam stop_time = {t_stop}
+
+* Supply, references and code
+VDD VDD 0 {vsupply}
+VCM vcm 0 {vcm}
+VCMI vcmi 0 {vcmi}
+Vcode code 0 {code_under_test}
+Xbias vbp vbn vbcm vrefn vrefp vcnb vcpb VDD 0 ota_bias
+
+* Clocks: p1 falls t_nonoverlap before p2 rises, p1e falls t_early before p1
+VP1 p1 0 PWL(0 {vsupply} {t_half - t_nonoverlap - t_edge} {vsupply} {t_half - t_nonoverlap} 0
++ {s2} 0 {s2 + t_edge} {vsupply} {s2 + t_half - t_nonoverlap - t_edge} {vsupply} {s2 + t_half - t_nonoverlap} 0
++ {s3} 0 {s3 + t_edge} {vsupply} {s3 + t_half - t_nonoverlap - t_edge} {vsupply} {s3 + t_half - t_nonoverlap} 0
++ {s4} 0 {s4 + t_edge} {vsupply} {s4 + t_half - t_nonoverlap - t_edge} {vsupply} {s4 + t_half - t_nonoverlap} 0)
+VP1E p1e 0 PWL(0 {vsupply} {t_half - t_nonoverlap - t_early - t_edge} {vsupply} {t_half - t_nonoverlap - t_early} 0
++ {s2} 0 {s2 + t_edge} {vsupply} {s2 + t_half - t_nonoverlap - t_early - t_edge} {vsupply} {s2 + t_half - t_nonoverlap - t_early} 0
++ {s3} 0 {s3 + t_edge} {vsupply} {s3 + t_half - t_nonoverlap - t_early - t_edge} {vsupply} {s3 + t_half - t_nonoverlap - t_early} 0
++ {s4} 0 {s4 + t_edge} {vsupply} {s4 + t_half - t_nonoverlap - t_early - t_edge} {vsupply} {s4 + t_half - t_nonoverlap - t_early} 0)
+VP2 p2 0 PWL(0 0 {t_half} 0 {t_half + t_edge} {vsupply} {t_half + t_amp - t_edge} {vsupply} {t_half + t_amp} 0
++ {s2 + t_half} 0 {s2 + t_half + t_edge} {vsupply} {s2 + t_half + t_amp - t_edge} {vsupply} {s2 + t_half + t_amp} 0
++ {s3 + t_half} 0 {s3 + t_half + t_edge} {vsupply} {s3 + t_half + t_hold - t_edge} {vsupply} {s3 + t_half + t_hold} 0
++ {s4 + t_half} 0 {s4 + t_half + t_edge} {vsupply} {t_stop} {vsupply})
+
+* Input: the differential target alternates, changed while the bottom plates sit on vcm
+VDIFF vd 0 PWL(0 {v_target} {t_half + 2n} {v_target} {t_half + 2n + t_edge} {-v_target}
++ {s2 + t_half + 2n} {-v_target} {s2 + t_half + 2n + t_edge} {v_target}
++ {s3 + t_half + 2n} {v_target} {s3 + t_half + 2n + t_edge} {-v_target})
+EINP vinp 0 vol = 'vcm + v(vd) / 2'
+EINN vinn 0 vol = 'vcm - v(vd) / 2'
+
+* Switch controls, 1 for closed
+.model switch sw vt=0.5 vh=0 ron=10 roff=1e12
+BR1 r1 0 V = v(p1) / vsupply
+BR1E r1e 0 V = v(p1e) / vsupply
+BI0 ci0 0 V = v(p1) / vsupply
+BV0 cv0 0 V = v(p2) / vsupply
+BI1 ci1 0 V = v(p1) * v(s1) / vsupply
+BV1 cv1 0 V = max(v(p2), v(p1) * (1 - v(s1))) / vsupply
+BI2 ci2 0 V = v(p1) * v(s2) / vsupply
+BV2 cv2 0 V = max(v(p2), v(p1) * (1 - v(s2))) / vsupply
+BI3 ci3 0 V = v(p1) * v(s3) / vsupply
+BV3 cv3 0 V = max(v(p2), v(p1) * (1 - v(s3))) / vsupply
+BI4 ci4 0 V = v(p1) * v(s4) / vsupply
+BV4 cv4 0 V = max(v(p2), v(p1) * (1 - v(s4))) / vsupply
+BI5 ci5 0 V = v(p1) * v(s5) / vsupply
+BV5 cv5 0 V = max(v(p2), v(p1) * (1 - v(s5))) / vsupply
+BI6 ci6 0 V = v(p1) * v(s6) / vsupply
+BV6 cv6 0 V = max(v(p2), v(p1) * (1 - v(s6))) / vsupply
+BI7 ci7 0 V = v(p1) * v(s7) / vsupply
+BV7 cv7 0 V = max(v(p2), v(p1) * (1 - v(s7))) / vsupply
+BI8 ci8 0 V = v(p1) * v(s8) / vsupply
+BV8 cv8 0 V = max(v(p2), v(p1) * (1 - v(s8))) / vsupply
+BI9 ci9 0 V = v(p1) * v(s9) / vsupply
+BV9 cv9 0 V = max(v(p2), v(p1) * (1 - v(s9))) / vsupply
+BI10 ci10 0 V = v(p1) * v(s10) / vsupply
+BV10 cv10 0 V = max(v(p2), v(p1) * (1 - v(s10))) / vsupply
+BI11 ci11 0 V = v(p1) * v(s11) / vsupply
+BV11 cv11 0 V = max(v(p2), v(p1) * (1 - v(s11))) / vsupply
+BI12 ci12 0 V = v(p1) * v(s12) / vsupply
+BV12 cv12 0 V = max(v(p2), v(p1) * (1 - v(s12))) / vsupply
+BI13 ci13 0 V = v(p1) * v(s13) / vsupply
+BV13 cv13 0 V = max(v(p2), v(p1) * (1 - v(s13))) / vsupply
+BI14 ci14 0 V = v(p1) * v(s14) / vsupply
+BV14 cv14 0 V = max(v(p2), v(p1) * (1 - v(s14))) / vsupply
+BI15 ci15 0 V = v(p1) * v(s15) / vsupply
+BV15 cv15 0 V = max(v(p2), v(p1) * (1 - v(s15))) / vsupply
+
+* Resets
+SSUMP inn vcmi r1e 0 switch
+SSUMN inp vcmi r1e 0 switch
+SOUTP outp oreset r1 0 switch
+SOUTN outn oreset r1 0 switch
+VORESET oreset vcm 0
+
+* Bottom plates: outp's array samples vinp, outn's array vinn
+SIP0 bp0 vinp ci0 0 switch
+SVP0 bp0 vcm cv0 0 switch
+SIP1 bp1 vinp ci1 0 switch
+SVP1 bp1 vcm cv1 0 switch
+SIP2 bp2 vinp ci2 0 switch
+SVP2 bp2 vcm cv2 0 switch
+SIP3 bp3 vinp ci3 0 switch
+SVP3 bp3 vcm cv3 0 switch
+SIP4 bp4 vinp ci4 0 switch
+SVP4 bp4 vcm cv4 0 switch
+SIP5 bp5 vinp ci5 0 switch
+SVP5 bp5 vcm cv5 0 switch
+SIP6 bp6 vinp ci6 0 switch
+SVP6 bp6 vcm cv6 0 switch
+SIP7 bp7 vinp ci7 0 switch
+SVP7 bp7 vcm cv7 0 switch
+SIP8 bp8 vinp ci8 0 switch
+SVP8 bp8 vcm cv8 0 switch
+SIP9 bp9 vinp ci9 0 switch
+SVP9 bp9 vcm cv9 0 switch
+SIP10 bp10 vinp ci10 0 switch
+SVP10 bp10 vcm cv10 0 switch
+SIP11 bp11 vinp ci11 0 switch
+SVP11 bp11 vcm cv11 0 switch
+SIP12 bp12 vinp ci12 0 switch
+SVP12 bp12 vcm cv12 0 switch
+SIP13 bp13 vinp ci13 0 switch
+SVP13 bp13 vcm cv13 0 switch
+SIP14 bp14 vinp ci14 0 switch
+SVP14 bp14 vcm cv14 0 switch
+SIP15 bp15 vinp ci15 0 switch
+SVP15 bp15 vcm cv15 0 switch
+SIN0 bn0 vinn ci0 0 switch
+SVN0 bn0 vcm cv0 0 switch
+SIN1 bn1 vinn ci1 0 switch
+SVN1 bn1 vcm cv1 0 switch
+SIN2 bn2 vinn ci2 0 switch
+SVN2 bn2 vcm cv2 0 switch
+SIN3 bn3 vinn ci3 0 switch
+SVN3 bn3 vcm cv3 0 switch
+SIN4 bn4 vinn ci4 0 switch
+SVN4 bn4 vcm cv4 0 switch
+SIN5 bn5 vinn ci5 0 switch
+SVN5 bn5 vcm cv5 0 switch
+SIN6 bn6 vinn ci6 0 switch
+SVN6 bn6 vcm cv6 0 switch
+SIN7 bn7 vinn ci7 0 switch
+SVN7 bn7 vcm cv7 0 switch
+SIN8 bn8 vinn ci8 0 switch
+SVN8 bn8 vcm cv8 0 switch
+SIN9 bn9 vinn ci9 0 switch
+SVN9 bn9 vcm cv9 0 switch
+SIN10 bn10 vinn ci10 0 switch
+SVN10 bn10 vcm cv10 0 switch
+SIN11 bn11 vinn ci11 0 switch
+SVN11 bn11 vcm cv11 0 switch
+SIN12 bn12 vinn ci12 0 switch
+SVN12 bn12 vcm cv12 0 switch
+SIN13 bn13 vinn ci13 0 switch
+SVN13 bn13 vcm cv13 0 switch
+SIN14 bn14 vinn ci14 0 switch
+SVN14 bn14 vcm cv14 0 switch
+SIN15 bn15 vinn ci15 0 switch
+SVN15 bn15 vcm cv15 0 switch
+
+* Stage
+Xota inp inn outp outn cmfb vcm p1 p2 vbp vbn vbcm vrefn vrefp vcnb vcpb VDD 0 ota_fc
+XCP inn outp bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 bp13 bp14 bp15 0 caparray
+XCN inp outn bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bn10 bn11 bn12 bn13 bn14 bn15 0 caparray
+CLP outp 0 {cload}
+CLN outn 0 {cload}
+
+* cmfb has no DC path in p1, so the operating point takes it from cmfb_start
+.ic v(inp)={vcmi} v(inn)={vcmi} v(cmfb)={cmfb_start}
+
+.control
+set noaskquit
+set numdgt = 7
+
+* Find the cmfb level at which the output resets carry no current: three Newton steps on the
+* PMOS sources' gm from vbcm. A plain op ignores .ic, so each step takes the initial point of a
+* 1 ps transient.
+save all @n.xota.xm3a.nsg13_lv_pmos[gm]
+op
+let cmfb_level = v(vbcm)
+repeat 3
+  alterparam cmfb_start = $&cmfb_level
+  reset
+  tran 0.5p 1p
+  let cmfb_level = v(cmfb)[0] + i(voreset)[0] / (2 * @n.xota.xm3a.nsg13_lv_pmos[gm])
+end
+print cmfb_level
+alterparam cmfb_start = $&cmfb_level
+reset
+
+tran 0.01n $&stop_time 0 0.05n
+let vod = v(outp) - v(outn)
+
+* Settled outputs at the end of the two holds
+let t_final_pos = p2_3 + hold_time - edge_time
+let t_final_neg = stop_time - edge_time
+meas tran v_final_pos find vod at=$&t_final_pos
+meas tran v_final_neg find vod at=$&t_final_neg
+
+* Per amplify phase: reset level, error where p2 starts to fall, and the last time outside the
+* 0.1 % band
+foreach phase 1 2 3 4
+  let start = p2_$phase
+  if $phase = 1 or $phase = 3
+    let v_final = v_final_pos
+  else
+    let v_final = v_final_neg
+  end
+  if $phase < 3
+    let window = amp_time - edge_time
+  else
+    let window = hold_time - edge_time
+  end
+  let t_end = start + amp_time - edge_time
+  meas tran v_reset_$phase find vod at=$&start
+  meas tran v_end_$phase find vod at=$&t_end
+  let step = abs(v_final - v_reset_$phase)
+  let err_pct_$phase = 100 * abs(v_end_$phase - v_final) / step
+  let inside = (time ge start) * (time le start + window)
+  let outside = inside * (abs(vod - v_final) gt 1e-3 * step)
+  let t_settle_ns_$phase = 1e9 * (vecmax(outside * time) - start)
+  let settled_$phase = 1 - vecmax(outside * (time ge start + window - 2 * edge_time))
+  print err_pct_$phase t_settle_ns_$phase settled_$phase
+end
+.endc
+
+.end
