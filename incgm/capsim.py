@@ -3,7 +3,6 @@
 import argparse
 import json
 import math
-import re
 import resource
 import sys
 from dataclasses import dataclass, field
@@ -185,21 +184,11 @@ def deck(bench, netlist, select):
         text = Path(bench).read_text()
     except OSError as error:
         raise CapsimError(f"{bench}: cannot read the bench ({error.strerror})") from None
-    targets = {f"{CELL}.spice": Path(netlist).resolve(), "select.spice": Path(select).resolve()}
-    found = set()
-
-    def point(match):
-        name = Path(match.group(2)).name
-        if name not in targets:
-            return match.group(0)
-        found.add(name)
-        return f"{match.group(1)}{targets[name]}"
-
-    text = re.sub(r"^(\s*\.include\s+)(\S+)\s*$", point, text, flags=re.MULTILINE | re.IGNORECASE)
-    missing = sorted(set(targets) - found)
-    if missing:
-        raise CapsimError(f"{bench}: no .include of {', '.join(missing)}")
-    return text
+    targets = {f"{CELL}.spice": netlist, "select.spice": select}
+    try:
+        return spice.point_includes(text, targets, bench)
+    except spice.SpiceError as error:
+        raise CapsimError(str(error)) from None
 
 
 def measured(result, name):

@@ -393,12 +393,7 @@ def solve_current(model, spec, array, l1, gm_id1, guard_conditions):
             devices = build_devices(model, id1, icas, BOOSTER_LEAST_A, l1, gm_id1)
             levels = levels_for(model, spec, devices)
             design = Design(id1, icas, BOOSTER_LEAST_A, l1, gm_id1, devices, levels, array, c_sum, plan)
-            worst = 0.0
-            for condition in guard_conditions:
-                figures = settle(design, model, spec, condition)
-                available = (plan["t_amp"] - figures["t_slew"]) * (1 - SWITCH_SHARE) / math.log(1 / plan["eps"])
-                worst = max(worst, figures["tau"] / available)
-            return worst
+            return short_of(model, spec, design, guard_conditions)
         except OtaError:
             return math.inf
 
@@ -424,7 +419,7 @@ def solve_current(model, spec, array, l1, gm_id1, guard_conditions):
 
 
 def finish(model, spec, array, id1, l1, gm_id1):
-    """The full design at ID1: boosters sized for speed, then every condition evaluated."""
+    """The design at ID1 with its boosters sized for speed."""
     plan = budget(spec)
     icas = CAS_RATIO * id1
     ib = BOOSTER_LEAST_A
@@ -433,7 +428,6 @@ def finish(model, spec, array, id1, l1, gm_id1):
         levels = levels_for(model, spec, devices)
         design = Design(id1, icas, ib, l1, gm_id1, devices, levels, array, array.summing_ff(), plan)
         typical = settle(design, model, spec, Condition("tt", 27, spec.vdd))
-        half = typical["half"]
         target = BOOSTER_SPEED * typical["omega_c"]
         needed = ib * target / typical["booster_ugf"]
         if abs(needed / ib - 1) < 0.02 or needed < BOOSTER_LEAST_A and ib == BOOSTER_LEAST_A:

@@ -168,20 +168,10 @@ def compare(corner, predicted, ac, step):
 # Decks
 
 def point_includes(text, targets, bench):
-    found = set()
-
-    def point(match):
-        name = Path(match.group(2)).name
-        if name not in targets:
-            return match.group(0)
-        found.add(name)
-        return f"{match.group(1)}{Path(targets[name]).resolve()}"
-
-    text = re.sub(r"^(\s*\.include\s+)(\S+)\s*$", point, text, flags=re.MULTILINE | re.IGNORECASE)
-    missing = sorted(set(targets) - found)
-    if missing:
-        raise OtasimError(f"{bench}: no .include of {', '.join(missing)}")
-    return text
+    try:
+        return spice.point_includes(text, targets, bench)
+    except spice.SpiceError as error:
+        raise OtasimError(str(error)) from None
 
 
 def replace_line(text, pattern, line, bench):

@@ -96,6 +96,25 @@ def run(deck, folder, name="deck.spice", kit=None, ngspice="ngspice"):
     return Result(folder, output, measures, cpu_seconds)
 
 
+def point_includes(text, targets, where):
+    """The deck with each .include of a file named in targets (by file name) pointed at that
+    target; a target the deck does not include raises SpiceError."""
+    found = set()
+
+    def point(match):
+        name = Path(match.group(2)).name
+        if name not in targets:
+            return match.group(0)
+        found.add(name)
+        return f"{match.group(1)}{Path(targets[name]).resolve()}"
+
+    text = re.sub(r"^(\s*\.include\s+)(\S+)\s*$", point, text, flags=re.MULTILINE | re.IGNORECASE)
+    missing = sorted(set(targets) - found)
+    if missing:
+        raise SpiceError(f"{where}: no .include of {', '.join(missing)}")
+    return text
+
+
 def tail(output, lines=15):
     return "\n".join(output.splitlines()[-lines:])
 

@@ -46,7 +46,7 @@ def op_deck(kit, device, l_um, gate, drain, source, bulk):
         f"xm1 d g s b {device} w={gmid.WIDTH_UM:g}u l={l_um:g}u ng=1",
         ".control",
         "op",
-        f"let id_op = abs(i(vd))",
+        "let id_op = abs(i(vd))",
         *[f"let {key}_op = {name}[{key}]" for key in ("gm", "gds", "gmb", "vth", "vdss")],
         "print id_op gm_op gds_op gmb_op vth_op vdss_op",
         "alter vg ac=1",

@@ -4,7 +4,7 @@ import json
 from pathlib import Path
 
 from ..kit import Kit
-from .mim import Canvas, mim, via_positions
+from .mim import Canvas, mim
 
 CELL = "caparray"
 
