@@ -130,30 +130,34 @@ def test_missing_prediction_file_fails(tmp_path):
         otasim.check(("tt",), predicted=tmp_path / "none.json", folder=tmp_path / "run")
 
 
-# One run of both benches at tt
+# Both benches at the five process corners
 
 @pytest.fixture(scope="module")
-def typical(tmp_path_factory, kit):
-    print("running ota_ac and ota_step at tt")
-    report = otasim.check(("tt",), folder=tmp_path_factory.mktemp("otasim"))
+def corners(tmp_path_factory, kit):
+    print("running ota_ac and ota_step at " + ", ".join(otasim.CORNERS))
+    report = otasim.check(otasim.CORNERS, folder=tmp_path_factory.mktemp("otasim"))
     for line in report.lines():
         print(line)
     assert not report.problems, report.problems
-    return {row.figure: row for row in report.rows}
+    return {(row.corner, row.figure): row for row in report.rows}
 
 
+UGF_MISS = pytest.mark.xfail(strict=True, reason=(
+    "listed miss: the unity-gain crossing lies 32 to 33 % below the predicted GBW at every corner "
+    "(tt 408.5 against 605.2 MHz), while the gain-bandwidth product at 10 MHz agrees within 8 to "
+    "11 %; the doublet of the boosted cascodes between 200 and 700 MHz pulls the crossing down, "
+    "which ota.predict's gm1 / (2 pi CL,eff) leaves out"))
+
+
+@pytest.mark.parametrize("corner", otasim.CORNERS)
 @pytest.mark.parametrize("figure", [
     "gm1_ms",
     "gbw_mhz",
-    pytest.param("ugf_mhz", marks=pytest.mark.xfail(strict=True, reason=(
-        "listed miss: tt unity-gain frequency 408.5 MHz against the predicted GBW of 605.2 MHz "
-        "(-32.5 %); the gain-bandwidth product at 10 MHz is 548.6 MHz (-9.4 %), and the doublet "
-        "of the boosted cascodes between 200 and 700 MHz pulls the crossing down, which "
-        "ota.predict's gm1 / (2 pi CL,eff) leaves out"))),
+    pytest.param("ugf_mhz", marks=UGF_MISS),
     "t_settle_ns",
 ])
-def test_typical_corner(typical, figure):
-    row = typical[figure]
-    print(f"{figure}: predicted {row.predicted:.4g}, simulated {row.simulated:.4g}, "
+def test_prediction_at_each_corner(corners, corner, figure):
+    row = corners[corner, figure]
+    print(f"{corner} {figure}: predicted {row.predicted:.4g}, simulated {row.simulated:.4g}, "
           f"{100 * row.error:+.1f} %")
     assert row.passed()
