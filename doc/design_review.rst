@@ -149,7 +149,10 @@ Cases of the second review
      - The spec file fixes the load at 0.5 pF on each output, ``spec.py`` requires the key, and
        ``params.spice`` passes it to the benches as ``cload``. Every sizing and every bench of
        rows 1 to 5 must use that value, and the datasheet must state it as their condition. The
-       ADC's own sampling capacitance is still to be confirmed by the user.
+       OTA testbench ``benches/ota_step.spice`` at tt with 1 pF on each output in place of
+       0.5 pF settles to 0.1 % in 22.8 ns of the 24 ns amplify phase (0.072 % left at its end,
+       against 14.1 ns and 0.0005 % at 0.5 pF), so the margin is gone before corners and
+       switches. The ADC's own sampling capacitance is still to be confirmed by the user.
      - ``tests/test_spec.py`` (a missing key fails); ``incgm:condition:load``.
    * - 2
      - A constant-gm loop also rests at zero current. Runs that start from the operating point

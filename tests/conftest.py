@@ -27,3 +27,13 @@ def kit():
 def spec():
     from incgm import spec as spec_module
     return spec_module.load(ROOT / "specs/pga1db.toml")
+
+
+@pytest.fixture(scope="session")
+def tables():
+    """The tables `make tables` built; the tests that size or compare need all of them."""
+    from incgm import gmid
+    folder = ROOT / "build/gmid"
+    if not (folder / "tables.json").is_file():
+        pytest.fail("build/gmid has no tables: run `make tables` first")
+    return gmid.Tables(folder)

@@ -447,11 +447,8 @@ def test_raw_file_without_data_fails(tmp_path):
 
 
 @pytest.fixture(scope="module")
-def built(root):
-    folder = root / "build/gmid"
-    if not (folder / "tables.json").is_file():
-        pytest.fail("build/gmid has no tables: run `make tables` first")
-    return gmid.Tables(folder)
+def built(tables):
+    return tables
 
 
 def off_grid(tmp_path, built, kit, device, l_um):

@@ -9,14 +9,6 @@ from incgm import gmid, ota
 
 
 @pytest.fixture(scope="module")
-def tables(root):
-    folder = root / "build/gmid"
-    if not (folder / "tables.json").is_file():
-        pytest.fail("build/gmid has no tables: run `make tables` first")
-    return gmid.Tables(folder)
-
-
-@pytest.fixture(scope="module")
 def design(spec, kit, tables):
     sized = ota.size(spec, kit, tables)
     print(f"ID1 {sized.id1 * 1e6:.1f} uA, L1 {sized.l1} um, gm/ID {sized.gm_id1:g}, "
