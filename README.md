@@ -1,10 +1,10 @@
 # incgm
 
 incgm sizes, draws and hands off a digitally programmed, fully differential switched-capacitor
-gain stage and its bias on IHP SG13G2 (1.2 V devices). It reads a spec file, sizes the
-capacitor-segment array (and, in later releases, the folded-cascode OTA with SC CMFB and the
-constant-gm bias), writes the xschem parameter include, draws the layout with klayout.db and
-hands the block to `signoff`. The first release is one stage with 1 dB steps and 4 gain bits
+gain stage and its bias on IHP SG13G2 (1.2 V devices). It reads a spec file, builds its own
+gm/ID tables from ngspice, sizes the capacitor-segment array together with the gain-boosted
+folded-cascode OTA and its SC CMFB (the constant-gm bias comes in a later release), writes the
+xschem parameter include, draws the layout with klayout.db and hands the block to `signoff`. The first release is one stage with 1 dB steps and 4 gain bits
 (0 to 15 dB) at 20 MS/s, described by `specs/pga1db.toml`.
 
 ## Requirements
@@ -36,7 +36,8 @@ all of the above from a clean clone.
 
 A few more targets check the design against ngspice outside the chain: `make check-caps`
 compares the array's netlist with the sizing, and `make check-ota` compares the OTA's gm, GBW
-and settling time with the sizing's predictions at the five process corners.
+and settling time with the sizing's predictions at the five process corners. It exits 1 while
+the OTA's unity-gain crossing misses its prediction, a miss that `signoff/pending` lists.
 
 ## Files
 
