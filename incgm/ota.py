@@ -1,7 +1,7 @@
 # Folded-cascode OTA with gain-boosted cascodes and SC CMFB
 
 import math
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, replace
 
 from scipy.optimize import brentq
 
@@ -77,10 +77,6 @@ class Device:
     ng: int
     current: float          # design current, A
 
-    @property
-    def table_kind(self):
-        return self.kind
-
 
 @dataclass(frozen=True)
 class Condition:
@@ -111,10 +107,13 @@ class Design:
     devices: dict
     levels: Levels
     array: object
-    c_sum_ff: float
     budget: dict
     worst: Condition = None
-    evaluations: dict = field(default_factory=dict)
+    model: object = None
+
+    @property
+    def c_sum_ff(self):
+        return self.array.summing_ff()
 
     @property
     def currents(self):
@@ -157,10 +156,9 @@ class Model:
     def table(self, kind, condition):
         return self.tables.get(kind, condition.corner, int(condition.temp))
 
-    def vgs_for(self, device, condition, vds, vsb=0.0, current=None):
+    def vgs_for(self, device, condition, vds, vsb=0.0):
         """|VGS| at which the device carries its current at this condition."""
-        density = (device.current if current is None else current) / device.w_um
-        return self._per_width(device, density, condition, vds, vsb)["vgs"]
+        return self._per_width(device, device.current / device.w_um, condition, vds, vsb)["vgs"]
 
     def _per_width(self, device, density, condition, vds, vsb):
         vds = min(max(vds, 0.0), 1.2)
@@ -355,8 +353,7 @@ def noise(design, spec, figures, half):
 def budget(spec):
     t_amp = (0.5 / (spec.fs_mhz * 1e6)) - spec.nonoverlap_ns * 1e-9
     eps = spec.settling_pct / 100 * EPS_SHARE
-    return {"t_amp": t_amp, "eps": eps, "tau_total": t_amp / math.log(1 / eps),
-            "tau_amp": t_amp * (1 - SWITCH_SHARE) / math.log(1 / eps)}
+    return {"t_amp": t_amp, "eps": eps}
 
 
 def levels_for(model, spec, devices):
@@ -384,7 +381,6 @@ def settle(design, model, spec, condition):
 def solve_current(model, spec, array, l1, gm_id1, guard_conditions):
     """Least ID1 at which every guard condition settles within the budget, or None."""
     plan = budget(spec)
-    c_sum = array.summing_ff()
 
     def short(id1):
         """How far the worst guard condition's time constant overruns its share (above 1 fails)."""
@@ -392,7 +388,7 @@ def solve_current(model, spec, array, l1, gm_id1, guard_conditions):
         try:
             devices = build_devices(model, id1, icas, BOOSTER_LEAST_A, l1, gm_id1)
             levels = levels_for(model, spec, devices)
-            design = Design(id1, icas, BOOSTER_LEAST_A, l1, gm_id1, devices, levels, array, c_sum, plan)
+            design = Design(id1, icas, BOOSTER_LEAST_A, l1, gm_id1, devices, levels, array, plan)
             return short_of(model, spec, design, guard_conditions)
         except OtaError:
             return math.inf
@@ -426,7 +422,7 @@ def finish(model, spec, array, id1, l1, gm_id1):
     for _ in range(4):
         devices = build_devices(model, id1, icas, ib, l1, gm_id1)
         levels = levels_for(model, spec, devices)
-        design = Design(id1, icas, ib, l1, gm_id1, devices, levels, array, array.summing_ff(), plan)
+        design = Design(id1, icas, ib, l1, gm_id1, devices, levels, array, plan)
         typical = settle(design, model, spec, Condition("tt", 27, spec.vdd))
         target = BOOSTER_SPEED * typical["omega_c"]
         needed = ib * target / typical["booster_ugf"]
