@@ -18,15 +18,19 @@ def array(spec, kit):
 
 
 def test_totals_recomputed(array):
-    a = 10 ** (1 / 20)
-    separate = sum(a ** k for k in range(16))
-    combined = 1 + sum(a ** (k - 1) * (a - 1) for k in range(1, 16))
-    print(f"separate capacitors {separate:.3f} C0, combined segments {combined:.4f} C0")
-    assert separate == pytest.approx((a ** 16 - 1) / (a - 1))
-    assert combined == pytest.approx(a ** 15)
-    assert round(separate, 1) == 43.5 and round(combined, 2) == 5.62
-    targets = sum(s.target_ff for s in array.segments)
-    assert targets == pytest.approx(combined * array.c0_ff, rel=1e-12)
+    # 1 dB: a = 10^(1/20) = 1.122018, a^15 = 10^0.75 = 5.62341, a^16 = 10^0.8 = 6.30957
+    # Separate capacitors per gain: (1 + a + ... + a^15) C0 = (6.30957 - 1) / 0.122018 C0 = 43.5145 C0
+    # Combined segments: C0 + (a - 1)(1 + a + ... + a^14) C0 = C0 + (a^15 - 1) C0 = 5.62341 C0
+    # At C0 = 50 fF: 2175.73 fF separate, 281.171 fF combined
+    separate = sum(array.sampled_ff(code, drawn=False) for code in range(16))
+    combined = sum(s.target_ff for s in array.segments)
+    print(f"separate capacitors {separate:.2f} fF, combined segments {combined:.3f} fF at C0 = {array.c0_ff:g} fF")
+    assert array.c0_ff == 50.0
+    assert array.step_ratio == pytest.approx(1.122018, abs=1e-6)
+    assert separate == pytest.approx(2175.73, rel=1e-5)
+    assert combined == pytest.approx(281.171, rel=1e-5)
+    assert array.sampled_ff(15, drawn=False) == pytest.approx(281.171, rel=1e-5)
+    assert round(separate / array.c0_ff, 1) == 43.5 and round(combined / array.c0_ff, 2) == 5.62
 
 
 def test_codes_are_powers_of_the_step(array):
@@ -40,8 +44,13 @@ def test_shortest_length_on_two_grids():
     # 0.5 dL / L < 0.1 % gives L > 500 dL: 25 um at dL = 0.05 um, 2.5 um on the kit's grid
     assert caps.shortest_length(0.05) == pytest.approx(25.05)
     assert caps.shortest_length(0.005) == pytest.approx(2.505)
-    assert 0.5 * 0.005 / 2.5 == pytest.approx(caps.MATCH_LIMIT)
-    assert 0.5 * 0.005 / 2.505 < caps.MATCH_LIMIT
+    # 501 grid steps give 0.5 / 501 = 0.0998 %, below the limit; 500 steps give 0.1 %, not below
+    for grid in (0.05, 0.005):
+        steps = caps.shortest_length(grid) / grid
+        print(f"grid {grid} um: shortest {caps.shortest_length(grid)} um, {steps:.3f} steps")
+        assert steps == pytest.approx(501, abs=1e-6)
+    assert 0.5 / 501 < caps.MATCH_LIMIT
+    assert not 0.5 / 500 < caps.MATCH_LIMIT
 
 
 def test_every_segment_on_the_grid_and_within_the_match_limit(array, kit):

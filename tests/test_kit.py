@@ -1,6 +1,9 @@
 # Kit rules and the ring gap
 
+import json
+import os
 import shutil
+from pathlib import Path
 
 import pytest
 
@@ -24,9 +27,27 @@ def test_ring_gap_at_the_plan_width(kit):
     assert geometry.ring_gap_metal5 == pytest.approx(1.89)
     assert geometry.ring_gap_topmetal1 == pytest.approx(2.40)
     assert geometry.ring_gap == pytest.approx(2.40)
-    # Without the TopVia2 landing the strap is 1.64 um and the gap 2.14 um, as in the design review
-    assert 2 * (1.64 - 1.14) / 2 + 1.64 == pytest.approx(2.14)
-    assert kit.mim_geometry(1.4).ring_gap == pytest.approx(2.14)
+    # The review's 2.14 um came from a 1.64 um strap, which overhangs a 1.14 um MIM by 0.25 um.
+    # The TopVia2 landing (0.9 um via, 0.5 um enclosure) widens the strap to 1.9 um, so the same
+    # 0.25 um overhang comes at W = 1.4 um: twice 0.25 um plus 1.64 um is 2.14 um, above 1.89 um.
+    wide = kit.mim_geometry(1.4)
+    print(wide)
+    assert wide.strap == pytest.approx(1.9)
+    assert wide.overhang == pytest.approx(0.25)
+    assert wide.ring_gap_metal5 == pytest.approx(1.89)
+    assert wide.ring_gap_topmetal1 == pytest.approx(2.14)
+    assert wide.ring_gap == pytest.approx(2.14)
+
+
+def test_rule_values_behind_the_ring_gap(kit):
+    # Read the rule file apart from Kit.rule, for the values the worked gaps above use
+    path = Path(os.environ["PDK_ROOT"]) / kit.name / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+    rules = json.loads(path.read_text())["drc_rules"]
+    expected = {"Mim_a": 1.14, "Mim_b": 0.6, "Mim_c": 0.6, "Mn_e": 0.24, "TM1_a": 1.64, "TM1_b": 1.64,
+                "TV1_a": 0.42, "TV1_d": 0.42, "TV2_a": 0.9, "TV2_c": 0.5, "Vn_a": 0.19, "Vn_c1": 0.05}
+    for key, value in expected.items():
+        print(f"{key} {rules[key]} um")
+        assert rules[key] == pytest.approx(value, abs=1e-9), key
 
 
 def test_width_just_below_mim_a_fails(kit):

@@ -4,6 +4,7 @@ import json
 from pathlib import Path
 
 from ..kit import Kit
+from .floorplan import plan, require
 from .mim import Canvas, mim
 
 CELL = "caparray"
@@ -21,6 +22,8 @@ def bottom_net(name):
 def draw(caps, kit=None):
     kit = kit or Kit()
     rule = kit.rule
+    require(caps, ("tap_um",))
+    place = plan(caps, kit)
     canvas = Canvas(kit, CELL)
 
     width = caps["width_um"]
@@ -33,30 +36,25 @@ def draw(caps, kit=None):
     lengths = [caps["segments"][name]["length_um"] for name in names]
     enclosure = rule("Mim_c")
     overhang = (strap - width) / 2
-
-    # Column grid: side dummy, gap, segment, gap, side dummy
-    pitch = 2 * (width + gap)
-    side_x = [j * pitch for j in range(len(names) + 1)]
-    segment_top = height - end - gap
-    pin_bottom = -enclosure - 1.0
+    side_x = place.side_x
+    segment_top = place.segment_top
 
     # Side dummies, each tied plate to plate above the array
-    tie = 2.5
+    via = rule("TV1_a")
+    via_bottom, via_top = place.tie_via
     for x in side_x:
         mim(canvas, x, 0.0, width, height, strap)
-        canvas.box("Metal5", x - enclosure, height, x + width + enclosure, height + tie)
-        canvas.box("TopMetal1", x - overhang, height, x + width + overhang, height + tie)
-        via = rule("TV1_a")
+        canvas.box("Metal5", x - enclosure, height, x + width + enclosure, place.tie_top)
+        canvas.box("TopMetal1", x - overhang, height, x + width + overhang, place.tie_top)
         centre = x + width / 2
-        canvas.box("TopVia1", centre - via / 2, height + tie - rule("TV1_d") - via,
-                   centre + via / 2, height + tie - rule("TV1_d"))
-    canvas.pin("TopMetal1", side_x[0] - overhang, height, side_x[0] + width + overhang, height + tie, "VSS")
+        canvas.box("TopVia1", centre - via / 2, via_bottom, centre + via / 2, via_top)
+    canvas.pin("TopMetal1", side_x[0] - overhang, height, side_x[0] + width + overhang, place.tie_top, "VSS")
 
     # Segments with their end dummies
-    via2, enclose2 = rule("TV2_a"), rule("TV2_c")
-    bus_centre = segment_top - enclose2 - via2 / 2
+    via2 = rule("TV2_a")
+    bus_centre = place.bus_centre
     for column, (name, length) in enumerate(zip(names, lengths)):
-        left = side_x[column] + width + gap
+        left = place.segment_x[column]
         bottom = segment_top - length
         mim(canvas, left, bottom, width, length, strap, tap=tap)
 
@@ -73,12 +71,11 @@ def draw(caps, kit=None):
         canvas.box("TopVia2", centre - via2 / 2, bus_centre - via2 / 2, centre + via2 / 2, bus_centre + via2 / 2)
 
         # Bottom plate down to its pin on Metal4
-        via_top = bottom - kit.magic_rules["Mim_i"]
-        canvas.pin("Metal4", left - enclosure, pin_bottom, left + width + enclosure,
-                   via_top + rule("Vn_c1"), bottom_net(name))
+        canvas.pin("Metal4", left - enclosure, place.pin_bottom, left + width + enclosure,
+                   place.pin_top[column], bottom_net(name))
 
     # Summing-node bus on TopMetal2
-    half = rule("TM2_a") / 2
+    half = place.bus_half
     canvas.pin("TopMetal2", side_x[0], bus_centre - half, side_x[-1] + width, bus_centre + half, "sum")
     return canvas
 
