@@ -194,6 +194,70 @@ VDS from 0 to 1.2 V in 25 mV steps at VSB of 0 to 0.6 V in 0.1 V steps and 0.8 a
 
 On 2 cores the build takes under 1.5 minutes of the hour.
 
+Raw-file reader
+---------------
+
+The table build reads every raw file of its decks before it converts them, 135 files of
+2401 points and 264 vectors (5.1 MB) each. Both incgm's own reader (``read_raw`` in
+``incgm/spice.py``) and spicelib's ``RawRead`` read these files, and they give the same arrays,
+bit for bit, for every vector of the nine raw files of one deck. The table build keeps incgm's
+reader, which is the faster.
+
+To write one deck's raw files and keep them, run:
+
+.. code-block:: sh
+
+   build/venv/bin/python -m incgm tables --out build/rawread --corners tt --temps 27 --keep-raw
+
+To compare the arrays of the two readers, run:
+
+.. code-block:: sh
+
+   build/venv/bin/python -c "
+   import glob, numpy; from incgm import spice; from spicelib import RawRead
+   for path in sorted(glob.glob('build/rawread/runs/tt_27/sweep*.raw')):
+       own, other = spice.read_raw(path), RawRead(path, '*', 'ngspice', verbose=False)
+       names = other.get_trace_names()
+       print(path, len(names), 'vectors', sum(numpy.array_equal(own[name], other.get_wave(name)) for name in names), 'equal')
+   "
+
+It prints 264 vectors and 264 equal for each of the nine files.
+
+The figures below are the CPU time (``timeit -p``) to read ``build/rawread/runs/tt_27/sweep0.raw``
+and take every vector as an array, from three runs of each command on this machine. Each run
+prints the best of its repetitions. ``RawRead`` reads the file in one pass when it is given
+``'*'`` as the traces to read, and one trace at a time otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50 20
+
+   * - reader
+     - command
+     - ms per file
+   * - incgm
+     - ``build/venv/bin/python -m timeit -p -n 50 -r 10 -s "from incgm import spice"
+       "raw = spice.read_raw('build/rawread/runs/tt_27/sweep0.raw'); [raw[name] for name in
+       raw.names]"``
+     - 1.27, 1.62, 1.79
+   * - spicelib, one pass
+     - ``build/venv/bin/python -m timeit -p -n 50 -r 10 -s "from spicelib import RawRead"
+       "raw = RawRead('build/rawread/runs/tt_27/sweep0.raw', '*', 'ngspice', verbose=False);
+       [raw.get_wave(name) for name in raw.get_trace_names()]"``
+     - 3.84, 4.39, 4.26
+   * - spicelib, trace by trace
+     - ``build/venv/bin/python -m timeit -p -n 1 -r 5 -s "from spicelib import RawRead"
+       "raw = RawRead('build/rawread/runs/tt_27/sweep0.raw', verbose=False);
+       [raw.get_wave(name) for name in raw.get_trace_names()]"``
+     - 940, 870, 882
+
+incgm's reader takes about 0.2 CPU-s of the 23.4 CPU-s that a table build spends converting
+its raw files, and spicelib's would take about 0.6 CPU-s in one pass. Because the benches read
+their figures from ngspice's printed output and the tables keep incgm's reader, nothing in the
+project imports spicelib, so it is no longer among the pinned packages. The figures above were
+taken with spicelib 1.6.4 installed in the project's venv, and the commands that use it need
+spicelib installed first (``build/venv/bin/pip install spicelib==1.6.4``).
+
 Benches
 -------
 
