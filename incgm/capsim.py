@@ -3,13 +3,12 @@
 import argparse
 import json
 import math
-import resource
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 from types import SimpleNamespace
 
-from . import caps, emit, kit, spec, spice
+from . import caps, compare, emit, kit, spec, spice
 from .netlist import spice_number
 
 LIMIT = 1e-3
@@ -19,53 +18,6 @@ MODEL = "cap_cmim"
 
 class CapsimError(Exception):
     pass
-
-
-@dataclass(frozen=True)
-class Row:
-    name: str
-    measured_ff: float
-    predicted_ff: float
-
-    @property
-    def error(self):
-        return (self.measured_ff - self.predicted_ff) / self.predicted_ff
-
-
-@dataclass
-class Report:
-    rows: list
-    problems: list = field(default_factory=list)
-    limit: float = LIMIT
-    cpu_seconds: float = 0.0
-
-    @property
-    def worst(self):
-        return worst(self.rows)
-
-    @property
-    def passed(self):
-        return (bool(self.rows) and not self.problems
-                and all(abs(row.error) <= self.limit for row in self.rows))
-
-    def lines(self):
-        out = [f"{'figure':<16} {'measured fF':>12} {'drawn fF':>12} {'error %':>9}"]
-        for row in self.rows:
-            flag = "" if abs(row.error) <= self.limit else "  FAIL"
-            out.append(f"{row.name:<16} {row.measured_ff:12.4f} {row.predicted_ff:12.4f} "
-                       f"{100 * row.error:+9.4f}{flag}")
-        out += [f"netlist: {problem}" for problem in self.problems]
-        if self.rows:
-            row = self.worst
-            out.append(f"worst: {row.name} {100 * row.error:+.2e} % (limit {100 * self.limit:g} %)")
-        out.append(f"ngspice CPU time: {self.cpu_seconds:.2f} s")
-        return out
-
-
-def worst(rows):
-    if not rows:
-        raise CapsimError("no capacitances to compare")
-    return max(rows, key=lambda row: abs(row.error))
 
 
 # Netlist text
@@ -198,36 +150,36 @@ def measured(result, name):
     return value * 1e15
 
 
-def simulate(array, netlist, words, bench, folder, source="words.txt"):
+def simulate(array, netlist, words, bench, folder, source="words.txt", limit=LIMIT):
     """Run the bench once; return the rows and the CPU seconds ngspice took."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     select = folder / "select.spice"
     table = SimpleNamespace(words=words)
     select.write_text(emit.select_spice(table, f"python -m incgm.capsim --words {source}"))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         result = spice.run(deck(bench, netlist, select), folder, name="caparray_cap.spice")
     except spice.SpiceError as error:
         raise CapsimError(str(error)) from None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
     rows = []
     for code in range(len(array.words)):
-        rows.append(Row(f"sampled_{code}", measured(result, f"sampled_{code}"),
-                        array.sampled_ff(code)))
+        rows.append(row(f"sampled_{code}", measured(result, f"sampled_{code}"), array.sampled_ff(code), limit))
     for code in range(len(array.words)):
-        rows.append(Row(f"feedback_{code}", measured(result, f"feedback_{code}"),
-                        array.feedback.drawn_ff))
+        rows.append(row(f"feedback_{code}", measured(result, f"feedback_{code}"), array.feedback.drawn_ff, limit))
     for code in range(len(array.words)):
-        rows.append(Row(f"total_{code}", measured(result, f"total_{code}"), array.summing_ff()))
+        rows.append(row(f"total_{code}", measured(result, f"total_{code}"), array.summing_ff(), limit))
 
     # Compare the codes with each other: Cf and the total must not move with the code
     for kind in ("feedback", "total"):
-        values = [row.measured_ff for row in rows if row.name.startswith(kind + "_")]
-        rows.append(Row(f"{kind}_spread", max(values), min(values)))
-    return rows, cpu
+        values = [entry.simulated for entry in rows if entry.figure.startswith(kind + "_")]
+        rows.append(row(f"{kind}_spread", max(values), min(values), limit))
+    return rows, result.cpu_seconds
+
+
+def row(name, measured_ff, predicted_ff, limit=LIMIT):
+    """A capacitance in fF against its drawn value."""
+    return compare.Row(CELL, name, measured_ff, predicted=predicted_ff, limit=limit)
 
 
 def sized_c0(params):
@@ -252,8 +204,8 @@ def check(netlist="netlist/caparray.spice", words="design/pga1db/words.txt",
     if len(table) != len(array.words):
         raise CapsimError(f"{words}: {len(table)} codes, the array has {len(array.words)}")
 
-    rows, cpu = simulate(array, netlist, table, bench, folder, words)
-    return Report(rows, problems, limit, cpu)
+    rows, cpu = simulate(array, netlist, table, bench, folder, words, limit)
+    return compare.Report(rows, problems, cpu_seconds={CELL: cpu})
 
 
 def main(argv=None):
@@ -272,10 +224,7 @@ def main(argv=None):
     except (CapsimError, spec.SpecError, kit.KitError, caps.CapsError) as error:
         print(f"capsim: {error}", file=sys.stderr)
         return 2
-    for line in report.lines():
-        print(line)
-    print(f"capsim {CELL}: {'PASS' if report.passed else 'FAIL'}")
-    return 0 if report.passed else 1
+    return compare.verdict(report, f"capsim {CELL}")
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@
 import argparse
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 from . import caps, emit, gmid, kit, netlist, ota, spec
 
@@ -14,11 +15,14 @@ def command_size(args):
     design = ota.size(given, chip, gmid.Tables(args.tables))
     command = f"incgm size {args.spec}"
     folder = Path(args.out or f"design/{given.name}")
-    emit.write_all(folder, emit.size_outputs(design.array, given, command, design, chip))
+    emit.write_all(folder, emit.size_outputs(design.array, given, command, design))
+    drawn, where = ota.most_current(design, given)
     print(f"incgm size: C0 = {design.array.c0_ff:.2f} fF, W = {design.array.width_um} um, "
           f"ring gap {design.array.ring_gap_um} um; OTA ID1 = {design.id1 * 1e6:.1f} uA at "
-          f"L = {design.l1} um, gm/ID {design.gm_id1:g}, {design.supply_current * 1e6:.0f} uA in all; "
-          f"worst settling at {design.worst.label}; wrote {folder}/")
+          f"L = {design.l1} um, gm/ID {design.gm_id1:g}, {design.supply_current * 1e6:.0f} uA at tt, 27 C "
+          f"and {drawn * 1e6:.0f} uA at {where.label}; worst settling at {design.worst.label}; wrote {folder}/")
+    for text in design.shortfalls:
+        print(f"incgm size: short of the booster offset guard: {text}")
     return 0
 
 
@@ -44,6 +48,14 @@ def command_netlist(args):
     return 0
 
 
+def command_select(args):
+    words = emit.read_words(args.words)
+    out = Path(args.out)
+    emit.write_all(out.parent, {out.name: emit.select_spice(SimpleNamespace(words=words), args.command)})
+    print(f"incgm select: {len(words)} codes of {len(words[0])} selects from {args.words}; wrote {out}")
+    return 0
+
+
 def command_tables(args):
     grid = gmid.Grid(lengths_um=tuple(args.lengths), vgs_step=args.vgs_step, vds_step=args.vds_step,
                      vsb=tuple(args.vsb))
@@ -52,7 +64,7 @@ def command_tables(args):
     print(f"incgm tables: {decks} deck{'s' if decks != 1 else ''} of {grid.points} points each, "
           f"{len(args.lengths)} lengths, devices {' '.join(args.devices)}")
     summary = gmid.build(args.out, args.corners, args.temps, grid, tuple(args.devices), command,
-                         width=args.jobs, runs=args.runs)
+                         width=args.jobs, runs=args.runs, keep_raw=args.keep_raw)
     for deck in summary.decks:
         print(f"  {deck['corner']} {deck['temp']:>4} C: {deck['cpu_seconds']:.1f} CPU-s")
     print(f"incgm tables: wrote {len(summary.files)} tables to {args.out}/ in {summary.wall_seconds:.1f} s "
@@ -97,6 +109,12 @@ def main(argv=None):
     net.add_argument("--command", default="make netlist")
     net.set_defaults(run=command_netlist)
 
+    select = sub.add_parser("select", help="selection sources from the selection words")
+    select.add_argument("words")
+    select.add_argument("out")
+    select.add_argument("--command", default="make select")
+    select.set_defaults(run=command_select)
+
     tables = sub.add_parser("tables", help="gm/ID tables from ngspice DC sweeps of the kit's devices")
     tables.add_argument("--out", default="build/gmid")
     tables.add_argument("--corners", nargs="+", default=list(gmid.CORNERS))
@@ -108,6 +126,7 @@ def main(argv=None):
     tables.add_argument("--vsb", nargs="+", type=float, default=list(gmid.Grid.vsb), metavar="V")
     tables.add_argument("--runs", help="folder for the decks and their logs (default OUT/runs)")
     tables.add_argument("--jobs", type=int, help="ngspice runs at once (at most the cores)")
+    tables.add_argument("--keep-raw", action="store_true", help="keep the raw files beside the decks")
     tables.add_argument("--plots", action="store_true", help="also write the gm/ID plots")
     tables.set_defaults(run=command_tables)
 

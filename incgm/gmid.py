@@ -1,5 +1,6 @@
 # gm/ID tables
 
+import bisect
 import json
 import math
 import os
@@ -32,6 +33,7 @@ LENGTHS_UM = (0.13, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 4.0)
 
 # A deck never sweeps more points than this (every VSB step counted)
 MAX_POINTS = 200_000
+CURVES_KEPT = 20_000      # curves cached per table before the cache starts again
 
 # PSP operating-point names behind each stored quantity
 SAVED = ("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "vth", "vdss",
@@ -121,6 +123,8 @@ class Table:
                 raise GmidError(f"{self.source}: axis {name} does not rise")
             self.axes[name] = axis
         shape = tuple(len(self.axes[name]) for name in AXES)
+        self.points = {name: axis.tolist() for name, axis in self.axes.items()}
+        self.curves = {}
 
         self.data = {}
         for name in QUANTITIES:
@@ -194,14 +198,23 @@ class Table:
                             f"({axis[0]:g} to {axis[-1]:g})")
         if len(axis) == 1:
             return 0, 0.0
-        index = int(numpy.clip(numpy.searchsorted(axis, value, side="right") - 1, 0, len(axis) - 2))
-        weight = (value - axis[index]) / (axis[index + 1] - axis[index])
-        return index, float(numpy.clip(weight, 0.0, 1.0))
+        index = min(max(bisect.bisect_right(self.points[name], value) - 1, 0), len(axis) - 2)
+        low, high = self.points[name][index], self.points[name][index + 1]
+        return index, min(max((value - low) / (high - low), 0.0), 1.0)
 
     def curve(self, quantity, l, vds, vsb=0.0):
         """One stored quantity against the VGS axis at one L, VDS and VSB."""
         if quantity not in QUANTITIES:
             raise GmidError(f"unknown quantity {quantity!r}; the table holds {', '.join(QUANTITIES)}")
+        key = (quantity, float(l), float(vds), float(vsb))
+        if key in self.curves:
+            return self.curves[key]
+        if len(self.curves) > CURVES_KEPT:
+            self.curves.clear()
+        self.curves[key] = self._curve(quantity, l, vds, vsb)
+        return self.curves[key]
+
+    def _curve(self, quantity, l, vds, vsb):
         length = self._place("l_um", l)
         (drain, drain_weight), (bulk, bulk_weight) = self._place("vds", vds), self._place("vsb", vsb)
         values = self.data[quantity]
@@ -337,23 +350,6 @@ class Tables:
 
 def open_table(folder, device, corner, temp):
     return Tables(folder).get(device, corner, temp)
-
-
-def worst(conditions, figure, pick=min):
-    """The condition whose figure is least (pick=min) or greatest (pick=max), and that figure."""
-    if pick not in (min, max):
-        raise GmidError("pick must be min or max")
-    conditions = list(conditions)
-    if not conditions:
-        raise GmidError("no conditions to choose a worst case from")
-    chosen, chosen_value = None, None
-    for condition in conditions:
-        value = float(figure(condition))
-        if not math.isfinite(value):
-            raise GmidError(f"figure at {condition} is {value}, so no worst case can be chosen")
-        if chosen_value is None or pick(value, chosen_value) != chosen_value:
-            chosen, chosen_value = condition, value
-    return chosen, chosen_value
 
 
 # Table build

@@ -10,6 +10,7 @@ from functools import cached_property
 from pathlib import Path
 
 KITS = ("ihp-sg13g2",)
+RES_CORNERS = ("typ", "bcs", "wcs")
 
 SI_PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "": 1.0}
 
@@ -134,6 +135,57 @@ class Kit:
 
     def mim_capacitance(self, width, length):
         return self.mim_area_ff * width * length + 2.0 * self.mim_perimeter_ff * (width + length)
+
+    # Resistor and mismatch parameters from the ngspice models
+    def _model_text(self, name):
+        path = self.file(f"ngspice/models/{name}")
+        try:
+            return path.read_text()
+        except OSError as error:
+            raise KitError(f"kit {self.name}: cannot read {path} ({error.strerror})") from None
+
+    @cached_property
+    def rppd_sheet(self):
+        """rppd sheet resistance (Ohm per square) by resistor corner: typ, bcs (low), wcs (high)."""
+        text = self._model_text("cornerRES.lib")
+        sheets = {}
+        for corner in RES_CORNERS:
+            section = re.search(rf"^\.LIB\s+res_{corner}\s*$(.*?)^\.ENDL\s+res_{corner}\s*$", text,
+                                re.MULTILINE | re.DOTALL | re.IGNORECASE)
+            value = section and re.search(r"^\s*\.param\s+rsh_rppd\s*=\s*(\S+)", section.group(1),
+                                          re.MULTILINE | re.IGNORECASE)
+            if not value:
+                raise KitError(f"kit {self.name}: no rsh_rppd in section res_{corner} of cornerRES.lib")
+            sheets[corner] = si_number(value.group(1))
+        return sheets
+
+    @cached_property
+    def rppd_temperature(self):
+        """First- and second-order temperature coefficients of the rppd body (1/K, 1/K2)."""
+        text = self._model_text("resistors_mod.lib")
+        model = re.search(r"^\.model\s+res_rppd\b(.*?)^\.ends", text, re.MULTILINE | re.DOTALL)
+        if not model:
+            raise KitError(f"kit {self.name}: no res_rppd model in resistors_mod.lib")
+        coefficients = []
+        for key in ("tc1", "tc2"):
+            value = re.search(rf"^\+\s*{key}\s*=\s*(\S+)", model.group(1), re.MULTILINE)
+            if not value:
+                raise KitError(f"kit {self.name}: res_rppd has no {key}")
+            coefficients.append(float(value.group(1)))
+        return tuple(coefficients)
+
+    @cached_property
+    def threshold_mismatch(self):
+        """Pelgrom coefficient of the threshold, V um, by device."""
+        text = self._model_text("sg13g2_moslv_mismatch.lib")
+        found = {}
+        for device in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            key = device.replace("sg13_", "sg13g2_") + "_delvto_mm"
+            value = re.search(rf"^\.param\s+{key}\s*=\s*(\S+)", text, re.MULTILINE)
+            if not value:
+                raise KitError(f"kit {self.name}: no {key} in sg13g2_moslv_mismatch.lib")
+            found[device] = float(value.group(1))
+        return found
 
     # Layers
     @cached_property

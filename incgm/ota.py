@@ -1,38 +1,42 @@
 # Folded-cascode OTA with gain-boosted cascodes and SC CMFB
 
+import json
 import math
-from dataclasses import dataclass, replace
+from dataclasses import dataclass, field, replace
+from pathlib import Path
 
 from scipy.optimize import brentq
 
-from . import caps, emit, gmid
+from . import bias, caps, compare, emit, gmid
 from .kit import snap
+from .layout import floorplan
 
 BOLTZMANN = 1.380649e-23
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TEMPS = (-40, 27, 85)
-EXTREMES = (("ss", -40), ("ss", 85), ("ff", -40), ("ff", 85))
+EXTREME_TEMPS = (-40, 85)
+RESISTORS = ("typ", "bcs", "wcs")
 
 # Device plan: kind, length (a table length), gm/ID at tt and 27 C, and the current it carries as
 # a multiple of ID1 (input device), Icas (cascode branch) or Ib (booster branch)
 PLAN = {
     "m0":  (PMOS, 0.5, 12.0, "tail"),     # tail, 2 ID1
     "m1":  (PMOS, None, None, "input"),   # input pair, ID1 each; L and gm/ID are solved
-    "m3":  (PMOS, 0.5, 20.0, "cas"),      # CMFB-controlled sources
-    "m4":  (PMOS, 0.25, 20.0, "cas"),     # PMOS cascodes, boosted
-    "m5":  (NMOS, 0.25, 20.0, "cas"),     # NMOS cascodes, boosted
-    "m6":  (NMOS, 0.5, 20.0, "sink"),     # sinks, ID1 + Icas
+    "m3":  (PMOS, 0.5, 25.0, "cas"),      # CMFB-controlled sources
+    "m4":  (PMOS, 0.25, 22.0, "cas"),     # PMOS cascodes, boosted
+    "m5":  (NMOS, 0.25, 22.0, "cas"),     # NMOS cascodes, boosted
+    "m6":  (NMOS, 0.5, 24.0, "sink"),     # sinks, ID1 + Icas
     "bn0": (PMOS, 0.5, 12.0, "btail"),    # NMOS-cascode booster: PMOS tail (on vbp with m0)
-    "bn1": (PMOS, 0.25, 15.0, "b"),       # its PMOS input pair
-    "bn6": (NMOS, 0.5, 20.0, "btail"),    # its folding sinks (on vbn with m6)
+    "bn1": (PMOS, 0.25, 15.0, "b"),        # its PMOS input pair
+    "bn6": (NMOS, 0.5, 20.0, "bfold"),    # its folding sinks (vbnf)
     "bn5": (NMOS, 0.25, 15.0, "b"),       # its NMOS cascodes
-    "bn3": (PMOS, 0.5, 12.0, "b"),        # its PMOS mirror load
-    "bp0": (NMOS, 0.5, 20.0, "btail"),    # PMOS-cascode booster: NMOS tail (on vbn with m6)
-    "bp1": (NMOS, 0.25, 15.0, "b"),       # its NMOS input pair
-    "bp6": (PMOS, 0.5, 12.0, "btail"),    # its folding sources (on vbp with m0)
+    "bn3": (PMOS, 1.0, 12.0, "b"),        # its PMOS mirror load
+    "bp0": (NMOS, 0.5, 20.0, "btail"),    # PMOS-cascode booster: NMOS tail (vbpt)
+    "bp1": (NMOS, 0.25, 15.0, "b"),        # its NMOS input pair
+    "bp6": (PMOS, 0.5, 12.0, "bfold"),    # its folding sources (vbpf)
     "bp5": (PMOS, 0.25, 15.0, "b"),       # its PMOS cascodes
-    "bp3": (NMOS, 0.5, 12.0, "b"),        # its NMOS mirror load
+    "bp3": (NMOS, 1.0, 12.0, "b"),        # its NMOS mirror load
 }
 # Logic-sized devices: the SC CMFB switches and the clock inverters (kind, W, L)
 FIXED = {
@@ -45,13 +49,26 @@ INPUT_LENGTHS = (0.13, 0.18, 0.25)
 INPUT_GM_ID = tuple(float(value) for value in range(8, 25))
 FINGER_UM = gmid.WIDTH_UM   # the tables' own width: a device of such fingers has their density
 LEAST_WIDTH_UM = 0.15
-RATIOED = ("tail", "input", "cas", "sink", "btail")
+RATIOED = ("tail", "input", "cas", "sink", "btail", "bfold")
+
+# Devices whose VDS a booster's input offset moves, by booster
+BOOSTED = {"m1": "n", "m5": "n", "m6": "n", "m3": "p", "m4": "p"}
+# Booster devices in matched pairs that refer to its input: input pair, folding devices, mirror load
+BOOSTER_PAIRS = {"n": ("bn1", "bn6", "bn3"), "p": ("bp1", "bp6", "bp3")}
 
 # Budget choices
 CAS_RATIO = 0.5             # Icas / ID1: wide output cascodes load the output, so they carry half
 EPS_SHARE = 0.5             # the design settles to half the specified error
 SWITCH_SHARE = 0.2          # share of the time constant held for the switches
-MARGIN_V = 0.02             # VDS - Vdsat kept at the swing edges
+MARGIN_V = 0.02             # VDS - Vdsat kept at the swing edges, beyond three booster offset sigma
+OFFSET_SIGMAS = 3.0
+MODEL_ALLOWANCE_V = 0.004   # the sizing's margins over ngspice's at the crossings, held on top,
+FOLD_ALLOWANCE_V = 0.008    # and at the booster folds, whose cascodes sit at other VDS than their master
+FOLDS = ("bn6", "bp6")
+GAIN_MID_DB = 70.0          # DC gain at mid-swing and with the outputs at the swing edges,
+GAIN_EDGE_DB = 60.0         # at the least supply
+GAIN_ALLOWANCE_DB = 3.0     # the sizing's gain over ngspice's at the crossings, held on top
+PHASE_MARGIN_DEG = 60.0
 BOOSTER_SPEED = 3.0         # booster unity-gain frequency over the loop's crossover
 BOOSTER_LEAST_A = 4e-6
 WIRING_SUM_FF = 10.0        # wiring on each summing node
@@ -68,6 +85,10 @@ class OtaError(Exception):
     pass
 
 
+class TableError(OtaError):
+    """A table that is missing or unreadable: never a design that fails."""
+
+
 @dataclass(frozen=True)
 class Device:
     name: str
@@ -75,7 +96,7 @@ class Device:
     w_um: float
     l_um: float
     ng: int
-    current: float          # design current, A
+    current: float          # design current at tt, 27 C with typical rppd, A
 
 
 @dataclass(frozen=True)
@@ -83,18 +104,21 @@ class Condition:
     corner: str
     temp: float
     vdd: float
+    res: str = "typ"        # rppd corner of the bias resistor
 
     @property
     def label(self):
-        return f"{self.corner} {self.temp:g} C {self.vdd:g} V"
+        text = f"{self.corner} {self.temp:g} C {self.vdd:g} V"
+        return text if self.res == "typ" else f"{text} {self.res} rppd"
 
 
 @dataclass
 class Levels:
     """Bias levels common to every condition."""
-    vrefn: float            # NMOS cascode source (booster reference)
+    vrefn: float            # NMOS cascode source
     vrefp_drop: float       # VDD minus the PMOS cascode source
-    vfold: float            # booster folding nodes from their rail
+    vfoldn: float           # booster_n folding nodes above VSS
+    vfoldp: float           # booster_p folding nodes below VDD
 
 
 @dataclass
@@ -108,8 +132,13 @@ class Design:
     levels: Levels
     array: object
     budget: dict
+    core: object            # the constant-gm core whose current every branch mirrors
+    offsets: dict           # booster input offset sigma by booster, V
+    cmfb: dict = field(default_factory=dict)        # capacitor: (W, L) in um
+    replicas: dict = field(default_factory=dict)    # master drain and cascode gate levels at tt, 27 C, V
+    shortfalls: list = field(default_factory=list)  # margins claimed below their need, worst first
     worst: Condition = None
-    model: object = None
+    predictions: dict = field(default_factory=dict)  # condition label: figures
 
     @property
     def c_sum_ff(self):
@@ -117,22 +146,70 @@ class Design:
 
     @property
     def currents(self):
+        """Branch currents at tt, 27 C: one per master of the bias, and booster_n's tail on vbp."""
         d = self.devices
         return {"tail": d["m0"].current, "cas": d["m3"].current, "sink": d["m6"].current,
-                "boostn": d["bn5"].current, "boostp": d["bp5"].current}
+                "boostn": d["bn5"].current, "boostp": d["bp5"].current, "btailn": d["bn0"].current,
+                "foldn": d["bn6"].current, "btailp": d["bp0"].current, "foldp": d["bp6"].current}
 
     @property
     def supply_current(self):
-        """Current from VDD with ideal bias: the tail, two sources and four boosters."""
+        """Current from VDD at tt, 27 C: the tail, two sources and four boosters."""
         d = self.devices
         booster_n = d["bn0"].current + 2 * d["bn3"].current
         booster_p = 2 * d["bp6"].current
         return d["m0"].current + 2 * d["m3"].current + 2 * (booster_n + booster_p)
 
+    def scale(self, condition):
+        return self.core.scale(condition.corner, condition.temp, condition.res)
+
+    def need(self, name):
+        return margin_need(self.offsets, name)
+
+
+def margin_need(offsets, name):
+    """The VDS - Vdsat this device should keep: MARGIN_V, and three sigma of the booster offset
+    that moves its VDS."""
+    booster = BOOSTED.get(name)
+    return MARGIN_V + (OFFSET_SIGMAS * offsets[booster] if booster else 0.0)
+
+
+def allowance(name):
+    return FOLD_ALLOWANCE_V if name in FOLDS else MODEL_ALLOWANCE_V
+
+
+def margin_claim(offsets, name, predicted):
+    """What the sizing claims of a margin it predicts, and ngspice must show: the device's need,
+    or where the prediction falls short of it, the prediction less its allowance."""
+    return min(margin_need(offsets, name), predicted - allowance(name))
+
+
+def scaled_devices(devices, core, condition):
+    """The devices with the currents the constant-gm bias gives at this condition."""
+    factor = core.scale(condition.corner, condition.temp, condition.res)
+    return {name: replace(device, current=device.current * factor) for name, device in devices.items()}
+
 
 def conditions(spec):
+    """Every condition of the specification, with typical rppd."""
     return [Condition(corner, temp, vdd) for corner in CORNERS for temp in TEMPS
             for vdd in (spec.vdd_min, spec.vdd, spec.vdd_max)]
+
+
+def crossings(spec, resistors=("typ",)):
+    """The extreme crossings: every process corner but tt, -40 and 85 C, at the least supply."""
+    return [Condition(corner, temp, spec.vdd_min, res) for corner in CORNERS[1:]
+            for temp in EXTREME_TEMPS for res in resistors]
+
+
+def rppd_crossings(spec):
+    """The rppd extremes against the MOS corners: low rppd hot, high rppd cold."""
+    return ([Condition(corner, 85, spec.vdd_min, "bcs") for corner in CORNERS[1:]]
+            + [Condition(corner, -40, spec.vdd_min, "wcs") for corner in CORNERS[1:]])
+
+
+def predicted_conditions(spec):
+    return conditions(spec) + rppd_crossings(spec)
 
 
 def fingers(width, whole=True):
@@ -146,15 +223,18 @@ def fingers(width, whole=True):
     return 1, max(LEAST_WIDTH_UM, snap(width, 0.005))
 
 
-class Model:
-    """Small-signal look-ups of one device at one condition, kept per unit width."""
+class Lookup:
+    """Small-signal figures of one device at one condition from the tables, cached per unit width."""
 
     def __init__(self, tables):
         self.tables = tables
         self.cache = {}
 
     def table(self, kind, condition):
-        return self.tables.get(kind, condition.corner, int(condition.temp))
+        try:
+            return self.tables.get(kind, condition.corner, int(condition.temp))
+        except gmid.GmidError as error:
+            raise TableError(str(error)) from None
 
     def vgs_for(self, device, condition, vds, vsb=0.0):
         """|VGS| at which the device carries its current at this condition."""
@@ -191,44 +271,61 @@ class Model:
         return values
 
 
-def size_device(model, name, current, l_um=None, gm_id=None, vds=0.2, vsb=0.0):
+def size_device(lookup, name, current, l_um=None, gm_id=None, vds=0.2, vsb=0.0):
     kind, plan_l, plan_gm_id, _ = PLAN[name]
     l_um = plan_l if l_um is None else l_um
     gm_id = plan_gm_id if gm_id is None else gm_id
-    reference = Condition("tt", 27, 1.2)
+    table = lookup.table(kind, Condition("tt", 27, 1.2))
     try:
-        point = model.table(kind, reference).at_gm_id(gm_id, l_um, vds, vsb)
+        point = table.at_gm_id(gm_id, l_um, vds, vsb)
     except gmid.GmidError as error:
         raise OtaError(f"{name}: {error}") from None
     ng, width = fingers(current / point.id_w, whole=PLAN[name][3] in RATIOED)
     return Device(name, kind, width, l_um, ng, current)
 
 
-def build_devices(model, id1, icas, ib, l1, gm_id1):
+def build_devices(lookup, id1, icas, ib, l1, gm_id1):
     devices = {name: Device(name, kind, w_um, l_um, 1, 0.0) for name, (kind, w_um, l_um) in FIXED.items()}
-    roles = {"tail": 2 * id1, "input": id1, "cas": icas, "sink": id1 + icas, "btail": 2 * ib, "b": ib}
+    roles = {"tail": 2 * id1, "input": id1, "cas": icas, "sink": id1 + icas, "btail": 2 * ib,
+             "bfold": 2 * ib, "b": ib}
     for name, (kind, l_um, gm_id, role) in PLAN.items():
         vds = 0.6 if name == "m1" else 0.3
         if name == "m1":
-            devices[name] = size_device(model, name, roles[role], l1, gm_id1, vds)
+            devices[name] = size_device(lookup, name, roles[role], l1, gm_id1, vds)
         else:
-            devices[name] = size_device(model, name, roles[role], vds=vds)
+            devices[name] = size_device(lookup, name, roles[role], vds=vds)
     return mirrored(devices)
 
 
 def mirrored(devices):
-    """Currents as the gate lines give them: each finger of a line carries its master's share."""
-    per_p = devices["m0"].current / devices["m0"].ng        # vbp: m0, bn0, bp6
-    per_n = devices["m6"].current / devices["m6"].ng        # vbn: m6, bn6, bp0
-    tail_n, fold_n = per_p * devices["bn0"].ng, per_n * devices["bn6"].ng
-    tail_p, fold_p = per_n * devices["bp0"].ng, per_p * devices["bp6"].ng
-    branch_n, branch_p = fold_n - tail_n / 2, fold_p - tail_p / 2
-    if branch_n <= 0.25 * tail_n or branch_p <= 0.25 * tail_p:
-        raise OtaError("a booster's folded branch carries too little of its tail current")
-    currents = {"bn0": tail_n, "bn6": fold_n, "bn1": tail_n / 2, "bn5": branch_n, "bn3": branch_n,
-                "bp0": tail_p, "bp6": fold_p, "bp1": tail_p / 2, "bp5": branch_p, "bp3": branch_p}
+    """Currents as the gate lines give them. bn0 shares vbp with m0, so each of its fingers carries
+    m0's share; every other booster device has a line and a master of its own."""
+    tail_n = devices["m0"].current / devices["m0"].ng * devices["bn0"].ng
+    tail_p = devices["bp0"].current
+    branch = devices["bn5"].current
+    if tail_n / 2 < 0.25 * branch:
+        raise OtaError("booster_n's tail on vbp carries too little for its input pair")
+    currents = {"bn0": tail_n, "bn1": tail_n / 2, "bn6": tail_n / 2 + branch, "bn3": branch,
+                "bp1": tail_p / 2, "bp6": tail_p / 2 + branch, "bp3": branch}
     return {name: replace(device, current=currents.get(name, device.current))
             for name, device in devices.items()}
+
+
+def threshold_sigma(kit, device):
+    return kit.threshold_mismatch[device.kind] / math.sqrt(device.w_um * device.l_um)
+
+
+def booster_offsets(lookup, kit, devices):
+    """Input offset sigma of each booster: its pair, and its folding devices and mirror load
+    referred to the input by their gm, at tt, 27 C."""
+    typical = Condition("tt", 27, 1.2)
+    offsets = {}
+    for booster, (pair, fold, load) in BOOSTER_PAIRS.items():
+        gm = {name: lookup.point(devices[name], typical, 0.3)["gm"] for name in (pair, fold, load)}
+        variance = sum((gm[name] / gm[pair] * threshold_sigma(kit, devices[name])) ** 2
+                       for name in (pair, fold, load))
+        offsets[booster] = math.sqrt(2 * variance)
+    return offsets
 
 
 def rout(gm, gmb, gds_cascode, boost, r_below):
@@ -241,50 +338,94 @@ def parallel(*values):
     return 1.0 / sum(1.0 / value for value in values)
 
 
-def evaluate(design, model, spec, condition, offset=0.0):
+def evaluate(design, lookup, spec, condition, offset=0.0, systematic=False):
     """Node voltages, margins and small-signal figures of one half circuit and its boosters.
 
-    offset moves this half's output from vcm (the swing edges use +-swing/4)."""
-    d = design.devices
+    offset moves this half's output from vcm (the swing edges use +-swing/4). systematic moves
+    the boosted nodes and the booster folds by the boosters' systematic offsets, which the
+    margins need and the settling does not."""
+    d = scaled_devices(design.devices, design.core, condition)
+    shifts = {"x": 0.0, "f": 0.0, "fold_n": 0.0, "fold_p": 0.0}
+    result = half_circuit(design, lookup, spec, condition, d, offset, shifts)
+    if systematic:
+        shifts = booster_shifts(lookup, condition, d, result)
+        result = half_circuit(design, lookup, spec, condition, d, offset, shifts)
+        shifts = booster_shifts(lookup, condition, d, result)
+        result = half_circuit(design, lookup, spec, condition, d, offset, shifts)
+    result["shifts"] = shifts
+    return result
+
+
+def mirror_ratio(lookup, device, condition, vds_out):
+    """Output over diode current of a mirror at one VGS, the output at vds_out."""
+    vgs = 0.5
+    for _ in range(3):
+        vgs = lookup.vgs_for(device, condition, vgs)
+    table = lookup.table(device.kind, condition)
+    return (table.lookup("id", device.l_um, vgs, min(vds_out, 1.2))
+            / table.lookup("id", device.l_um, vgs, vgs))
+
+
+def booster_shifts(lookup, condition, devices, half):
+    """Systematic moves of X, F and the booster folds. Each booster's mirror output sits at
+    another VDS than its diode, so its branches differ by the mirror's ratio; the input pair
+    takes up the difference at an offset of that current over its gm, and the output branch's
+    cascode moves its fold by the current error over its gm."""
+    p = half["points"]
+    shifts = {}
+    for booster, (pair, cascode, load, out_vds, node, fold) in {
+            "n": ("bn1", "bn5", "bn3", condition.vdd - half["gate_n"], "x", "fold_n"),
+            "p": ("bp1", "bp5", "bp3", half["gate_p"], "f", "fold_p")}.items():
+        ratio = mirror_ratio(lookup, devices[load], condition, out_vds)
+        branch = devices[cascode].current
+        diode_side = 2 * branch / (1 + ratio)
+        step = (ratio - 1) * diode_side
+        shifts[node] = step / p[pair]["gm"] * (1 if booster == "n" else -1)
+        shifts[fold] = -(ratio * diode_side - branch) / (p[cascode]["gm"] + p[cascode]["gmb"])
+    return shifts
+
+
+def half_circuit(design, lookup, spec, condition, d, offset, shifts):
     vdd, levels = condition.vdd, design.levels
-    x = levels.vrefn
-    f = vdd - levels.vrefp_drop
+    x = levels.vrefn + shifts["x"]
+    f = vdd - levels.vrefp_drop + shifts["f"]
     out = spec.vcm + offset
     result = {"x": x, "f": f, "out": out}
 
     # Input pair: the source follows vcmi; its bulk is tied to the tail
     vsd1 = 0.6
     for _ in range(3):
-        vsg1 = model.vgs_for(d["m1"], condition, vsd1)
+        vsg1 = lookup.vgs_for(d["m1"], condition, vsd1)
         tail = spec.vcmi + vsg1
         vsd1 = tail - x
-    p = {"m1": model.point(d["m1"], condition, vsd1)}
-    p["m0"] = model.point(d["m0"], condition, vdd - tail)
-    p["m6"] = model.point(d["m6"], condition, x)
-    p["m3"] = model.point(d["m3"], condition, vdd - f)
-    p["m5"] = model.point(d["m5"], condition, out - x, vsb=x)
-    p["m4"] = model.point(d["m4"], condition, f - out, vsb=vdd - f)
+    p = {"m1": lookup.point(d["m1"], condition, vsd1)}
+    p["m0"] = lookup.point(d["m0"], condition, vdd - tail)
+    p["m6"] = lookup.point(d["m6"], condition, x)
+    p["m3"] = lookup.point(d["m3"], condition, vdd - f)
+    p["m5"] = lookup.point(d["m5"], condition, out - x, vsb=x)
+    p["m4"] = lookup.point(d["m4"], condition, f - out, vsb=vdd - f)
     gate_n = x + p["m5"]["vgs"]
     gate_p = f - p["m4"]["vgs"]
     result.update(tail=tail, gate_n=gate_n, gate_p=gate_p)
 
-    # NMOS-cascode booster: PMOS pair at X, folding nodes vfold above VSS
-    fold = levels.vfold
-    p["bn1"] = model.point(d["bn1"], condition, 0.5)
+    # NMOS-cascode booster: PMOS pair at X, folding nodes vfoldn above VSS
+    fold_n = levels.vfoldn + shifts["fold_n"]
+    p["bn1"] = lookup.point(d["bn1"], condition, 0.5)
     source_n = x + p["bn1"]["vgs"]
-    p["bn1"] = model.point(d["bn1"], condition, source_n - fold)
-    p["bn0"] = model.point(d["bn0"], condition, vdd - source_n)
-    p["bn6"] = model.point(d["bn6"], condition, fold)
-    p["bn5"] = model.point(d["bn5"], condition, gate_n - fold, vsb=fold)
-    p["bn3"] = model.point(d["bn3"], condition, vdd - gate_n)
-    # PMOS-cascode booster: NMOS pair at F, folding nodes vfold below VDD; its bulk is VSS
-    source_p = f - model.vgs_for(d["bp1"], condition, 0.5, vsb=max(f - 0.6, 0.0))
-    p["bp1"] = model.point(d["bp1"], condition, vdd - fold - source_p, vsb=source_p)
-    p["bp0"] = model.point(d["bp0"], condition, source_p)
-    p["bp6"] = model.point(d["bp6"], condition, fold)
-    p["bp5"] = model.point(d["bp5"], condition, vdd - fold - gate_p, vsb=fold)
-    p["bp3"] = model.point(d["bp3"], condition, gate_p)
-    result["points"] = p
+    p["bn1"] = lookup.point(d["bn1"], condition, source_n - fold_n)
+    p["bn0"] = lookup.point(d["bn0"], condition, vdd - source_n)
+    p["bn6"] = lookup.point(d["bn6"], condition, fold_n)
+    p["bn5"] = lookup.point(d["bn5"], condition, gate_n - fold_n, vsb=fold_n)
+    p["bn3"] = lookup.point(d["bn3"], condition, vdd - gate_n)
+    # PMOS-cascode booster: NMOS pair at F, folding nodes vfoldp below VDD; its bulk is VSS
+    fold_p = levels.vfoldp + shifts["fold_p"]
+    source_p = f - lookup.vgs_for(d["bp1"], condition, 0.5, vsb=max(f - 0.6, 0.0))
+    p["bp1"] = lookup.point(d["bp1"], condition, vdd - fold_p - source_p, vsb=source_p)
+    p["bp0"] = lookup.point(d["bp0"], condition, source_p)
+    p["bp6"] = lookup.point(d["bp6"], condition, fold_p)
+    p["bp5"] = lookup.point(d["bp5"], condition, vdd - fold_p - gate_p, vsb=fold_p)
+    p["bp3"] = lookup.point(d["bp3"], condition, gate_p)
+    result.update(source_n=source_n, source_p=source_p, points=p)
     result["margins"] = {name: point["margin"] for name, point in p.items()}
 
     # Booster gains: input gm into the cascoded fold against the mirror output
@@ -310,7 +451,8 @@ def evaluate(design, model, spec, condition, offset=0.0):
     result.update(boost_n=boost_n, boost_p=boost_p, r_out=parallel(r_up, r_down), gain=gain,
                   gm1=p["m1"]["gm"], cin=cin, c_out=c_out, c_x=c_x, c_gate_n=c_gate_n,
                   gm5=p["m5"]["gm"] + p["m5"]["gmb"], gm6=p["m6"]["gm"], gm3=p["m3"]["gm"],
-                  gm_bn1=p["bn1"]["gm"], gm_bp1=p["bp1"]["gm"])
+                  gm_bn1=p["bn1"]["gm"], gm_bp1=p["bp1"]["gm"], id1=d["m1"].current,
+                  icas=d["m3"].current)
     return result
 
 
@@ -329,14 +471,14 @@ def loop(design, spec, half):
             "pm": phase, "pole_x": pole_x, "booster_ugf": booster, "omega_c": omega_c}
 
 
-def slew_time(design, spec, figures, half):
+def slew_time(spec, figures, half):
     """Time spent slewing at the start of the amplify phase."""
     step = spec.swing_vpp / 2                       # differential output step from reset
-    overdrive = 2.0 / (half["gm1"] / design.id1)    # input that steers the whole tail
+    overdrive = 2.0 / (half["gm1"] / half["id1"])   # input that steers the whole tail
     error_in = figures["beta"] * step
     if error_in <= overdrive:
         return 0.0
-    rate = min(design.id1, design.icas) / figures["cl_eff"]
+    rate = min(half["id1"], half["icas"]) / figures["cl_eff"]
     return (error_in - overdrive) / figures["beta"] / rate
 
 
@@ -356,48 +498,110 @@ def budget(spec):
     return {"t_amp": t_amp, "eps": eps}
 
 
-def levels_for(model, spec, devices):
-    """Cascode levels that keep the sinks, sources and booster folds saturated everywhere."""
+def levels_for(lookup, spec, devices, core, offsets, shifts=None):
+    """Cascode levels that keep the sinks, sources and booster folds saturated at every crossing,
+    with the sinks and sources also clear of three booster offset sigma. shifts holds the
+    boosters' systematic moves of X, F and the folds by condition label."""
     worst = {}
-    for corner, temp in EXTREMES:
-        condition = Condition(corner, temp, spec.vdd_min)
-        for name in ("m6", "m3", "bn6", "bp6"):
+    moved = {"m6": ("x", -1), "m3": ("f", 1), "bn6": ("fold_n", -1), "bp6": ("fold_p", -1)}
+    for condition in crossings(spec, RESISTORS):
+        scaled = scaled_devices(devices, core, condition)
+        shift = (shifts or {}).get(condition.label, {})
+        for name, (node, sign) in moved.items():
+            extra = margin_need(offsets, name) + allowance(name)
             vds = 0.2
             for _ in range(3):
-                vds = model.point(devices[name], condition, vds)["vdsat"] + MARGIN_V
-            worst[name] = max(worst.get(name, 0.0), vds)
-    return Levels(vrefn=round(worst["m6"] + 0.0005, 3), vrefp_drop=round(worst["m3"] + 0.0005, 3),
-                  vfold=round(max(worst["bn6"], worst["bp6"]) + 0.0005, 3))
+                vds = lookup.point(scaled[name], condition, vds)["vdsat"] + extra
+            worst[name] = max(worst.get(name, 0.0), vds + sign * shift.get(node, 0.0))
+    def up(level):
+        return math.ceil(round(level * 1e4, 6)) / 1e4
+    return Levels(vrefn=up(worst["m6"]), vrefp_drop=up(worst["m3"]), vfoldn=up(worst["bn6"]),
+                  vfoldp=up(worst["bp6"]))
 
 
-def settle(design, model, spec, condition):
-    half = evaluate(design, model, spec, condition)
+def relevel(design, lookup, spec):
+    """The design with its levels set again for the boosters' systematic offsets at each crossing,
+    each stack's level then moved so that its two devices keep equal slack on their needs."""
+    shifts = {condition.label: evaluate(design, lookup, spec, condition, systematic=True)["shifts"]
+              for condition in crossings(spec, RESISTORS)}
+    design = replace(design, levels=levels_for(lookup, spec, design.devices, design.core,
+                                               design.offsets, shifts))
+
+    # Each move shifts the boosters' systematic offsets a little, so settle the levels in turn
+    for _ in range(3):
+        _, margins = check_margins(lookup, spec, design)
+        slack = {name: min(margin - margin_need(design.offsets, name) - allowance(name)
+                           for (device, _, _), margin in margins.items() if device == name)
+                 for name in ("m3", "m4", "m5", "m6") + FOLDS}
+        levels = design.levels
+        levels = replace(levels,
+                         vrefn=round(levels.vrefn + (slack["m5"] - slack["m6"]) / 2, 4),
+                         vrefp_drop=round(levels.vrefp_drop + (slack["m4"] - slack["m3"]) / 2, 4),
+                         vfoldn=math.ceil(round((levels.vfoldn - min(slack["bn6"], 0.0)) * 1e4, 6)) / 1e4,
+                         vfoldp=math.ceil(round((levels.vfoldp - min(slack["bp6"], 0.0)) * 1e4, 6)) / 1e4)
+        design = replace(design, levels=levels)
+    return design
+
+
+def settle(design, lookup, spec, condition):
+    half = evaluate(design, lookup, spec, condition)
     figures = loop(design, spec, half)
-    t_slew = slew_time(design, spec, figures, half)
-    figures.update(t_slew=t_slew, half=half)
+    figures.update(t_slew=slew_time(spec, figures, half), half=half)
     return figures
 
 
-def solve_current(model, spec, array, l1, gm_id1, guard_conditions):
-    """Least ID1 at which every guard condition settles within the budget, or None."""
-    plan = budget(spec)
+def assemble(lookup, spec, kit, core, array, id1, ib, l1, gm_id1):
+    """The design at these currents, with its offsets and levels worked out."""
+    icas = CAS_RATIO * id1
+    devices = build_devices(lookup, id1, icas, ib, l1, gm_id1)
+    offsets = booster_offsets(lookup, kit, devices)
+    levels = levels_for(lookup, spec, devices, core, offsets)
+    return Design(id1, icas, ib, l1, gm_id1, devices, levels, array, budget(spec), core, offsets)
 
-    def short(id1):
-        """How far the worst guard condition's time constant overruns its share (above 1 fails)."""
-        icas = CAS_RATIO * id1
+
+def settling_overrun(lookup, spec, design, guard, stop=math.inf):
+    """How far the worst guard condition's time constant overruns its share (above 1 fails),
+    and that condition. The search stops at the first overrun past stop. A slewing time that
+    leaves no linear settling is an infinite overrun."""
+    plan = design.budget
+    worst, where = 0.0, None
+    for condition in guard:
+        figures = settle(design, lookup, spec, condition)
+        left = plan["t_amp"] - figures["t_slew"]
+        if left <= 0:
+            return math.inf, condition
+        available = left * (1 - SWITCH_SHARE) / math.log(1 / plan["eps"])
+        if figures["tau"] / available > worst:
+            worst, where = figures["tau"] / available, condition
+        if worst > stop:
+            break
+    return worst, where
+
+
+def solve_current(lookup, spec, kit, core, array, l1, gm_id1, guard):
+    """Least ID1 at which every guard condition settles within the budget, or None."""
+    order = list(guard)
+
+    def settles(id1):
         try:
-            devices = build_devices(model, id1, icas, BOOSTER_LEAST_A, l1, gm_id1)
-            levels = levels_for(model, spec, devices)
-            design = Design(id1, icas, BOOSTER_LEAST_A, l1, gm_id1, devices, levels, array, plan)
-            return short_of(model, spec, design, guard_conditions)
+            design = assemble(lookup, spec, kit, core, array, id1, BOOSTER_LEAST_A, l1, gm_id1)
+            overrun, where = settling_overrun(lookup, spec, design, order, stop=1.0)
+        except TableError:
+            raise
         except OtaError:
-            return math.inf
+            return False
+
+        # Try the condition that failed first next time
+        if overrun > 1.0 and where is not None:
+            order.remove(where)
+            order.insert(0, where)
+        return overrun <= 1.0
 
     # Climb a ladder of currents, then halve the last step
     ladder = [10e-6 * 1.25 ** step for step in range(30)]
     previous = None
     for id1 in ladder:
-        if short(id1) <= 1.0:
+        if settles(id1):
             break
         previous = id1
     else:
@@ -407,23 +611,19 @@ def solve_current(model, spec, array, l1, gm_id1, guard_conditions):
     low, high = previous, id1
     while high / low > 1.005:
         middle = math.sqrt(low * high)
-        if short(middle) <= 1.0:
+        if settles(middle):
             high = middle
         else:
             low = middle
     return high
 
 
-def finish(model, spec, array, id1, l1, gm_id1):
+def size_boosters(lookup, spec, kit, core, array, id1, l1, gm_id1):
     """The design at ID1 with its boosters sized for speed."""
-    plan = budget(spec)
-    icas = CAS_RATIO * id1
     ib = BOOSTER_LEAST_A
     for _ in range(4):
-        devices = build_devices(model, id1, icas, ib, l1, gm_id1)
-        levels = levels_for(model, spec, devices)
-        design = Design(id1, icas, ib, l1, gm_id1, devices, levels, array, plan)
-        typical = settle(design, model, spec, Condition("tt", 27, spec.vdd))
+        design = assemble(lookup, spec, kit, core, array, id1, ib, l1, gm_id1)
+        typical = settle(design, lookup, spec, Condition("tt", 27, spec.vdd))
         target = BOOSTER_SPEED * typical["omega_c"]
         needed = ib * target / typical["booster_ugf"]
         if abs(needed / ib - 1) < 0.02 or needed < BOOSTER_LEAST_A and ib == BOOSTER_LEAST_A:
@@ -432,21 +632,44 @@ def finish(model, spec, array, id1, l1, gm_id1):
     return design
 
 
-def check_headroom(model, spec, design):
-    """VDS - Vdsat of every device at both swing edges at the four extreme crossings."""
-    problems, margins = [], {}
-    for corner, temp in EXTREMES:
-        condition = Condition(corner, temp, spec.vdd_min)
+def check_margins(lookup, spec, design):
+    """VDS - Vdsat of every device at both swing edges, and the DC gain, at every crossing and
+    rppd corner at the least supply. Problems: a margin whose claim falls below MARGIN_V, or a
+    gain below its target. Shortfalls: a claim below the device's need, listed with the design."""
+    problems, shortfalls, margins = [], {}, {}
+    for condition in crossings(spec, RESISTORS):
+        edges = {}
         for sign in (+1, -1):
-            half = evaluate(design, model, spec, condition, sign * spec.swing_vpp / 4)
+            edges[sign] = half = evaluate(design, lookup, spec, condition, sign * spec.swing_vpp / 4,
+                                         systematic=True)
+            where = (f"at {condition.label} with the output at vcm "
+                     f"{'+' if sign > 0 else '-'} {spec.swing_vpp / 4:g} V")
             for name, margin in half["margins"].items():
-                key = (name, corner, temp, sign)
-                margins[key] = margin
-                if margin < MARGIN_V - 1e-9:
-                    problems.append(f"{name} at {corner} {temp:g} C {spec.vdd_min:g} V with the "
-                                    f"output at vcm {'+' if sign > 0 else '-'} {spec.swing_vpp / 4:g} V: "
-                                    f"VDS - Vdsat = {1000 * margin:.0f} mV")
+                margins[name, condition, sign] = margin
+                claim = margin_claim(design.offsets, name, margin)
+                if claim < MARGIN_V - 1e-9:
+                    problems.append(f"{name} {where}: VDS - Vdsat = {1000 * margin:.1f} mV, needs "
+                                    f"{1000 * (MARGIN_V + allowance(name)):.1f} mV")
+                elif claim < margin_need(design.offsets, name) - 1e-9:
+                    short = margin_need(design.offsets, name) - claim
+                    if short > shortfalls.get(name, (0.0,))[0]:
+                        shortfalls[name] = (short, f"{name} {where}: claims {1000 * claim:.1f} mV of "
+                                                   f"{1000 * margin_need(design.offsets, name):.1f} mV")
+        middle = 20 * math.log10(evaluate(design, lookup, spec, condition)["gain"])
+        edge = 20 * math.log10(edge_gain(edges[+1], edges[-1]))
+        if middle < GAIN_MID_DB + GAIN_ALLOWANCE_DB:
+            problems.append(f"DC gain {middle:.1f} dB at mid-swing at {condition.label}, "
+                            f"needs {GAIN_MID_DB + GAIN_ALLOWANCE_DB:g} dB")
+        if edge < GAIN_EDGE_DB + GAIN_ALLOWANCE_DB:
+            problems.append(f"DC gain {edge:.1f} dB at the swing edges at {condition.label}, "
+                            f"needs {GAIN_EDGE_DB + GAIN_ALLOWANCE_DB:g} dB")
+    design.shortfalls = [text for _, text in sorted(shortfalls.values(), reverse=True)]
     return problems, margins
+
+
+def edge_gain(upper, lower):
+    """Differential gain with one output at each swing edge."""
+    return upper["gm1"] * (upper["r_out"] + lower["r_out"]) / 2
 
 
 def cap_geometry(kit, target_ff):
@@ -456,49 +679,50 @@ def cap_geometry(kit, target_ff):
     return width, length
 
 
-def footprint_um2(array):
-    """Area of one drawn array."""
-    from .layout import caparray as drawing
-    canvas = drawing.draw(emit.caps_table(array))
-    box = canvas.cell.dbbox()
-    return box.width() * box.height()
-
-
-def short_of(model, spec, design, guard):
-    """How far the worst guard condition's time constant overruns its share."""
-    plan = design.budget
-    worst = 0.0
-    for condition in guard:
-        figures = settle(design, model, spec, condition)
-        available = (plan["t_amp"] - figures["t_slew"]) * (1 - SWITCH_SHARE) / math.log(1 / plan["eps"])
-        worst = max(worst, figures["tau"] / available)
-    return worst
-
-
-def best_pair(model, spec, array, candidates, guard):
+def best_pair(lookup, spec, kit, core, array, candidates, guard):
+    """The candidate (L1, gm/ID) with the least settling ID1, first found on a tie."""
     best = None
     for l1, gm_id1 in candidates:
-        id1 = solve_current(model, spec, array, l1, gm_id1, guard)
+        id1 = solve_current(lookup, spec, kit, core, array, l1, gm_id1, guard)
         if id1 is not None and (best is None or id1 < best[0]):
             best = (id1, l1, gm_id1)
     return best
 
 
-def complete(model, spec, array, best, guard):
+def settled_design(lookup, spec, kit, core, array, best, guard):
     """Boosters sized, then ID1 raised until every guard condition settles again."""
     id1, l1, gm_id1 = best
     for _ in range(20):
-        design = finish(model, spec, array, id1, l1, gm_id1)
-        if short_of(model, spec, design, guard) <= 1.0:
+        design = size_boosters(lookup, spec, kit, core, array, id1, l1, gm_id1)
+        if settling_overrun(lookup, spec, design, guard, stop=1.0)[0] <= 1.0:
             return design
         id1 *= 1.02
     raise OtaError(f"the OTA at L1 = {l1} um, gm/ID {gm_id1:g} does not settle once its boosters are sized")
 
 
+def guard_conditions(spec):
+    """Conditions the settling search holds: every corner and temperature at the least supply."""
+    return [Condition(corner, temp, spec.vdd_min) for corner in CORNERS for temp in TEMPS]
+
+
+def most_current(design, spec):
+    """Supply current at the nominal supply where the bias gives the most, and its condition."""
+    candidates = [Condition(corner, temp, spec.vdd, res) for corner in CORNERS for temp in TEMPS
+                  for res in ("typ", "bcs")]
+    worst, factor = compare.worst(candidates, design.scale, pick=max)
+    return design.supply_current * factor, worst
+
+
 def size(spec, kit, tables):
     """Capacitor array and OTA for the least current that settles at every condition."""
-    model = Model(tables)
-    guard = [Condition(corner, temp, spec.vdd_min) for corner in CORNERS for temp in (27, 85)]
+    lookup = Lookup(tables)
+    try:
+        core = bias.design(tables, kit)
+    except bias.BiasError as error:
+        raise OtaError(str(error)) from None
+    except gmid.GmidError as error:
+        raise TableError(str(error)) from None
+    guard = guard_conditions(spec)
     width = spec.width_um or kit.rule("Mim_a")
     least = caps.least_c0(kit, spec.step_ratio, width)
     limit = CURRENT_SHARE * spec.idd_max_ma * 1e-3
@@ -519,7 +743,7 @@ def size(spec, kit, tables):
         else:
             _, l1, gm_id1 = chosen[1]
             candidates = [(l1, gm_id1 + step) for step in (-1, 0, 1) if gm_id1 + step in INPUT_GM_ID]
-        best = best_pair(model, spec, array, candidates, guard)
+        best = best_pair(lookup, spec, kit, core, array, candidates, guard)
         if best is None:
             continue
         if chosen is not None and best[0] > chosen[1][0] * 1.0001:
@@ -528,53 +752,70 @@ def size(spec, kit, tables):
     if chosen is None:
         raise OtaError(f"no input pair settles within {budget(spec)['t_amp'] * 1e9:.1f} ns with a "
                        f"{spec.load_pf:g} pF load at every corner")
-    design = complete(model, spec, *chosen, guard)
-    if design.supply_current > limit:
-        raise OtaError(f"the OTA needs {design.supply_current * 1e3:.3f} mA, more than "
+    design = relevel(settled_design(lookup, spec, kit, core, *chosen, guard), lookup, spec)
+    drawn, where = most_current(design, spec)
+    if drawn > limit:
+        raise OtaError(f"the OTA needs {drawn * 1e3:.3f} mA at {where.label}, more than "
                        f"{CURRENT_SHARE:g} of the {spec.idd_max_ma:g} mA limit")
-    problems, _ = check_headroom(model, spec, design)
+    problems, _ = check_margins(lookup, spec, design)
     if problems:
         raise OtaError("the swing does not fit: " + "; ".join(problems[:4]))
 
     # Grow C0 toward the noise target while the current and area keep their margins
     if spec.noise_uv and not spec.c0_ff:
-        while noise_at(design, model, spec) * 1e6 > spec.noise_uv:
+        while noise_at(design, lookup, spec) * 1e6 > spec.noise_uv:
             array = caps.design(spec, kit, c0_ff=design.array.c0_ff * NOISE_C0_STEP)
-            if 2 * footprint_um2(array) > AREA_SHARE * spec.area_max_um2:
+            if 2 * floorplan.plan(emit.caps_table(array), kit).area_um2 > AREA_SHARE * spec.area_max_um2:
                 break
-            best = best_pair(model, spec, array, [(design.l1, design.gm_id1)], guard)
+            best = best_pair(lookup, spec, kit, core, array, [(design.l1, design.gm_id1)], guard)
             if best is None:
                 break
             try:
-                grown = complete(model, spec, array, best, guard)
+                grown = relevel(settled_design(lookup, spec, kit, core, array, best, guard), lookup, spec)
+            except TableError:
+                raise
             except OtaError:
                 break
-            if grown.supply_current > limit or check_headroom(model, spec, grown)[0]:
+            if most_current(grown, spec)[0] > limit or check_margins(lookup, spec, grown)[0]:
                 break
             design = grown
+    return finish(design, lookup, spec, kit)
 
-    design.worst, _ = gmid.worst(conditions(spec),
-                                 lambda condition: settle(design, model, spec, condition)["tau"], pick=max)
-    design.model = model
+
+def finish(design, lookup, spec, kit):
+    """The CMFB capacitors, the worst settling condition and every prediction."""
+    design.cmfb = {name: cap_geometry(kit, target) for name, target in (("cc", CMFB_CC_FF), ("cs", CMFB_CS_FF))}
+
+    # Hold the tail masters' drains where their devices sit at tt, 27 C
+    typical = Condition("tt", 27, spec.vdd)
+    half = evaluate(design, lookup, spec, typical)
+    design.replicas = {"tail": half["tail"], "btailp_drop": typical.vdd - half["source_p"],
+                       "gaten": half["gate_n"], "gatep_drop": typical.vdd - half["gate_p"]}
+    design.worst, _ = compare.worst(conditions(spec),
+                                 lambda condition: settle(design, lookup, spec, condition)["tau"], pick=max)
+    design.predictions = {condition.label: predict(design, lookup, spec, condition)
+                          for condition in predicted_conditions(spec)}
     return design
 
 
-def noise_at(design, model, spec):
-    figures = settle(design, model, spec, Condition("tt", 27, spec.vdd))
+def noise_at(design, lookup, spec):
+    figures = settle(design, lookup, spec, Condition("tt", 27, spec.vdd))
     return noise(design, spec, figures, figures["half"])
 
 
-def predict(design, model, spec, condition):
+def predict(design, lookup, spec, condition):
     """The figures the benches measure, at one condition."""
-    figures = settle(design, model, spec, condition)
+    figures = settle(design, lookup, spec, condition)
     half = figures["half"]
     edge = spec.swing_vpp / 4
-    upper = evaluate(design, model, spec, condition, +edge)
-    lower = evaluate(design, model, spec, condition, -edge)
-    edge_gain = half["gm1"] * (upper["r_out"] + lower["r_out"]) / 2
+    upper = evaluate(design, lookup, spec, condition, +edge, systematic=True)
+    lower = evaluate(design, lookup, spec, condition, -edge, systematic=True)
     t_amp = design.budget["t_amp"]
-    settled = figures["t_slew"] + figures["tau"] * math.log(1e3)
-    return {
+    band = spec.settling_pct / 100
+    settled = figures["t_slew"] + figures["tau"] * math.log(1 / band)
+    factor = design.scale(condition)
+    figures_out = {
+        "scale": factor,
         "gm1_ms": 1e3 * half["gm1"],
         "gbw_mhz": 1e-6 * figures["gbw"],
         "pm_deg": figures["pm"],
@@ -585,13 +826,49 @@ def predict(design, model, spec, condition):
         "t_settle_ns": 1e9 * settled,
         "err_pct_at_t_amp": 100 * math.exp(-(t_amp - figures["t_slew"]) / figures["tau"]),
         "a0_db_mid": 20 * math.log10(half["gain"]),
-        "a0_db_edge": 20 * math.log10(edge_gain),
+        "a0_db_edge": 20 * math.log10(edge_gain(upper, lower)),
         "booster_n_db": 20 * math.log10(half["boost_n"]),
         "booster_p_db": 20 * math.log10(half["boost_p"]),
         "booster_ugf_mhz": 1e-6 * figures["booster_ugf"] / (2 * math.pi),
         "pole_x_mhz": 1e-6 * figures["pole_x"] / (2 * math.pi),
         "closed_loop_mhz": 1e-6 * figures["omega_c"] / (2 * math.pi),
-        "supply_ua": 1e6 * design.supply_current,
+        "supply_ua": 1e6 * design.supply_current * factor,
         "noise_uv": 1e6 * noise(design, spec, figures, half),
         "least_margin_mv": 1e3 * min(min(upper["margins"].values()), min(lower["margins"].values())),
     }
+    for name in upper["margins"]:
+        figures_out[f"margin_{name}_mv"] = 1e3 * min(upper["margins"][name], lower["margins"][name])
+    return figures_out
+
+
+# The committed design, read back
+
+def load(params, spec, kit, tables):
+    """The design that params.json records, with its predictions worked out again."""
+    try:
+        data = json.loads(Path(params).read_text())
+        record = data["ota"]
+        devices = {name: Device(name, entry["kind"], entry["w_um"], entry["l_um"], entry["ng"],
+                                entry["current_ua"] * 1e-6)
+                   for name, entry in record["devices"].items()}
+        levels = Levels(**record["levels"])
+        c0 = data["caps"]["c0_ff"]
+        scalars = [record[key] for key in ("id1_ua", "icas_ua", "ib_ua", "l1_um", "gm_id1")]
+    except OSError as error:
+        raise OtaError(f"{params}: cannot read the design ({error.strerror})") from None
+    except (ValueError, KeyError, TypeError) as error:
+        raise OtaError(f"{params}: not a sized OTA ({error!r})") from None
+    expected = set(PLAN) | set(FIXED)
+    if set(devices) != expected:
+        raise OtaError(f"{params}: the devices are not the OTA's "
+                       f"({', '.join(sorted(set(devices) ^ expected))} differ)")
+    lookup = Lookup(tables)
+    try:
+        core = bias.design(tables, kit)
+    except bias.BiasError as error:
+        raise OtaError(str(error)) from None
+    array = caps.design(spec, kit, c0_ff=c0)
+    id1, icas, ib, l1, gm_id1 = scalars
+    design = Design(id1 * 1e-6, icas * 1e-6, ib * 1e-6, l1, gm_id1, devices, levels, array,
+                    budget(spec), core, booster_offsets(lookup, kit, devices))
+    return finish(design, lookup, spec, kit), lookup

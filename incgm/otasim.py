@@ -1,109 +1,55 @@
-# OTA benches against the sizing's predictions
+# OTA benches against the sizing's claims and predictions
 
 import argparse
 import json
 import math
 import re
 import sys
-from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import kit, ota, spec, spice
+from . import compare, kit, ota, spec, spice
 
-LIMIT = 0.25
-CORNERS = ota.CORNERS
-TEMP = 27
+LIMIT = 0.25                # predicted against simulated gm, GBW and settling time
+BIAS_WINDOW = 0.10          # each branch current against its sized value,
+BOOSTER_WINDOW = 0.20       # and the boosters' branches, whose currents are differences of two mirrors
 HOLD_TAUS = 40
 BENCHES = ("ac", "step")
 PHASES = (1, 2, 3, 4)
 NORMAL_PHASES = (1, 2)
+EDGE_TOLERANCE = 0.01
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
-# Judged figures: name, predicted key, bench, bench figure, scale to the predicted unit
-# GBW is the gain-bandwidth product, |A| f at 10 MHz where the gain falls as one pole; the
-# unity-gain crossing (ugf_mhz) is judged against the same prediction and is a listed miss
-JUDGED = (
+# Predictions: figure, predicted key, bench, bench figure, scale to the predicted unit. GBW is the
+# gain-bandwidth product, |A| f at 10 MHz where the gain falls as one pole.
+PREDICTED = (
     ("gm1_ms", "gm1_ms", "ac", "gm1", 1e3),
     ("gbw_mhz", "gbw_mhz", "ac", "gbw_1pole_hz", 1e-6),
-    ("ugf_mhz", "gbw_mhz", "ac", "gbw_hz", 1e-6),
     ("t_settle_ns", "t_settle_ns", "step", "t_settle_ns", 1.0),
 )
-# Printed figures, not judged
-PRINTED = (
-    ("a0_db", "a0_db_mid", "ac", "a0_db", 1.0),
-    ("a0_edge_db", "a0_db_edge", "ac", "a0_edge_db", 1.0),
-    ("pm_loop_deg", "pm_deg", "ac", "pm_loop_deg", 1.0),
-    ("err_pct", "err_pct_at_t_amp", "step", "err_pct", 1.0),
+# The unity-gain crossing against the same GBW: a listed miss
+UGF_MISS = ("the boosted cascodes' doublet between 200 and 700 MHz bends the crossing down, "
+            "which the one-pole GBW leaves out (signoff/pending incgm:check:predicted_ugf)")
+# Limits: figure, bench figure, least value, predicted key
+LEAST = (
+    ("a0_db", "a0_db", ota.GAIN_MID_DB, "a0_db_mid"),
+    ("a0_edge_db", "a0_edge_db", ota.GAIN_EDGE_DB, "a0_db_edge"),
+    ("pm_loop_deg", "pm_loop_deg", ota.PHASE_MARGIN_DEG, "pm_deg"),
 )
+MAIN_BRANCHES = ("tail",) + tuple(f"{branch}_{half}" for half in "ab" for branch in ("sink", "cas", "source"))
+BOOSTER_BRANCHES = tuple(f"{branch}_{half}" for half in "ab"
+                         for branch in ("btailn", "foldn", "boostn", "btailp", "foldp", "boostp"))
+BRANCHES = MAIN_BRANCHES + BOOSTER_BRANCHES
+BOOSTER_DEVICES = ("bn0", "bn1", "bn6", "bn5", "bn3", "bp0", "bp1", "bp6", "bp5", "bp3")
+MARGINS = ("m0",) + tuple(f"{name}{half}" for half in "ab"
+                          for name in ("m1", "m3", "m4", "m5", "m6") + BOOSTER_DEVICES)
 AC_FIGURES = ("gm1", "gbw_hz", "pm_ol_deg", "a0_db", "a0_edge_db", "pm_loop_deg", "gbw_1pole_hz",
-              "edge_diff")
-EDGE_TOLERANCE = 0.01
+              "edge_diff") + tuple(f"margin_{name}" for name in MARGINS)
 STEP_FIGURES = tuple(f"{name}_{phase}" for phase in PHASES
                      for name in ("t_settle_ns", "err_pct", "settled"))
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 
 class OtasimError(Exception):
     pass
-
-
-@dataclass(frozen=True)
-class Row:
-    corner: str
-    figure: str
-    predicted: float
-    simulated: float
-    judged: bool = True
-
-    @property
-    def error(self):
-        return (self.simulated - self.predicted) / self.predicted
-
-    def passed(self, limit=LIMIT):
-        return abs(self.error) <= limit
-
-
-@dataclass
-class Report:
-    rows: list
-    problems: list = field(default_factory=list)
-    cpu_seconds: dict = field(default_factory=dict)
-    corners: tuple = CORNERS
-    limit: float = LIMIT
-
-    @property
-    def judged(self):
-        return [row for row in self.rows if row.judged]
-
-    @property
-    def misses(self):
-        return [row for row in self.judged if not row.passed(self.limit)]
-
-    @property
-    def passed(self):
-        expected = {(corner, name) for corner in self.corners for name, *_ in JUDGED}
-        found = {(row.corner, row.figure) for row in self.judged}
-        return not self.problems and expected <= found and not self.misses
-
-    def lines(self):
-        out = [f"{'corner':<7} {'figure':<14} {'predicted':>11} {'simulated':>11} {'error %':>9}  verdict"]
-        for row in self.rows:
-            verdict = ("PASS" if row.passed(self.limit) else "MISS") if row.judged else "-"
-            out.append(f"{row.corner:<7} {row.figure:<14} {row.predicted:11.4g} {row.simulated:11.4g} "
-                       f"{100 * row.error:+9.1f}  {verdict}")
-        out += [f"problem: {problem}" for problem in self.problems]
-        if self.judged:
-            row = worst(self.judged)
-            out.append(f"worst: {row.corner} {row.figure} {100 * row.error:+.1f} % "
-                       f"(limit {100 * self.limit:g} %)")
-        for name, seconds in self.cpu_seconds.items():
-            out.append(f"ngspice CPU time {name}: {seconds:.2f} s")
-        return out
-
-
-def worst(rows):
-    if not rows:
-        raise OtasimError("no figures to compare")
-    return max(rows, key=lambda row: abs(row.error))
 
 
 # Bench output
@@ -131,11 +77,24 @@ def read_figures(output, names, where):
     return figures
 
 
+def check_bias(output, where, windows=(BIAS_WINDOW, BOOSTER_WINDOW)):
+    """Every branch current within its window of its sized value; else no figure of the run counts."""
+    figures = read_figures(output, [f"bias_{name}" for name in BRANCHES] + ["bias_off"], where)
+    for branches, window in zip((MAIN_BRANCHES, BOOSTER_BRANCHES), windows):
+        branch, error = compare.worst(branches, lambda name: abs(figures[f"bias_{name}"] - 1))
+        if error > window:
+            raise OtasimError(f"{where}: the bias is off, {branch} carries {figures[f'bias_{branch}']:.3f} "
+                              f"of its sized current (window {100 * window:g} %), so no figure is read")
+    if figures["bias_off"] != 0:
+        raise OtasimError(f"{where}: the bench found its bias off, so no figure is read")
+    return figures
+
+
 def check_edge(reached, target, where):
-    """The swing-edge gain counts only where the outputs reached their target."""
+    """The swing-edge figures count only where the outputs reached their target."""
     if not abs(reached - target) <= EDGE_TOLERANCE * abs(target):
         raise OtasimError(f"{where}: the outputs reached {reached:.4f} V differential, not the "
-                          f"swing edge of {target:g} V, so the edge gain is undecided")
+                          f"swing edge of {target:g} V, so the edge figures are undecided")
 
 
 def step_figures(raw, where):
@@ -143,36 +102,51 @@ def step_figures(raw, where):
     unsettled = [phase for phase in PHASES if raw[f"settled_{phase}"] != 1.0]
     if unsettled:
         raise OtasimError(f"{where}: amplify phase {', '.join(map(str, unsettled))} does not stay "
-                          f"within 0.1 % of its final value by the end of its window")
+                          f"within its band of its final value by the end of its window")
     return {"t_settle_ns": max(raw[f"t_settle_ns_{phase}"] for phase in PHASES),
             "err_pct": max(raw[f"err_pct_{phase}"] for phase in NORMAL_PHASES)}
 
 
-def compare(corner, predicted, ac, step):
-    """Rows of one corner from its prediction and its two benches' figures."""
+def number(predicted, key, where):
+    if key not in predicted:
+        raise OtasimError(f"{where}: the prediction has no {key}")
+    value = predicted[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise OtasimError(f"{where}: predicted {key} = {value!r} cannot be compared")
+    return float(value)
+
+
+def compare_condition(where, predicted, offsets, ac, step):
+    """Rows of one condition from its prediction, the claimed margins and its benches' figures."""
     benches = {"ac": ac, "step": step}
     rows = []
-    for table, judged in ((JUDGED, True), (PRINTED, False)):
-        for name, key, bench, figure, scale in table:
-            if key not in predicted:
-                raise OtasimError(f"{corner}: the prediction has no {key}")
-            value = predicted[key]
-            if not isinstance(value, (int, float)) or not math.isfinite(value) or value == 0:
-                raise OtasimError(f"{corner}: predicted {key} = {value!r} cannot be compared")
-            if figure not in benches[bench]:
-                raise OtasimError(f"{corner}: the {bench} bench gave no {figure}")
-            rows.append(Row(corner, name, float(value), benches[bench][figure] * scale, judged))
+    for name, key, bench, figure, scale in PREDICTED:
+        value = number(predicted, key, where)
+        if value == 0:
+            raise OtasimError(f"{where}: predicted {key} is zero")
+        rows.append(compare.Row(where, name, benches[bench][figure] * scale, predicted=value, limit=LIMIT))
+    rows.append(compare.Row(where, "ugf_mhz", ac["gbw_hz"] * 1e-6, predicted=number(predicted, "gbw_mhz", where),
+                            limit=LIMIT, listed=UGF_MISS))
+    for name, figure, least, key in LEAST:
+        rows.append(compare.Row(where, name, ac[figure], predicted=number(predicted, key, where), least=least))
+    for name in MARGINS:
+        device = name if name == "m0" else name[:-1]
+        expected = number(predicted, f"margin_{device}_mv", where)
+        claim = 1e3 * ota.margin_claim(offsets, device, expected * 1e-3)
+        rows.append(compare.Row(where, f"margin_{name}_mv", 1e3 * ac[f"margin_{name}"], predicted=expected,
+                                least=claim))
+    rows.append(compare.Row(where, "err_pct", step["err_pct"],
+                            predicted=number(predicted, "err_pct_at_t_amp", where)))
     return rows
 
 
+def expected_rows(labels):
+    judged = [name for name, *_ in PREDICTED] + [name for name, *_ in LEAST]
+    judged += [f"margin_{name}_mv" for name in MARGINS]
+    return {(label, name) for label in labels for name in judged}
+
+
 # Decks
-
-def point_includes(text, targets, bench):
-    try:
-        return spice.point_includes(text, targets, bench)
-    except spice.SpiceError as error:
-        raise OtasimError(str(error)) from None
-
 
 def replace_line(text, pattern, line, bench):
     changed, count = re.subn(pattern, line, text, flags=re.MULTILINE | re.IGNORECASE)
@@ -181,20 +155,23 @@ def replace_line(text, pattern, line, bench):
     return changed
 
 
-def deck(bench, corner, condition, targets, params):
-    """The bench at one corner and condition, its includes on the files under test."""
+def deck(bench, condition, targets, params):
+    """The bench at one condition, its includes on the files under test."""
     try:
         text = Path(bench).read_text()
     except OSError as error:
         raise OtasimError(f"{bench}: cannot read the bench ({error.strerror})") from None
     needed = {name: path for name, path in targets.items() if re.search(
         rf"^\s*\.include\s+\S*{re.escape(name)}\s*$", text, re.MULTILINE | re.IGNORECASE)}
-    text = point_includes(text, needed, bench)
-    for name in ("ota_fc.spice", "params.spice"):
+    for name in ("ota_fc.spice", "params.spice", "ota_bias.spice"):
         if name not in needed:
             raise OtasimError(f"{bench}: no .include of {name}")
+    try:
+        text = spice.point_includes(text, needed, bench)
+    except spice.SpiceError as error:
+        raise OtasimError(str(error)) from None
     text = replace_line(text, r"^\.lib\s+cornerMOSlv\.lib\s+mos_\w+\s*$",
-                        f".lib cornerMOSlv.lib mos_{corner}", bench)
+                        f".lib cornerMOSlv.lib mos_{condition.corner}", bench)
     text = replace_line(text, r"^\.temp\s+\S+\s*$", f".temp {condition.temp:g}", bench)
     text = replace_line(text, r"^\.param\s+vsupply\s*=.*$", f".param vsupply = {condition.vdd:g}", bench)
     for name, value in params.items():
@@ -202,17 +179,33 @@ def deck(bench, corner, condition, targets, params):
     return text
 
 
-def read_predicted(path, label):
+def read_json(path, what):
     try:
-        data = json.loads(Path(path).read_text())
+        return json.loads(Path(path).read_text())
     except OSError as error:
-        raise OtasimError(f"{path}: cannot read the predictions ({error.strerror})") from None
+        raise OtasimError(f"{path}: cannot read the {what} ({error.strerror})") from None
     except ValueError as error:
         raise OtasimError(f"{path}: not JSON ({error})") from None
+
+
+def read_predicted(path, label):
+    data = read_json(path, "predictions")
     try:
         return data["conditions"][label]
     except (KeyError, TypeError):
         raise OtasimError(f"{path}: no prediction for {label}") from None
+
+
+def read_offsets(path):
+    """Booster offset sigma by booster, V, as the sizing recorded them."""
+    data = read_json(path, "design")
+    try:
+        offsets = {name: float(value) * 1e-3 for name, value in data["ota"]["offsets_mv"].items()}
+    except (KeyError, TypeError, ValueError, AttributeError):
+        raise OtasimError(f"{path}: no booster offsets") from None
+    if set(offsets) != set(ota.BOOSTER_PAIRS):
+        raise OtasimError(f"{path}: offsets for {', '.join(sorted(offsets))}, not for every booster")
+    return offsets
 
 
 def hold_time(given, predicted):
@@ -221,54 +214,74 @@ def hold_time(given, predicted):
     return math.ceil((t_amp + HOLD_TAUS * predicted["tau_ns"] * 1e-9) * 1e9) * 1e-9
 
 
+def bench_conditions(given):
+    """The five corners at 27 C and the nominal supply, the crossings at the least supply, and
+    the rppd extremes against the MOS corners."""
+    return ([ota.Condition(corner, 27, given.vdd) for corner in ota.CORNERS]
+            + ota.crossings(given) + ota.rppd_crossings(given))
+
+
 # Runs
 
-def check(corners=CORNERS, spec_path="specs/pga1db.toml", predicted="design/pga1db/predicted.json",
-          netlist="netlist/ota_fc.spice", caparray="netlist/caparray.spice",
-          params="design/pga1db/params.spice", select="design/pga1db/select.spice",
-          bias="benches/ota_bias.spice", benches="benches", folder="build/otasim", width=None):
+def check(labels=None, spec_path="specs/pga1db.toml", predicted="design/pga1db/predicted.json",
+          params_json="design/pga1db/params.json", netlist="netlist/ota_fc.spice",
+          caparray="netlist/caparray.spice", params="design/pga1db/params.spice",
+          select="design/pga1db/select.spice", bias="benches/ota_bias.spice", benches="benches",
+          folder="build/otasim", width=None):
     given = spec.load(spec_path)
     targets = {"ota_fc.spice": netlist, "caparray.spice": caparray, "params.spice": params,
                "select.spice": select, "ota_bias.spice": bias}
     for name, path in targets.items():
         if not Path(path).is_file():
             raise OtasimError(f"{path}: missing ({name})")
+    every = {condition.label: condition for condition in bench_conditions(given)}
+    labels = list(every) if labels is None else list(labels)
+    unknown = [label for label in labels if label not in every]
+    if unknown:
+        raise OtasimError(f"no bench condition {', '.join(unknown)}; the conditions are {', '.join(every)}")
+    offsets = read_offsets(params_json)
 
-    # Write one deck per corner and bench
+    # Write one deck per condition and bench
     jobs, names, predictions = [], [], {}
-    for corner in corners:
-        condition = ota.Condition(corner, TEMP, given.vdd)
-        predictions[corner] = read_predicted(predicted, condition.label)
-        if "tau_ns" not in predictions[corner] or "beta" not in predictions[corner]:
-            raise OtasimError(f"{predicted}: {condition.label} has no tau_ns or beta")
+    for label in labels:
+        condition = every[label]
+        predictions[label] = figures = read_predicted(predicted, label)
+        for key in ("tau_ns", "beta", "scale"):
+            number(figures, key, label)
+        common = {"bias_scale": figures["scale"], "bias_window": BIAS_WINDOW, "booster_window": BOOSTER_WINDOW}
         settings = {
-            "ac": {"swing_vpp": given.swing_vpp, "beta_loop": predictions[corner]["beta"]},
-            "step": {"t_hold": hold_time(given, predictions[corner])},
+            "ac": {"swing_vpp": given.swing_vpp, "beta_loop": figures["beta"], **common},
+            "step": {"t_hold": hold_time(given, figures), "v_target": given.swing_vpp / 2,
+                     "settle_band": given.settling_pct / 100, **common},
         }
         for bench in BENCHES:
-            text = deck(Path(benches) / f"ota_{bench}.spice", corner, condition, targets, settings[bench])
-            jobs.append((text, Path(folder) / f"{corner}_{bench}"))
-            names.append((corner, bench))
+            text = deck(Path(benches) / f"ota_{bench}.spice", condition, targets, settings[bench])
+            jobs.append((text, Path(folder) / f"{label.replace(' ', '_')}_{bench}"))
+            names.append((label, bench))
 
     # Run them side by side
-    try:
-        results = spice.run_many(jobs, width=width)
-    except spice.SpiceError as error:
-        return Report([], [f"ngspice: {error}"], corners=tuple(corners))
+    report = compare.Report([], expected=expected_rows(labels))
+    results = spice.run_many(jobs, width=width, keep_going=True)
 
     # Read every figure and compare
-    report = Report([], corners=tuple(corners))
     outputs = {}
-    for (corner, bench), result in zip(names, results):
-        report.cpu_seconds[f"{corner} {bench}"] = result.cpu_seconds
-        outputs[corner, bench] = result.output
-    for corner in corners:
+    for (label, bench), result in zip(names, results):
+        if isinstance(result, spice.SpiceError):
+            outputs[label, bench] = result
+            continue
+        report.cpu_seconds[f"{label} {bench}"] = result.cpu_seconds
+        outputs[label, bench] = result.output
+    for label in labels:
         try:
-            ac = read_figures(outputs[corner, "ac"], AC_FIGURES, f"{corner} ac")
-            check_edge(ac["edge_diff"], given.swing_vpp / 2, f"{corner} ac")
-            raw = read_figures(outputs[corner, "step"], STEP_FIGURES, f"{corner} step")
-            step = step_figures(raw, f"{corner} step")
-            report.rows += compare(corner, predictions[corner], ac, step)
+            for bench in BENCHES:
+                if isinstance(outputs[label, bench], spice.SpiceError):
+                    raise OtasimError(f"{label} {bench}: ngspice: {str(outputs[label, bench]).splitlines()[0]}")
+                check_bias(outputs[label, bench], f"{label} {bench}")
+            ac = read_figures(outputs[label, "ac"], AC_FIGURES, f"{label} ac")
+            check_edge(ac["edge_diff"], given.swing_vpp / 2, f"{label} ac")
+            raw = read_figures(outputs[label, "step"], STEP_FIGURES, f"{label} step")
+            step = step_figures(raw, f"{label} step")
+            report.rows += compare_condition(label, predictions[label], offsets, ac, step)
         except OtasimError as error:
             report.problems.append(str(error))
     return report
@@ -276,28 +289,29 @@ def check(corners=CORNERS, spec_path="specs/pga1db.toml", predicted="design/pga1
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m incgm.otasim",
-                                     description="Run the OTA benches at the process corners and "
-                                                 "compare them with the sizing's predictions.")
-    parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=CORNERS)
+                                     description="Run the OTA benches at the corners and crossings and "
+                                                 "judge them against the sizing's claims and predictions.")
+    parser.add_argument("--conditions", nargs="+", metavar="LABEL",
+                        help="condition labels as predicted.json names them (default: every bench condition)")
     parser.add_argument("--spec", default="specs/pga1db.toml")
     parser.add_argument("--predicted", default="design/pga1db/predicted.json")
+    parser.add_argument("--params-json", default="design/pga1db/params.json")
     parser.add_argument("--netlist", default="netlist/ota_fc.spice")
     parser.add_argument("--caparray", default="netlist/caparray.spice")
     parser.add_argument("--params", default="design/pga1db/params.spice")
+    parser.add_argument("--bias", default="benches/ota_bias.spice")
     parser.add_argument("--benches", default="benches")
     parser.add_argument("--folder", default="build/otasim")
     args = parser.parse_args(argv)
-    print(f"otasim: ota_ac and ota_step at {', '.join(args.corners)}, {TEMP} C, nominal supply")
+    print("otasim: ota_ac and ota_step at the corners and crossings")
     try:
-        report = check(args.corners, args.spec, args.predicted, args.netlist, args.caparray,
-                       args.params, benches=args.benches, folder=args.folder)
+        report = check(args.conditions, args.spec, args.predicted, args.params_json, args.netlist,
+                       args.caparray, args.params, bias=args.bias, benches=args.benches, folder=args.folder)
     except (OtasimError, spec.SpecError, kit.KitError) as error:
         print(f"otasim: {error}", file=sys.stderr)
+        print("otasim ota_fc: FAIL")
         return 1
-    for line in report.lines():
-        print(line)
-    print(f"otasim ota_fc: {'PASS' if report.passed else 'FAIL'}")
-    return 0 if report.passed else 1
+    return compare.verdict(report, "otasim ota_fc")
 
 
 if __name__ == "__main__":

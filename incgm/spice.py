@@ -119,11 +119,21 @@ def tail(output, lines=15):
     return "\n".join(output.splitlines()[-lines:])
 
 
-def run_many(jobs, kit=None, width=None, ngspice="ngspice"):
-    """jobs: (deck, folder) pairs, each folder used by one worker only."""
+def run_many(jobs, kit=None, width=None, ngspice="ngspice", keep_going=False):
+    """jobs: (deck, folder) pairs, each folder used by one worker only. With keep_going, a run
+    that fails gives its SpiceError in its place in the list instead of raising it."""
     kit = kit or Kit()
+
+    def one(deck, folder):
+        try:
+            return run(deck, folder, kit=kit, ngspice=ngspice)
+        except SpiceError as error:
+            if keep_going:
+                return error
+            raise
+
     with ThreadPoolExecutor(max_workers=min(width or workers(), workers())) as pool:
-        futures = [pool.submit(run, deck, folder, kit=kit, ngspice=ngspice) for deck, folder in jobs]
+        futures = [pool.submit(one, deck, folder) for deck, folder in jobs]
         return [future.result() for future in futures]
 
 

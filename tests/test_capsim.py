@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from incgm import capsim
+from incgm import capsim, compare
 
 NETLIST = "netlist/caparray.spice"
 WORDS = "design/pga1db/words.txt"
@@ -55,14 +55,14 @@ def test_clean_netlist_passes(tmp_path):
     report = run(tmp_path)
     assert report.passed and not report.problems
     assert len(report.rows) == 3 * 16 + 2
-    assert abs(report.worst.error) < capsim.LIMIT
+    assert abs(report.worst().error) < capsim.LIMIT
 
 
 def test_doubled_segment_fails(tmp_path):
     report = run(tmp_path, patched(tmp_path, "c5_doubled.spice",
                                    lambda text: scale_length(text, "XC5", 2.0)))
     assert not report.passed
-    failed = {row.name for row in report.rows if abs(row.error) > capsim.LIMIT}
+    failed = {row.figure for row in report.rows if abs(row.error) > capsim.LIMIT}
     assert "sampled_4" not in failed and {"sampled_5", "sampled_15", "total_0"} <= failed
 
 
@@ -71,7 +71,7 @@ def test_feedback_off_by(tmp_path, array, kit, error, passes):
     factor = length_for_error(array, kit, error)
     report = run(tmp_path, patched(tmp_path, "cf_off.spice",
                                    lambda text: scale_length(text, "XCf", factor)))
-    row = next(row for row in report.rows if row.name == "feedback_0")
+    row = next(row for row in report.rows if row.figure == "feedback_0")
     assert row.error == pytest.approx(error, rel=0.01)
     assert report.passed is passes
 
@@ -106,7 +106,7 @@ def test_select_skipping_c4_fails(tmp_path, root):
     assert "\n4 111100000000000\n" in text
     words.write_text(text.replace("\n4 111100000000000\n", "\n4 111000000000000\n"))
     report = run(tmp_path, words=words)
-    failed = [row.name for row in report.rows if abs(row.error) > capsim.LIMIT]
+    failed = [row.figure for row in report.rows if abs(row.error) > capsim.LIMIT]
     assert failed == ["sampled_4"]
     assert not report.passed
 
@@ -156,21 +156,19 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
 @pytest.mark.parametrize("error, passes", [(0.0011, False), (-0.0011, False), (0.0009, True),
                                            (-0.0009, True)])
 def test_limit_edges(error, passes):
-    rows = [capsim.Row("sampled_0", 50.0 * (1 + error), 50.0)]
-    assert capsim.Report(rows).passed is passes
+    rows = [capsim.row("sampled_0", 50.0 * (1 + error), 50.0)]
+    assert compare.Report(rows).passed is passes
 
 
 def test_nothing_compared_is_no_pass():
-    assert not capsim.Report([]).passed
+    assert not compare.Report([]).passed
 
 
-def test_worst_in_both_orders():
-    small = capsim.Row("sampled_1", 100.05, 100.0)
-    large = capsim.Row("sampled_2", 99.92, 100.0)
-    assert capsim.worst([small, large]) is large
-    assert capsim.worst([large, small]) is large
-    with pytest.raises(capsim.CapsimError):
-        capsim.worst([])
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_in_both_orders(order):
+    small = capsim.row("sampled_1", 100.05, 100.0)
+    large = capsim.row("sampled_2", 99.92, 100.0)
+    assert compare.Report([small, large][::order]).worst() is large
 
 
 def test_missing_sizing_parameters_fail(tmp_path):

@@ -7,6 +7,7 @@ import numpy
 import pytest
 
 from incgm import cli, gmid, spice
+from incgm.compare import worst
 
 FIXTURE = "tests/fixtures/gmid"
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
@@ -300,7 +301,7 @@ def two_corners(tmp_path_factory, table):
 def test_worst_picks_the_least_in_either_order(two_corners, order):
     def figure(corner):
         return two_corners.lookup(NMOS, corner, 27, "gm", 1.0, 0.6, 0.6)
-    corner, value = gmid.worst(order, figure, pick=min)
+    corner, value = worst(order, figure, pick=min)
     assert corner == "ss"
     assert value == pytest.approx(0.9 * figure("tt"))
 
@@ -309,25 +310,8 @@ def test_worst_picks_the_least_in_either_order(two_corners, order):
 def test_worst_picks_the_greatest_in_either_order(two_corners, order):
     def figure(corner):
         return two_corners.at_gm_id(NMOS, corner, 27, 12.0, 1.0, 0.3).id_w
-    corner, value = gmid.worst(order, figure, pick=max)
+    corner, value = worst(order, figure, pick=max)
     assert corner == "tt"
-
-
-@pytest.mark.parametrize("values, pick, expected", [((1.0, 2.0), min, 0), ((2.0, 1.0), min, 1),
-                                                    ((1.0, 2.0), max, 1), ((2.0, 1.0), max, 0),
-                                                    ((1.0, 1.0), min, 0)])
-def test_worst_on_plain_values(values, pick, expected):
-    assert gmid.worst(range(len(values)), lambda index: values[index], pick=pick) == (expected, values[expected])
-
-
-def test_worst_of_nothing_fails():
-    with pytest.raises(gmid.GmidError, match="no conditions"):
-        gmid.worst([], lambda condition: 1.0)
-
-
-def test_worst_with_an_undefined_figure_fails():
-    with pytest.raises(gmid.GmidError, match="is nan"):
-        gmid.worst(["tt", "ss"], lambda condition: 1.0 if condition == "tt" else float("nan"))
 
 
 # Table build failures
@@ -425,6 +409,25 @@ def test_command_line_build_at_minus_40(tmp_path, capsys):
     table = gmid.open_table(out, PMOS, "ss", -40)
     assert table.meta["command"].startswith("incgm tables --out ")
     assert not list((out / "runs" / "ss_m40").glob("*.raw"))
+
+
+def test_command_line_keeps_the_raw_files(tmp_path, capsys):
+    out = tmp_path / "tables"
+    status = cli.main(["tables", "--out", str(out), "--corners", "tt", "--temps", "27", "--lengths", "0.5",
+                       "--vgs-step", "0.3", "--vds-step", "0.3", "--vsb", "0", "0.3", "--keep-raw"])
+    print(capsys.readouterr().out)
+    assert status == 0
+    raws = sorted((out / "runs" / "tt_27").glob("*.raw"))
+    assert [path.name for path in raws] == ["sweep0.raw", "sweep1.raw"]
+    assert [len(spice.read_raw(path)) for path in raws] == [25, 25]
+
+
+def test_raw_header_with_a_missing_variable_fails(tmp_path):
+    path = tmp_path / "sweep0.raw"
+    header = "Title: cut\nNo. Variables: 3\nNo. Points: 1\nVariables:\n\t0\tv(a)\tvoltage\n\t1\tv(b)\tvoltage\n"
+    path.write_bytes(header.encode() + b"Binary:\n" + numpy.zeros(3).tobytes())
+    with pytest.raises(spice.SpiceError, match="header lists 2 variables, not 3"):
+        spice.read_raw(path)
 
 
 def test_command_line_rejects_an_unknown_corner(tmp_path, capsys):

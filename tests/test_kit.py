@@ -90,3 +90,22 @@ def test_si_numbers():
     assert si_number("40p") == pytest.approx(40e-12)
     with pytest.raises(KitError):
         si_number("40 pF")
+
+
+def test_resistor_and_mismatch_values_from_the_kit(kit):
+    # The kit's rppd: 260 Ohm per square typical, 234 and 286 at its corners; threshold mismatch
+    # 3.9 mV um (NMOS) and 2.2 mV um (PMOS)
+    assert kit.rppd_sheet == {"typ": 260.0, "bcs": 234.0, "wcs": 286.0}
+    assert kit.rppd_temperature == pytest.approx((170e-6, 0.4e-6))
+    assert kit.threshold_mismatch == pytest.approx({"sg13_lv_nmos": 0.0039, "sg13_lv_pmos": 0.0022})
+
+
+def test_garbled_resistor_models_fail(tmp_path, kit):
+    models = tmp_path / "pdk" / kit.name / "libs.tech" / "ngspice" / "models"
+    models.mkdir(parents=True)
+    (models / "cornerRES.lib").write_text(".LIB res_typ\n.param rsh_rhigh = 1300\n.ENDL res_typ\n")
+    partial = Kit(kit.name, pdk_root=tmp_path / "pdk")
+    with pytest.raises(KitError, match="no rsh_rppd in section res_typ"):
+        partial.rppd_sheet
+    with pytest.raises(KitError, match="missing file"):
+        partial.threshold_mismatch

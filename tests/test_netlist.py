@@ -100,9 +100,9 @@ def test_cli_reports_the_error(tmp_path, capsys):
 # Hierarchy: the OTA and its boosters
 
 OTA = "netlist/ota_fc.spice"
-OTA_PORTS = "inp inn outp outn cmfb vcm p1 p2 vbp vbn vbcm vrefn vrefp vcnb vcpb VDD VSS".split()
-BOOSTER_PORTS = {"booster_n": "in ref out vbp vbn vcnb VDD VSS".split(),
-                 "booster_p": "in ref out vbp vbn vcpb VDD VSS".split()}
+OTA_PORTS = "inp inn outp outn cmfb vcm p1 p2 vbp vbn vbcm vrefn vrefp vcnb vcpb vbnf vbpt vbpf VDD VSS".split()
+BOOSTER_PORTS = {"booster_n": "in ref out vtail vfold vcas VDD VSS".split(),
+                 "booster_p": "in ref out vtail vfold vcas VDD VSS".split()}
 CORE = {
     "XM0": "tail vbp VDD VDD sg13_lv_pmos", "XM1A": "xa inp tail tail sg13_lv_pmos",
     "XM1B": "xb inn tail tail sg13_lv_pmos", "XM3A": "fa cmfb VDD VDD sg13_lv_pmos",
@@ -110,10 +110,10 @@ CORE = {
     "XM4B": "outp gpb fb VDD sg13_lv_pmos", "XM5A": "outn gna xa VSS sg13_lv_nmos",
     "XM5B": "outp gnb xb VSS sg13_lv_nmos", "XM6A": "xa vbn VSS VSS sg13_lv_nmos",
     "XM6B": "xb vbn VSS VSS sg13_lv_nmos",
-    "XBNA": "xa vrefn gna vbp vbn vcnb VDD VSS booster_n",
-    "XBNB": "xb vrefn gnb vbp vbn vcnb VDD VSS booster_n",
-    "XBPA": "fa vrefp gpa vbp vbn vcpb VDD VSS booster_p",
-    "XBPB": "fb vrefp gpb vbp vbn vcpb VDD VSS booster_p",
+    "XBNA": "xa vrefn gna vbp vbnf vcnb VDD VSS booster_n",
+    "XBNB": "xb vrefn gnb vbp vbnf vcnb VDD VSS booster_n",
+    "XBPA": "fa vrefp gpa vbpt vbpf vcpb VDD VSS booster_p",
+    "XBPB": "fb vrefp gpb vbpt vbpf vcpb VDD VSS booster_p",
     "XCCA": "outp cmfb cap_cmim", "XCSA": "sa sb cap_cmim",
     "XCCB": "outn cmfb cap_cmim", "XCSB": "sc sd cap_cmim",
     "XMIP1": "p1b p1 VDD VDD sg13_lv_pmos", "XMIN1": "p1b p1 VSS VSS sg13_lv_nmos",
@@ -126,17 +126,17 @@ for side, out, a, b in (("A", "outp", "sa", "sb"), ("B", "outn", "sc", "sd")):
         CORE[f"XT{side}{index}N"] = f"{plate} {clock} {other} VSS sg13_lv_nmos"
         CORE[f"XT{side}{index}P"] = f"{plate} {clock}b {other} VDD sg13_lv_pmos"
 BOOSTER_N = {
-    "XB0": "t vbp VDD VDD sg13_lv_pmos", "XB1O": "fo in t t sg13_lv_pmos",
-    "XB1D": "fd ref t t sg13_lv_pmos", "XB6O": "fo vbn VSS VSS sg13_lv_nmos",
-    "XB6D": "fd vbn VSS VSS sg13_lv_nmos", "XB5O": "out vcnb fo VSS sg13_lv_nmos",
-    "XB5D": "d vcnb fd VSS sg13_lv_nmos", "XB3D": "d d VDD VDD sg13_lv_pmos",
+    "XB0": "t vtail VDD VDD sg13_lv_pmos", "XB1O": "fo in t t sg13_lv_pmos",
+    "XB1D": "fd ref t t sg13_lv_pmos", "XB6O": "fo vfold VSS VSS sg13_lv_nmos",
+    "XB6D": "fd vfold VSS VSS sg13_lv_nmos", "XB5O": "out vcas fo VSS sg13_lv_nmos",
+    "XB5D": "d vcas fd VSS sg13_lv_nmos", "XB3D": "d d VDD VDD sg13_lv_pmos",
     "XB3O": "out d VDD VDD sg13_lv_pmos",
 }
 BOOSTER_P = {
-    "XB0": "t vbn VSS VSS sg13_lv_nmos", "XB1O": "fo in t VSS sg13_lv_nmos",
-    "XB1D": "fd ref t VSS sg13_lv_nmos", "XB6O": "fo vbp VDD VDD sg13_lv_pmos",
-    "XB6D": "fd vbp VDD VDD sg13_lv_pmos", "XB5O": "out vcpb fo VDD sg13_lv_pmos",
-    "XB5D": "d vcpb fd VDD sg13_lv_pmos", "XB3D": "d d VSS VSS sg13_lv_nmos",
+    "XB0": "t vtail VSS VSS sg13_lv_nmos", "XB1O": "fo in t VSS sg13_lv_nmos",
+    "XB1D": "fd ref t VSS sg13_lv_nmos", "XB6O": "fo vfold VDD VDD sg13_lv_pmos",
+    "XB6D": "fd vfold VDD VDD sg13_lv_pmos", "XB5O": "out vcas fo VDD sg13_lv_pmos",
+    "XB5D": "d vcas fd VDD sg13_lv_pmos", "XB3D": "d d VSS VSS sg13_lv_nmos",
     "XB3O": "out d VSS VSS sg13_lv_nmos",
 }
 

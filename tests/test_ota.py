@@ -1,19 +1,31 @@
 # OTA sizing
 
 import dataclasses
+import json
 import math
 
 import pytest
 
-from incgm import gmid, ota
+from incgm import compare, ota
 
 
 @pytest.fixture(scope="module")
-def design(spec, kit, tables):
-    sized = ota.size(spec, kit, tables)
-    print(f"ID1 {sized.id1 * 1e6:.1f} uA, L1 {sized.l1} um, gm/ID {sized.gm_id1:g}, "
-          f"C0 {sized.array.c0_ff:.2f} fF, worst {sized.worst.label}")
-    return sized
+def committed(root, spec, kit, tables):
+    """The committed design, read back from params.json with its figures worked out again."""
+    design, lookup = ota.load(root / "design/pga1db/params.json", spec, kit, tables)
+    print(f"ID1 {design.id1 * 1e6:.1f} uA, L1 {design.l1} um, gm/ID {design.gm_id1:g}, "
+          f"C0 {design.array.c0_ff:.2f} fF, worst {design.worst.label}")
+    return design, lookup
+
+
+@pytest.fixture(scope="module")
+def design(committed):
+    return committed[0]
+
+
+@pytest.fixture(scope="module")
+def lookup(committed):
+    return committed[1]
 
 
 def narrow(monkeypatch, design):
@@ -22,81 +34,118 @@ def narrow(monkeypatch, design):
     monkeypatch.setattr(ota, "INPUT_GM_ID", (design.gm_id1,))
 
 
-def test_every_condition_settles_within_its_share(design, spec):
+def test_committed_predictions_are_the_design_s(design, root):
+    # predicted.json must be what the committed sizes give, or a bench compares against stale
+    # figures. The look-ups are cached by rounded current density, so the order of evaluation
+    # moves the last digits.
+    committed = json.loads((root / "design/pga1db/predicted.json").read_text())["conditions"]
+    assert set(committed) == set(design.predictions)
+    for label, figures in design.predictions.items():
+        for key, value in figures.items():
+            assert committed[label][key] == pytest.approx(value, rel=1e-4, abs=1e-4), (label, key)
+
+
+def test_every_condition_settles_within_its_share(design, lookup, spec, kit):
     plan = ota.budget(spec)
     share = plan["t_amp"] * (1 - ota.SWITCH_SHARE) / math.log(1 / plan["eps"])
-    for condition in ota.conditions(spec):
-        figures = ota.settle(design, design.model, spec, condition)
+    for condition in ota.guard_conditions(spec):
+        figures = ota.settle(design, lookup, spec, condition)
         assert figures["tau"] <= share * 1.0001, condition.label
+
     # A current 1 % lower misses at the worst guard condition
-    guard = [ota.Condition(c, t, spec.vdd_min) for c in ota.CORNERS for t in (27, 85)]
-    lower = ota.finish(design.model, spec, design.array, design.id1 / 1.01, design.l1, design.gm_id1)
-    assert ota.short_of(design.model, spec, lower, guard) > 1.0
+    lower = ota.size_boosters(lookup, spec, kit, design.core, design.array, design.id1 / 1.01,
+                              design.l1, design.gm_id1)
+    overrun, where = ota.settling_overrun(lookup, spec, lower, ota.guard_conditions(spec))
+    print(f"1 % less current overruns by {overrun:.4f} at {where.label}")
+    assert overrun > 1.0
 
 
-def test_prediction_matches_its_own_formulas(design, spec):
-    # tau = CL,eff / (beta gm1) and GBW = gm1 / (2 pi CL,eff), recomputed from the parts
+def test_slewing_past_the_phase_is_an_infinite_overrun(design, lookup, spec):
+    # A 20 V step cannot slew within 24 ns on 160 uA into a pF, and leaves no time for linear settling
+    wide = dataclasses.replace(spec, swing_vpp=40.0)
+    overrun, where = ota.settling_overrun(lookup, wide, design, [ota.Condition("tt", 27, spec.vdd)])
+    assert overrun == math.inf and where.corner == "tt"
+
+
+def test_feedback_factor_against_a_hand_calculation(design, spec):
+    # Cf and every segment sit on the summing node: (1 + a^15) C0 with a = 10^(1/20), so
+    # 6.6234 C0, plus the input pair's gate and 10 fF of wiring
     condition = ota.Condition("tt", 27, spec.vdd)
-    figures = ota.predict(design, design.model, spec, condition)
-    gm1 = figures["gm1_ms"] * 1e-3
-    cl_eff = figures["cl_eff_ff"] * 1e-15
-    assert figures["tau_ns"] == pytest.approx(1e9 * cl_eff / (figures["beta"] * gm1), rel=1e-6)
-    assert figures["gbw_mhz"] == pytest.approx(1e-6 * gm1 / (2 * math.pi * cl_eff), rel=1e-6)
-    cf = design.array.feedback.drawn_ff
-    c_sum = design.array.summing_ff() + figures["cin_ff"] + ota.WIRING_SUM_FF
-    assert figures["beta"] == pytest.approx(cf / c_sum, rel=1e-6)
-    print(figures)
+    figures = design.predictions[condition.label]
+    c0 = design.array.c0_ff
+    summing = 6.6234 * c0
+    beta = design.array.feedback.drawn_ff / (summing + figures["cin_ff"] + 10.0)
+    print(f"beta {figures['beta']:.5f} against {beta:.5f} by hand")
+    assert figures["beta"] == pytest.approx(beta, rel=2e-3)
+    assert 0.05 < beta < 0.15
 
 
-def test_dc_gain_targets(design, spec):
-    # At least 70 dB at mid-swing and 60 dB at the swing edges, at vdd_min and 85 C
-    for corner in ota.CORNERS:
-        figures = ota.predict(design, design.model, spec, ota.Condition(corner, 85, spec.vdd_min))
-        print(corner, round(figures["a0_db_mid"], 1), round(figures["a0_db_edge"], 1))
-        assert figures["a0_db_mid"] >= 70.0
-        assert figures["a0_db_edge"] >= 60.0
-
-
-def test_booster_between_crossover_and_fold_pole(design, spec):
-    figures = ota.predict(design, design.model, spec, ota.Condition("tt", 27, spec.vdd))
-    assert figures["closed_loop_mhz"] < figures["booster_ugf_mhz"] < figures["pole_x_mhz"]
-
-
-def test_headroom_at_every_extreme(design, spec):
-    problems, margins = ota.check_headroom(design.model, spec, design)
+def test_gains_and_margins_hold_at_every_crossing(design, lookup, spec):
+    problems, margins = ota.check_margins(lookup, spec, design)
     assert problems == []
-    assert min(margins.values()) >= ota.MARGIN_V - 1e-9
-    assert len(margins) == len(ota.EXTREMES) * 2 * len(ota.PLAN)
+    assert len(margins) == len(ota.crossings(spec, ota.RESISTORS)) * 2 * len(ota.PLAN)
+    for (name, condition, sign), margin in margins.items():
+        assert ota.margin_claim(design.offsets, name, margin) >= ota.MARGIN_V - 1e-9, (name, condition.label)
 
 
-def test_headroom_just_past_the_margin_fails(design, spec):
-    # Raise vcm until the tightest top-edge margin is just under MARGIN_V
-    _, margins = ota.check_headroom(design.model, spec, design)
-    top = min(margin for (name, _, _, sign), margin in margins.items() if sign > 0 and name == "m4")
-    slack = top - ota.MARGIN_V
-    assert ota.check_headroom(design.model, dataclasses.replace(spec, vcm=spec.vcm + slack - 0.002),
-                              design)[0] == []
-    problems, _ = ota.check_headroom(design.model, dataclasses.replace(spec, vcm=spec.vcm + slack + 0.002),
-                                     design)
+def test_swing_just_past_the_floor_fails(design, lookup, spec):
+    # Raise vcm until the tightest top-edge margin of m4 is just under its floor
+    _, margins = ota.check_margins(lookup, spec, design)
+    top = min(margin for (name, _, sign), margin in margins.items() if sign > 0 and name == "m4")
+    slack = top - ota.allowance("m4") - ota.MARGIN_V
+    inside = dataclasses.replace(spec, vcm=spec.vcm + slack - 0.002)
+    outside = dataclasses.replace(spec, vcm=spec.vcm + slack + 0.002)
+    assert not any(problem.startswith("m4 ") for problem in ota.check_margins(lookup, inside, design)[0])
+    problems, _ = ota.check_margins(lookup, outside, design)
     assert any(problem.startswith("m4 ") for problem in problems)
 
 
+def test_shortfalls_against_the_offset_need_are_listed(design, spec):
+    # The need is 20 mV plus three sigma of the booster offset; every shortfall names its device
+    for text in design.shortfalls:
+        assert text.split()[0] in ota.BOOSTED
+    assert design.offsets["n"] > 0 and design.offsets["p"] > 0
+
+
 @pytest.mark.parametrize("order", [1, -1])
-def test_worst_condition_in_both_orders(design, spec, order):
+def test_worst_condition_in_both_orders(design, lookup, spec, order):
     listed = ota.conditions(spec)[::order]
-    worst, tau = gmid.worst(listed, lambda c: ota.settle(design, design.model, spec, c)["tau"], pick=max)
+    worst, tau = compare.worst(listed, lambda c: ota.settle(design, lookup, spec, c)["tau"], pick=max)
     assert worst == design.worst
-    assert all(ota.settle(design, design.model, spec, c)["tau"] <= tau for c in listed)
+    assert all(ota.settle(design, lookup, spec, c)["tau"] <= tau for c in listed)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_best_pair_takes_the_least_current_in_both_orders(monkeypatch, spec, order):
+    currents = {(0.13, 20.0): 160e-6, (0.18, 16.0): 150e-6, (0.25, 12.0): 150e-6, (0.13, 8.0): None}
+    monkeypatch.setattr(ota, "solve_current", lambda *args: currents[args[5], args[6]])
+    candidates = list(currents)[::order]
+    best = ota.best_pair(None, spec, None, None, None, candidates, [])
+    first_of_tie = (0.18, 16.0) if order == 1 else (0.25, 12.0)
+    assert best == (150e-6, *first_of_tie)
+    assert ota.best_pair(None, spec, None, None, None, [(0.13, 8.0)], []) is None
+
+
+def test_bias_scales_the_currents(design, spec):
+    typical = ota.Condition("tt", 27, spec.vdd)
+    hot = ota.Condition("tt", 85, spec.vdd)
+    low = ota.Condition("tt", 85, spec.vdd, "bcs")
+    assert design.scale(typical) == pytest.approx(1.0, abs=1e-6)
+    assert design.scale(low) > design.scale(hot) > 1.0 > design.scale(ota.Condition("tt", -40, spec.vdd))
+    scaled = ota.scaled_devices(design.devices, design.core, hot)
+    assert scaled["m0"].current == pytest.approx(design.devices["m0"].current * design.scale(hot))
 
 
 def test_current_within_its_share(design, spec):
-    assert design.supply_current <= ota.CURRENT_SHARE * spec.idd_max_ma * 1e-3
+    drawn, where = ota.most_current(design, spec)
+    print(f"{drawn * 1e3:.3f} mA at {where.label}")
+    assert drawn <= ota.CURRENT_SHARE * spec.idd_max_ma * 1e-3
 
 
 def test_current_limit_just_past_fails(design, spec, kit, tables, monkeypatch):
     narrow(monkeypatch, design)
     fixed = dataclasses.replace(spec, c0_ff=design.array.c0_ff, noise_uv=None)
-    needed = ota.size(fixed, kit, tables).supply_current
+    needed = ota.most_current(ota.size(fixed, kit, tables), fixed)[0]
     limit_ma = needed * 1e3 / ota.CURRENT_SHARE
     ota.size(dataclasses.replace(fixed, idd_max_ma=limit_ma * 1.001), kit, tables)
     with pytest.raises(ota.OtaError, match="more than"):
@@ -123,10 +172,32 @@ def test_c0_below_the_array_least_fails(design, spec, kit, tables, monkeypatch):
         ota.size(dataclasses.replace(spec, c0_ff=30.0, noise_uv=None), kit, tables)
 
 
+def test_missing_tables_are_no_design_miss(design, spec, kit, tmp_path, monkeypatch):
+    from incgm import gmid
+    narrow(monkeypatch, design)
+    with pytest.raises(ota.TableError, match="sg13_lv"):
+        ota.size(dataclasses.replace(spec, c0_ff=design.array.c0_ff, noise_uv=None), kit,
+                 gmid.Tables(tmp_path / "none"))
+
+
 def test_fingers_stay_narrow(design):
     for device in design.devices.values():
         assert device.w_um / device.ng <= ota.FINGER_UM + 1e-9
         assert device.w_um / device.ng >= ota.LEAST_WIDTH_UM - 1e-9
+
+
+def test_garbled_design_file_fails(root, spec, kit, tables, tmp_path):
+    data = json.loads((root / "design/pga1db/params.json").read_text())
+    del data["ota"]["devices"]["m4"]
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(ota.OtaError, match="m4 differ"):
+        ota.load(path, spec, kit, tables)
+    path.write_text("{")
+    with pytest.raises(ota.OtaError, match="not a sized OTA"):
+        ota.load(path, spec, kit, tables)
+    with pytest.raises(ota.OtaError, match="cannot read"):
+        ota.load(tmp_path / "absent.json", spec, kit, tables)
 
 
 def test_spec_file_with_an_unmeetable_load_writes_nothing(design, root, tmp_path, monkeypatch, capsys):

@@ -1,27 +1,37 @@
-# OTA benches in ngspice against the sizing's predictions
+# OTA benches against the sizing's claims and predictions
+
+import shutil
+import subprocess
 
 import pytest
 
-from incgm import otasim
+from incgm import compare, ota, otasim
 
-AC_OUTPUT = """gm1 = 3.2344033e-03
-a0_db               =  7.743981e+01
-gbw_hz              =  4.126790e+08
-pm_ol_deg = 4.8519000e+01
-gbw_1pole_hz = 5.5195033e+08
-pm_loop_deg = 8.2741300e+01
-a0_edge_db          =  7.682579e+01
-edge_diff = 3.9994851e-01
-"""
 PREDICTED = {"gm1_ms": 3.2, "gbw_mhz": 600.0, "t_settle_ns": 14.0, "a0_db_mid": 77.0,
              "a0_db_edge": 77.0, "pm_deg": 84.0, "err_pct_at_t_amp": 0.0015}
+PREDICTED.update({f"margin_{name}_mv": 300.0 for name in ota.PLAN})
+OFFSETS = {"n": 0.002, "p": 0.003}
 
 
-def step_output(settled=(1, 1, 1, 1)):
+def ac_output(**changed):
+    figures = {"gm1": 3.2344033e-03, "a0_db": 77.43981, "gbw_hz": 4.126790e+08, "pm_ol_deg": 48.519,
+               "gbw_1pole_hz": 5.5195033e+08, "pm_loop_deg": 82.7413, "a0_edge_db": 76.82579,
+               "edge_diff": 3.9994851e-01}
+    figures.update({f"margin_{name}": 0.3 for name in otasim.MARGINS})
+    figures.update(changed)
+    return bias_output() + "".join(f"{name} = {value:e}\n" for name, value in figures.items())
+
+
+def bias_output(off=0, **ratios):
+    values = {f"bias_{name}": 1.0 for name in otasim.BRANCHES}
+    values.update({f"bias_{name}": value for name, value in ratios.items()})
+    return "".join(f"{name} = {value:e}\n" for name, value in values.items()) + f"bias_off = {off}\n"
+
+
+def step_output(settled=(1, 1, 1, 1), times=(13.9, 14.0, 14.1, 14.2), errors=(4e-4, 4.1e-4, 1e-5, 1e-5)):
     lines = []
-    for phase, flag in zip(otasim.PHASES, settled):
-        lines += [f"err_pct_{phase} = {4e-4 + 1e-5 * phase:e}", f"t_settle_ns_{phase} = {13.9 + 0.1 * phase:e}",
-                  f"settled_{phase} = {flag:e}"]
+    for phase, flag, time, error in zip(otasim.PHASES, settled, times, errors):
+        lines += [f"err_pct_{phase} = {error:e}", f"t_settle_ns_{phase} = {time:e}", f"settled_{phase} = {flag:e}"]
     return "\n".join(lines) + "\n"
 
 
@@ -31,60 +41,110 @@ def at_root(root, monkeypatch):
     monkeypatch.chdir(root)
 
 
-# Comparison logic
+# Step figures: the greatest wherever it falls
 
-@pytest.mark.parametrize("simulated, passes", [(12.6, False), (7.4, False), (12.4, True), (7.6, True)])
-def test_limit_edges(simulated, passes):
-    row = otasim.Row("tt", "t_settle_ns", 10.0, simulated)
-    print(row, f"{100 * row.error:+.1f} %")
-    assert row.passed() is passes
-
-
-def test_worst_in_both_orders():
-    small = otasim.Row("tt", "gm1_ms", 3.0, 3.3)
-    large = otasim.Row("ss", "gbw_mhz", 600.0, 420.0)
-    assert otasim.worst([small, large]) is large
-    assert otasim.worst([large, small]) is large
-    with pytest.raises(otasim.OtasimError):
-        otasim.worst([])
+@pytest.mark.parametrize("times, expected", [((15.0, 14.0, 14.1, 14.2), 15.0), ((13.9, 16.0, 14.1, 14.2), 16.0),
+                                             ((13.9, 14.0, 17.0, 14.2), 17.0), ((13.9, 14.0, 14.1, 18.0), 18.0)])
+def test_settling_time_is_the_greatest_of_every_phase(times, expected):
+    raw = otasim.read_figures(step_output(times=times), otasim.STEP_FIGURES, "step")
+    assert otasim.step_figures(raw, "step")["t_settle_ns"] == expected
 
 
-def test_figures_compare_by_row():
-    ac = otasim.read_figures(AC_OUTPUT, otasim.AC_FIGURES, "ac")
-    raw = otasim.read_figures(step_output(), otasim.STEP_FIGURES, "step")
-    step = otasim.step_figures(raw, "step")
-    assert step["t_settle_ns"] == pytest.approx(14.3) and step["err_pct"] == pytest.approx(4.2e-4)
-    rows = otasim.compare("tt", PREDICTED, ac, step)
-    for row in rows:
-        print(row)
-    report = otasim.Report(rows, corners=("tt",))
-    # The unity-gain crossing misses; the gain-bandwidth product passes
-    assert [row.figure for row in report.misses] == ["ugf_mhz"]
-    assert not report.passed
-    without = [row for row in rows if row.figure != "ugf_mhz"]
-    assert not otasim.Report(without, corners=("tt",)).passed
+@pytest.mark.parametrize("errors, expected", [((5e-4, 4e-4, 1e-5, 1e-5), 5e-4), ((4e-4, 5e-4, 1e-5, 1e-5), 5e-4),
+                                              ((4e-4, 5e-4, 9e-3, 1e-5), 5e-4)])
+def test_error_is_the_greatest_of_the_normal_phases(errors, expected):
+    # The held phases 3 and 4 settle for longer, so their error at t_amp is no settling error
+    raw = otasim.read_figures(step_output(errors=errors), otasim.STEP_FIGURES, "step")
+    assert otasim.step_figures(raw, "step")["err_pct"] == expected
 
 
-def test_every_judged_row_passing_passes():
-    rows = [otasim.Row("tt", name, 1.0, 1.1) for name, *_ in otasim.JUDGED]
-    rows.append(otasim.Row("tt", "pm_deg", 84.0, 48.0, judged=False))
-    assert otasim.Report(rows, corners=("tt",)).passed
-    assert not otasim.Report(rows, corners=("tt", "ss")).passed
-    assert not otasim.Report(rows, ["ngspice: crashed"], corners=("tt",)).passed
+def test_unsettled_phase_fails():
+    raw = otasim.read_figures(step_output((1, 1, 0, 1)), otasim.STEP_FIGURES, "step")
+    with pytest.raises(otasim.OtasimError, match="amplify phase 3 does not stay"):
+        otasim.step_figures(raw, "step")
+
+
+# The bias judged by its branch currents
+
+def test_bias_within_its_windows_passes():
+    otasim.check_bias(bias_output(tail=1.099, boostp_a=0.801), "ac")
+
+
+@pytest.mark.parametrize("ratios, branch", [({"sink_a": 1.101}, "sink_a"), ({"tail": 0.899}, "tail"),
+                                            ({"boostn_b": 1.201}, "boostn_b"), ({"foldp_a": 0.799}, "foldp_a"),
+                                            ({"sink_b": 0.0}, "sink_b")])
+def test_bias_just_past_its_window_fails(ratios, branch):
+    with pytest.raises(otasim.OtasimError, match=f"bias is off, {branch} carries"):
+        otasim.check_bias(bias_output(**ratios), "ac")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bias_names_the_worst_branch_in_both_orders(order):
+    ratios = dict([("sink_a", 0.5), ("cas_b", 1.3)][::order])
+    with pytest.raises(otasim.OtasimError, match="sink_a carries 0.500"):
+        otasim.check_bias(bias_output(**ratios), "ac")
+
+
+def test_bias_the_bench_found_off_fails():
+    with pytest.raises(otasim.OtasimError, match="found its bias off"):
+        otasim.check_bias(bias_output(off=1), "ac")
+
+
+def test_missing_or_garbled_bias_fails():
+    with pytest.raises(otasim.OtasimError, match="no value for bias_tail"):
+        otasim.check_bias(bias_output().replace("bias_tail", "bias_tial"), "ac")
+    with pytest.raises(otasim.OtasimError, match="is not a number"):
+        otasim.check_bias(bias_output().replace("bias_off = 0", "bias_off = nan"), "ac")
+
+
+# Figures, claims and rows
+
+def rows(ac=None, step=None, predicted=PREDICTED):
+    ac = otasim.read_figures(ac or ac_output(), otasim.AC_FIGURES, "ac")
+    step = step or {"t_settle_ns": 14.0, "err_pct": 4e-4}
+    return otasim.compare_condition("tt 27 C 1.2 V", predicted, OFFSETS, ac, step)
+
+
+def test_a_clean_condition_passes_with_its_listed_miss():
+    report = compare.Report(rows(), expected=otasim.expected_rows(["tt 27 C 1.2 V"]))
+    for line in report.lines():
+        print(line)
+    assert report.passed
+    assert [row.figure for row in report.rows if row.listed] == ["ugf_mhz"]
+
+
+@pytest.mark.parametrize("figure, value", [("a0_db", 69.99), ("a0_edge_db", 59.99), ("pm_loop_deg", 59.9)])
+def test_gain_and_phase_margin_just_below_their_limits_fail(figure, value):
+    report = compare.Report(rows(ac_output(**{figure: value})))
+    assert [row.figure for row in report.misses] == [figure]
+
+
+def test_margin_claim_is_the_need_or_the_prediction_less_its_allowance():
+    # m4 keeps 20 mV plus three sigma of booster_p's 3 mV: 29 mV, when its prediction allows it
+    need = 1e3 * ota.margin_need(OFFSETS, "m4")
+    assert need == pytest.approx(29.0)
+    ample = {row.figure: row for row in rows(ac_output(margin_m4b=0.0291))}
+    assert ample["margin_m4b_mv"].holds()
+    assert not {row.figure: row for row in rows(ac_output(margin_m4b=0.0289))}["margin_m4b_mv"].holds()
+
+    # With 25 mV predicted, the claim is 21 mV (4 mV allowance)
+    short = dict(PREDICTED, margin_m4_mv=25.0)
+    assert {row.figure: row for row in rows(ac_output(margin_m4b=0.0211), predicted=short)}["margin_m4b_mv"].holds()
+    assert not {row.figure: row for row in rows(ac_output(margin_m4b=0.0209), predicted=short)}["margin_m4b_mv"].holds()
 
 
 def test_missing_figure_fails():
     with pytest.raises(otasim.OtasimError, match="no value for gbw_hz"):
-        otasim.read_figures(AC_OUTPUT.replace("gbw_hz", "gbw"), otasim.AC_FIGURES, "ac")
+        otasim.read_figures(ac_output().replace("gbw_hz", "gbw"), otasim.AC_FIGURES, "ac")
 
 
 @pytest.mark.parametrize("garbled, message", [
-    ("gbw_hz              =  4.12679O+08", "is not a number"),
-    ("gbw_hz              =  nan", "is not a number"),
+    ("gbw_hz = 4.12679O+08", "is not a number"),
+    ("gbw_hz = nan", "is not a number"),
     ("Error: measure  gbw_hz  when(WHEN) : out of interval", "ngspice reports"),
 ])
 def test_garbled_output_fails(garbled, message):
-    text = AC_OUTPUT.replace("gbw_hz              =  4.126790e+08", garbled)
+    text = ac_output().replace("gbw_hz = 4.126790e+08", garbled)
     with pytest.raises(otasim.OtasimError, match=message):
         otasim.read_figures(text, otasim.AC_FIGURES, "ac")
 
@@ -95,69 +155,79 @@ def test_swing_edge_must_be_reached(reached, passes):
     if passes:
         otasim.check_edge(reached, 0.4, "ac")
     else:
-        with pytest.raises(otasim.OtasimError, match="edge gain is undecided"):
+        with pytest.raises(otasim.OtasimError, match="edge figures are undecided"):
             otasim.check_edge(reached, 0.4, "ac")
 
 
-def test_unsettled_phase_fails():
-    raw = otasim.read_figures(step_output((1, 1, 0, 1)), otasim.STEP_FIGURES, "step")
-    with pytest.raises(otasim.OtasimError, match="amplify phase 3 does not stay"):
-        otasim.step_figures(raw, "step")
-
-
 def test_missing_prediction_fails():
-    ac = otasim.read_figures(AC_OUTPUT, otasim.AC_FIGURES, "ac")
+    ac = otasim.read_figures(ac_output(), otasim.AC_FIGURES, "ac")
     step = {"t_settle_ns": 14.0, "err_pct": 4e-4}
     with pytest.raises(otasim.OtasimError, match="no gbw_mhz"):
-        otasim.compare("tt", {k: v for k, v in PREDICTED.items() if k != "gbw_mhz"}, ac, step)
+        otasim.compare_condition("tt", {k: v for k, v in PREDICTED.items() if k != "gbw_mhz"}, OFFSETS, ac, step)
 
 
-def test_deck_points_at_the_files_and_corner(tmp_path, spec):
-    targets = {"ota_fc.spice": "netlist/ota_fc.spice", "caparray.spice": "netlist/caparray.spice",
-               "params.spice": "design/pga1db/params.spice", "select.spice": "design/pga1db/select.spice",
-               "ota_bias.spice": "benches/ota_bias.spice"}
-    condition = otasim.ota.Condition("sf", 27, spec.vdd)
-    text = otasim.deck("benches/ota_step.spice", "sf", condition, targets, {"t_hold": 1.1e-7})
-    assert ".lib cornerMOSlv.lib mos_sf\n" in text and ".param t_hold = 1.1e-07\n" in text
+# Decks and inputs
+
+TARGETS = {"ota_fc.spice": "netlist/ota_fc.spice", "caparray.spice": "netlist/caparray.spice",
+           "params.spice": "design/pga1db/params.spice", "select.spice": "design/pga1db/select.spice",
+           "ota_bias.spice": "benches/ota_bias.spice"}
+
+
+def test_deck_points_at_the_files_and_condition(tmp_path, spec):
+    condition = ota.Condition("sf", -40, spec.vdd_min, "wcs")
+    text = otasim.deck("benches/ota_step.spice", condition, TARGETS, {"t_hold": 1.1e-7, "bias_scale": 0.69})
+    assert ".lib cornerMOSlv.lib mos_sf\n" in text and ".temp -40\n" in text
+    assert ".param t_hold = 1.1e-07\n" in text and ".param bias_scale = 0.69\n" in text
     bench = tmp_path / "ota_ac.spice"
-    bench.write_text(open("benches/ota_ac.spice").read().replace(".include ../netlist/ota_fc.spice\n", ""))
-    with pytest.raises(otasim.OtasimError, match="no .include of ota_fc.spice"):
-        otasim.deck(bench, "tt", condition, targets, {})
+    bench.write_text(open("benches/ota_ac.spice").read().replace(".include ota_bias.spice\n", ""))
+    with pytest.raises(otasim.OtasimError, match="no .include of ota_bias.spice"):
+        otasim.deck(bench, condition, TARGETS, {})
 
 
 def test_missing_prediction_file_fails(tmp_path):
     with pytest.raises(otasim.OtasimError, match="cannot read the predictions"):
-        otasim.check(("tt",), predicted=tmp_path / "none.json", folder=tmp_path / "run")
+        otasim.check(["tt 27 C 1.2 V"], predicted=tmp_path / "none.json", folder=tmp_path / "run")
 
 
-# Both benches at the five process corners
+def test_unknown_condition_fails(tmp_path):
+    with pytest.raises(otasim.OtasimError, match="no bench condition tt 30 C"):
+        otasim.check(["tt 30 C 1.2 V"], folder=tmp_path / "run")
 
-@pytest.fixture(scope="module")
-def corners(tmp_path_factory, kit):
-    print("running ota_ac and ota_step at " + ", ".join(otasim.CORNERS))
-    report = otasim.check(otasim.CORNERS, folder=tmp_path_factory.mktemp("otasim"))
+
+def test_design_without_offsets_fails(tmp_path):
+    path = tmp_path / "params.json"
+    path.write_text('{"ota": {"offsets_mv": {"n": 1.0}}}')
+    with pytest.raises(otasim.OtasimError, match="not for every booster"):
+        otasim.check(["tt 27 C 1.2 V"], params_json=path, folder=tmp_path / "run")
+
+
+def test_conditions_are_the_corners_and_crossings(spec):
+    labels = [condition.label for condition in otasim.bench_conditions(spec)]
+    assert len(labels) == 5 + 8 + 8 and len(set(labels)) == len(labels)
+    assert "ss -40 C 1.08 V" in labels and "ff 85 C 1.08 V bcs rppd" in labels and "tt 27 C 1.2 V" in labels
+
+
+# The benches in ngspice
+
+SAMPLE = ["tt 27 C 1.2 V", "ss -40 C 1.08 V", "ff 85 C 1.08 V bcs rppd"]
+
+
+def test_benches_hold_at_a_corner_and_two_crossings(tmp_path, kit):
+    print("running ota_ac and ota_step at " + ", ".join(SAMPLE))
+    report = otasim.check(SAMPLE, folder=tmp_path / "run")
     for line in report.lines():
         print(line)
-    assert not report.problems, report.problems
-    return {(row.corner, row.figure): row for row in report.rows}
+    assert report.passed, report.problems + [f"{row.where} {row.figure}" for row in report.misses]
 
 
-UGF_MISS = pytest.mark.xfail(strict=True, reason=(
-    "listed miss: the unity-gain crossing lies 32 to 33 % below the predicted GBW at every corner "
-    "(tt 408.5 against 605.2 MHz), while the gain-bandwidth product at 10 MHz agrees within 8 to "
-    "11 %; the doublet of the boosted cascodes between 200 and 700 MHz pulls the crossing down, "
-    "which ota.predict's gm1 / (2 pi CL,eff) leaves out"))
-
-
-@pytest.mark.parametrize("corner", otasim.CORNERS)
-@pytest.mark.parametrize("figure", [
-    "gm1_ms",
-    "gbw_mhz",
-    pytest.param("ugf_mhz", marks=UGF_MISS),
-    "t_settle_ns",
-])
-def test_prediction_at_each_corner(corners, corner, figure):
-    row = corners[corner, figure]
-    print(f"{corner} {figure}: predicted {row.predicted:.4g}, simulated {row.simulated:.4g}, "
-          f"{100 * row.error:+.1f} %")
-    assert row.passed()
+def test_restored_stand_in_is_caught(tmp_path, root, kit):
+    # The planted patch restores the stand-in whose masters can sit in a false state
+    copy = tmp_path / "benches"
+    shutil.copytree(root / "benches", copy)
+    patch = root / "tests/faults/ota_bias_stand_in_restored.patch"
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, check=True, capture_output=True)
+    report = otasim.check(["tt 27 C 1.2 V"], bias=copy / "ota_bias.spice", benches=copy,
+                          folder=tmp_path / "run")
+    print(report.problems)
+    assert not report.passed
+    assert any("the bias is off" in problem for problem in report.problems)

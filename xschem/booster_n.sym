@@ -17,15 +17,15 @@ T {ref} -55 14 0 0 0.2 0.2 {}
 B 5 -82.5 37.5 -77.5 42.5 {name=out dir=inout}
 L 4 -80 40 -60 40 {}
 T {out} -55 34 0 0 0.2 0.2 {}
-B 5 -82.5 57.5 -77.5 62.5 {name=vbp dir=inout}
+B 5 -82.5 57.5 -77.5 62.5 {name=vtail dir=inout}
 L 4 -80 60 -60 60 {}
-T {vbp} -55 54 0 0 0.2 0.2 {}
-B 5 -82.5 77.5 -77.5 82.5 {name=vbn dir=inout}
+T {vtail} -55 54 0 0 0.2 0.2 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=vfold dir=inout}
 L 4 -80 80 -60 80 {}
-T {vbn} -55 74 0 0 0.2 0.2 {}
-B 5 -82.5 97.5 -77.5 102.5 {name=vcnb dir=inout}
+T {vfold} -55 74 0 0 0.2 0.2 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=vcas dir=inout}
 L 4 -80 100 -60 100 {}
-T {vcnb} -55 94 0 0 0.2 0.2 {}
+T {vcas} -55 94 0 0 0.2 0.2 {}
 B 5 -82.5 117.5 -77.5 122.5 {name=VDD dir=inout}
 L 4 -80 120 -60 120 {}
 T {VDD} -55 114 0 0 0.2 0.2 {}

@@ -22,8 +22,11 @@ C {iopin.sym} -400 20 0 1 {name=p12 lab=vrefn}
 C {iopin.sym} -400 40 0 1 {name=p13 lab=vrefp}
 C {iopin.sym} -400 60 0 1 {name=p14 lab=vcnb}
 C {iopin.sym} -400 80 0 1 {name=p15 lab=vcpb}
-C {iopin.sym} -400 100 0 1 {name=p16 lab=VDD}
-C {iopin.sym} -400 120 0 1 {name=p17 lab=VSS}
+C {iopin.sym} -400 100 0 1 {name=p16 lab=vbnf}
+C {iopin.sym} -400 120 0 1 {name=p17 lab=vbpt}
+C {iopin.sym} -400 140 0 1 {name=p18 lab=vbpf}
+C {iopin.sym} -400 160 0 1 {name=p19 lab=VDD}
+C {iopin.sym} -400 180 0 1 {name=p20 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 0 {name=M0
 l=ota_l_m0
 w=ota_w_m0
@@ -209,8 +212,8 @@ N 820 -160 800 -160 {lab=gna}
 C {lab_pin.sym} 800 -160 0 0 {name=l47 sig_type=std_logic lab=gna}
 N 820 -140 800 -140 {lab=vbp}
 C {lab_pin.sym} 800 -140 0 0 {name=l48 sig_type=std_logic lab=vbp}
-N 820 -120 800 -120 {lab=vbn}
-C {lab_pin.sym} 800 -120 0 0 {name=l49 sig_type=std_logic lab=vbn}
+N 820 -120 800 -120 {lab=vbnf}
+C {lab_pin.sym} 800 -120 0 0 {name=l49 sig_type=std_logic lab=vbnf}
 N 820 -100 800 -100 {lab=vcnb}
 C {lab_pin.sym} 800 -100 0 0 {name=l50 sig_type=std_logic lab=vcnb}
 N 820 -80 800 -80 {lab=VDD}
@@ -226,8 +229,8 @@ N 820 140 800 140 {lab=gnb}
 C {lab_pin.sym} 800 140 0 0 {name=l55 sig_type=std_logic lab=gnb}
 N 820 160 800 160 {lab=vbp}
 C {lab_pin.sym} 800 160 0 0 {name=l56 sig_type=std_logic lab=vbp}
-N 820 180 800 180 {lab=vbn}
-C {lab_pin.sym} 800 180 0 0 {name=l57 sig_type=std_logic lab=vbn}
+N 820 180 800 180 {lab=vbnf}
+C {lab_pin.sym} 800 180 0 0 {name=l57 sig_type=std_logic lab=vbnf}
 N 820 200 800 200 {lab=vcnb}
 C {lab_pin.sym} 800 200 0 0 {name=l58 sig_type=std_logic lab=vcnb}
 N 820 220 800 220 {lab=VDD}
@@ -241,10 +244,10 @@ N 1120 -180 1100 -180 {lab=vrefp}
 C {lab_pin.sym} 1100 -180 0 0 {name=l62 sig_type=std_logic lab=vrefp}
 N 1120 -160 1100 -160 {lab=gpa}
 C {lab_pin.sym} 1100 -160 0 0 {name=l63 sig_type=std_logic lab=gpa}
-N 1120 -140 1100 -140 {lab=vbp}
-C {lab_pin.sym} 1100 -140 0 0 {name=l64 sig_type=std_logic lab=vbp}
-N 1120 -120 1100 -120 {lab=vbn}
-C {lab_pin.sym} 1100 -120 0 0 {name=l65 sig_type=std_logic lab=vbn}
+N 1120 -140 1100 -140 {lab=vbpt}
+C {lab_pin.sym} 1100 -140 0 0 {name=l64 sig_type=std_logic lab=vbpt}
+N 1120 -120 1100 -120 {lab=vbpf}
+C {lab_pin.sym} 1100 -120 0 0 {name=l65 sig_type=std_logic lab=vbpf}
 N 1120 -100 1100 -100 {lab=vcpb}
 C {lab_pin.sym} 1100 -100 0 0 {name=l66 sig_type=std_logic lab=vcpb}
 N 1120 -80 1100 -80 {lab=VDD}
@@ -258,10 +261,10 @@ N 1120 120 1100 120 {lab=vrefp}
 C {lab_pin.sym} 1100 120 0 0 {name=l70 sig_type=std_logic lab=vrefp}
 N 1120 140 1100 140 {lab=gpb}
 C {lab_pin.sym} 1100 140 0 0 {name=l71 sig_type=std_logic lab=gpb}
-N 1120 160 1100 160 {lab=vbp}
-C {lab_pin.sym} 1100 160 0 0 {name=l72 sig_type=std_logic lab=vbp}
-N 1120 180 1100 180 {lab=vbn}
-C {lab_pin.sym} 1100 180 0 0 {name=l73 sig_type=std_logic lab=vbn}
+N 1120 160 1100 160 {lab=vbpt}
+C {lab_pin.sym} 1100 160 0 0 {name=l72 sig_type=std_logic lab=vbpt}
+N 1120 180 1100 180 {lab=vbpf}
+C {lab_pin.sym} 1100 180 0 0 {name=l73 sig_type=std_logic lab=vbpf}
 N 1120 200 1100 200 {lab=vcpb}
 C {lab_pin.sym} 1100 200 0 0 {name=l74 sig_type=std_logic lab=vcpb}
 N 1120 220 1100 220 {lab=VDD}

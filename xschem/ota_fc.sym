@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -60 -20 60 -20 60 340 -60 340 -60 -20 {}
+P 4 5 -60 -20 60 -20 60 400 -60 400 -60 -20 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=inp dir=inout}
 L 4 -80 0 -60 0 {}
 T {inp} -55 -6 0 0 0.2 0.2 {}
@@ -53,11 +53,20 @@ T {vcnb} -55 254 0 0 0.2 0.2 {}
 B 5 -82.5 277.5 -77.5 282.5 {name=vcpb dir=inout}
 L 4 -80 280 -60 280 {}
 T {vcpb} -55 274 0 0 0.2 0.2 {}
-B 5 -82.5 297.5 -77.5 302.5 {name=VDD dir=inout}
+B 5 -82.5 297.5 -77.5 302.5 {name=vbnf dir=inout}
 L 4 -80 300 -60 300 {}
-T {VDD} -55 294 0 0 0.2 0.2 {}
-B 5 -82.5 317.5 -77.5 322.5 {name=VSS dir=inout}
+T {vbnf} -55 294 0 0 0.2 0.2 {}
+B 5 -82.5 317.5 -77.5 322.5 {name=vbpt dir=inout}
 L 4 -80 320 -60 320 {}
-T {VSS} -55 314 0 0 0.2 0.2 {}
+T {vbpt} -55 314 0 0 0.2 0.2 {}
+B 5 -82.5 337.5 -77.5 342.5 {name=vbpf dir=inout}
+L 4 -80 340 -60 340 {}
+T {vbpf} -55 334 0 0 0.2 0.2 {}
+B 5 -82.5 357.5 -77.5 362.5 {name=VDD dir=inout}
+L 4 -80 360 -60 360 {}
+T {VDD} -55 354 0 0 0.2 0.2 {}
+B 5 -82.5 377.5 -77.5 382.5 {name=VSS dir=inout}
+L 4 -80 380 -60 380 {}
+T {VSS} -55 374 0 0 0.2 0.2 {}
 T {@symname} -60 -40 0 0 0.25 0.25 {}
-T {@name} -60 345 0 0 0.25 0.25 {}
+T {@name} -60 405 0 0 0.25 0.25 {}

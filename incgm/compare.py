@@ -1,0 +1,132 @@
+# Simulated figures against predictions and limits
+
+import math
+from dataclasses import dataclass, field
+
+
+class CompareError(Exception):
+    pass
+
+
+def worst(items, figure, pick=max):
+    """The item whose figure is greatest (pick=max) or least (pick=min), and that figure; the
+    first such item on a tie."""
+    if pick not in (min, max):
+        raise CompareError("pick must be min or max")
+    items = list(items)
+    if not items:
+        raise CompareError("nothing to choose a worst case from")
+    chosen, chosen_value = None, None
+    for item in items:
+        value = float(figure(item))
+        if not math.isfinite(value):
+            raise CompareError(f"the figure of {item} is {value}, so no worst case can be chosen")
+        if chosen_value is None or pick(value, chosen_value) != chosen_value:
+            chosen, chosen_value = item, value
+    return chosen, chosen_value
+
+
+@dataclass(frozen=True)
+class Row:
+    """One simulated figure, judged against a prediction within a relative limit, or against a
+    least or greatest value. A listed row is a known miss: printed with its reason, never failing."""
+    where: str
+    figure: str
+    simulated: float
+    predicted: float = None
+    limit: float = None
+    least: float = None
+    most: float = None
+    listed: str = ""
+
+    @property
+    def error(self):
+        if self.predicted is None:
+            return None
+        return (self.simulated - self.predicted) / self.predicted
+
+    @property
+    def judged(self):
+        return not self.listed and (self.limit is not None or self.least is not None or self.most is not None)
+
+    @property
+    def slack(self):
+        """How far inside its bounds the figure lies, relative; below zero is a miss."""
+        room = []
+        if self.limit is not None:
+            room.append(self.limit - abs(self.error))
+        if self.least is not None:
+            room.append((self.simulated - self.least) / abs(self.least or 1.0))
+        if self.most is not None:
+            room.append((self.most - self.simulated) / abs(self.most or 1.0))
+        if not room:
+            raise CompareError(f"{self.where} {self.figure} has no bound")
+        return min(room)
+
+    def holds(self):
+        return math.isfinite(self.simulated) and self.slack >= 0
+
+    def verdict(self):
+        if self.listed:
+            return "listed miss" if not self.holds() else "listed, holds"
+        if not self.judged:
+            return "-"
+        return "PASS" if self.holds() else "MISS"
+
+
+@dataclass
+class Report:
+    rows: list
+    problems: list = field(default_factory=list)
+    expected: set = field(default_factory=set)      # (where, figure) pairs that must be judged
+    cpu_seconds: dict = field(default_factory=dict)
+
+    @property
+    def judged(self):
+        return [row for row in self.rows if row.judged]
+
+    @property
+    def misses(self):
+        return [row for row in self.judged if not row.holds()]
+
+    @property
+    def missing(self):
+        return sorted(self.expected - {(row.where, row.figure) for row in self.judged})
+
+    @property
+    def passed(self):
+        return bool(self.judged) and not self.problems and not self.missing and not self.misses
+
+    def worst(self):
+        return worst(self.judged, lambda row: row.slack, pick=min)[0]
+
+    def lines(self):
+        out = [f"{'where':<22} {'figure':<18} {'predicted':>10} {'bound':>12} {'simulated':>11} "
+               f"{'error %':>8}  verdict"]
+        for row in self.rows:
+            bound = " ".join(text for text in (
+                f">= {row.least:.4g}" if row.least is not None else "",
+                f"<= {row.most:.4g}" if row.most is not None else "",
+                f"+-{100 * row.limit:g} %" if row.limit is not None else "") if text)
+            predicted = f"{row.predicted:.4g}" if row.predicted is not None else ""
+            error = f"{100 * row.error:+.2f}" if row.error is not None else ""
+            out.append(f"{row.where:<22} {row.figure:<18} {predicted:>10} {bound:>12} "
+                       f"{row.simulated:11.4g} {error:>8}  {row.verdict()}")
+            if row.listed:
+                out.append(f"{'':<22} listed: {row.listed}")
+        out += [f"problem: {problem}" for problem in self.problems]
+        out += [f"missing: {where} {figure}" for where, figure in self.missing]
+        if self.judged:
+            row = self.worst()
+            out.append(f"least slack: {row.where} {row.figure} ({100 * row.slack:+.2f} % of its bound)")
+        for name, seconds in self.cpu_seconds.items():
+            out.append(f"ngspice CPU time {name}: {seconds:.2f} s")
+        return out
+
+
+def verdict(report, tool):
+    """Print the report and its verdict line; the exit code."""
+    for line in report.lines():
+        print(line)
+    print(f"{tool}: {'PASS' if report.passed else 'FAIL'}")
+    return 0 if report.passed else 1
