@@ -779,10 +779,10 @@ def size(spec, kit, tables):
             if most_current(grown, spec)[0] > limit or check_margins(lookup, spec, grown)[0]:
                 break
             design = grown
-    return finish(design, lookup, spec, kit)
+    return with_predictions(design, lookup, spec, kit)
 
 
-def finish(design, lookup, spec, kit):
+def with_predictions(design, lookup, spec, kit):
     """The CMFB capacitors, the worst settling condition and every prediction."""
     design.cmfb = {name: cap_geometry(kit, target) for name, target in (("cc", CMFB_CC_FF), ("cs", CMFB_CS_FF))}
 
@@ -871,4 +871,4 @@ def load(params, spec, kit, tables):
     id1, icas, ib, l1, gm_id1 = scalars
     design = Design(id1 * 1e-6, icas * 1e-6, ib * 1e-6, l1, gm_id1, devices, levels, array,
                     budget(spec), core, booster_offsets(lookup, kit, devices))
-    return finish(design, lookup, spec, kit), lookup
+    return with_predictions(design, lookup, spec, kit), lookup
