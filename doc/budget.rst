@@ -262,8 +262,10 @@ Benches
 -------
 
 ``make check-ota`` (``build/venv/bin/python -m incgm.otasim``) runs the two OTA testbenches at
-the five process corners at 27 C and 1.2 V, ten runs side by side on one thread each. The
-figures below are the ngspice CPU time of each run from that command on this machine.
+21 conditions: the five process corners at 27 C and 1.2 V, the other four corners at -40 and
+85 C and 1.08 V, and the rppd extremes against those four corners. That is 42 runs side by side
+on one thread each. The figures below are the ngspice CPU time of each run from that command on
+this machine, and the whole command's time from ``/usr/bin/time -v``.
 
 .. list-table::
    :header-rows: 1
@@ -273,15 +275,19 @@ figures below are the ngspice CPU time of each run from that command on this mac
      - CPU-s per run
      - what it runs
    * - ``benches/ota_ac.spice``
-     - 1.4 to 2.3
+     - 1.1 to 2.5
      - operating point, AC sweep to 100 GHz, four more operating points and an AC sweep at the
        swing edge
    * - ``benches/ota_step.spice``
-     - 8.6 to 10.5
+     - 7.4 to 9.6
      - a switched-capacitor transient over four amplify phases and a long hold
-   * - the ten runs
-     - 58.5 (user, whole command)
-     - 12.8 s wall on 8 cores
+   * - the 42 runs
+     - 214.4 (user, whole command)
+     - 36.6 s wall on 8 cores, so about 1.8 minutes on 2
+
+A bench whose bias is off stops after its operating point, so the planted fault
+``ota_bias_stand_in_restored`` costs a few CPU-s per run. The sign-off runs the command twice
+for that fault, once on a clean copy and once on the patched one.
 
 ``make check-caps`` (``build/venv/bin/python -m incgm.capsim``) runs one AC deck of 48 points in
 0.12 CPU-s.

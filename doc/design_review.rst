@@ -51,21 +51,24 @@ Findings of the first review
      - The spec file gives two common modes. The OTA has a PMOS input pair with its bulk on the
        tail, so its input common mode is low (vcmi = 0.3 V), and vcm = 0.54 V serves the output
        and the bottom plates. ``spec.py`` refuses a vcm whose swing does not fit under vdd_min,
-       and ``ota.py`` checks VDS - Vdsat of every device at both swing edges at ss and ff, -40
-       and 85 C, 1.08 V, keeping 20 mV. The sinks, sources and cascodes run at gm/ID = 20 so
-       that the 0.4 V of swing per output fits in 1.08 V.
+       and ``ota.py`` checks VDS - Vdsat of every device at both swing edges at ss, ff, sf and
+       fs, -40 and 85 C, 1.08 V, with each rppd corner's bias currents (finding 16). The sinks
+       and sources run at gm/ID = 25 and 24 and the cascodes at 22, so that the 0.4 V of swing
+       per output fits in 1.08 V.
      - ``tests/test_spec.py`` (vcm just past each edge, vcmi at vdd_min);
-       ``tests/test_ota.py`` (every margin at least 20 mV, vcm 2 mV past the tightest margin
-       fails).
+       ``tests/test_ota.py`` (every claim at least 20 mV, vcm 2 mV past the tightest margin
+       fails); ``make check-ota`` (every margin in ngspice at 21 conditions).
    * - 4
      - high
      - A plain folded cascode reaches about 55 dB, so 1/(A beta) is -0.118 dB and the worst of
        40 mismatch samples of code 0 is -0.174 dB.
      - Both cascodes are gain-boosted by folded-cascode boosters (a PMOS-input one for the NMOS
        cascodes, an NMOS-input one for the PMOS cascodes). ``ota.py`` predicts the DC gain at
-       mid-swing and with the outputs at vcm +- 0.2 V from the tables, and requires 70 and
-       60 dB at 1.08 V and 85 C. The boosters' unity-gain frequency is set three times above
-       the loop's crossover and checked below the folding-node pole.
+       mid-swing and with the outputs at vcm +- 0.2 V from the tables, and requires 73 and
+       63 dB at the crossings, because the prediction runs 2.3 to 3.1 dB above ngspice there.
+       ``make check-ota`` judges 70 and 60 dB in ngspice at 21 conditions; the least is
+       70.9 dB at mid-swing and 70.1 dB at the edges, both at ss, 85 C, 1.08 V with low rppd. The boosters' unity-gain frequency is set
+       three times above the loop's crossover and checked below the folding-node pole.
      - ``tests/test_ota.py`` (gain at every process corner at 1.08 V, 85 C; booster between
        crossover and fold pole); ``benches/ota_ac.spice``; rows ``gain_code0*``.
    * - 5
@@ -96,8 +99,8 @@ Findings of the first review
      - ``ota.py`` solves C0, beta (with the input pair's own capacitance), gm1 and the currents
        together. It starts from the least C0 that the 2.505 um shortest segment allows
        (37.4 fF at W = 1.14 um), searches the input pair's length and gm/ID for the least
-       current that settles at every corner and temperature at 1.08 V, and raises C0 while
-       the current falls.
+       current that settles at every corner at -40, 27 and 85 C and 1.08 V, each with the
+       current the constant-gm bias gives there, and raises C0 while the current falls.
      - ``tests/test_caps.py`` (C0 0.1 % either side of the least); ``tests/test_ota.py``
        (every condition settles, 1 % less current does not).
    * - 9
@@ -119,11 +122,18 @@ Findings of the first review
      - medium
      - The bias draws 18 % more at 85 C than at 27 C, and the closed-form constant-gm current
        misses by 22 to 28 %.
-     - Not built. ``bias.py`` solves VGS1(I) = VGS2(I, VSB = I R) + I R from the tables, and
-       row 5 is budgeted at ss, 85 C. Solved from the project's gm/ID tables, the review's 4:1
-       loop (L = 1 um, 4.18 kOhm, 39.7 uA at tt, 27 C) gives gm R = 0.92 and 35 % more current at
-       85 C, against the review's 1.28 and 18 %, so the bias is budgeted from the tables.
-     - ``incgm:cell:bias_cgm``; rows ``supply_current*``.
+     - The core is built in ``bias.py``: a 4:1 PMOS loop (L = 1 um, gm/ID 15 at tt, 27 C) whose
+       current is solved from VGS1(I) = VGS2(I, VSB = I R) + I R at every condition, with rppd's
+       sheet resistance and temperature coefficients read from the kit. Every OTA current
+       follows it: 0.79 at -40 C, 1.16 at 85 C and 1.36 at ss, 85 C with low rppd, against tt,
+       27 C. The sizing holds the OTA's current within its share of row 5 at the worst of these
+       at 1.2 V (0.90 mA at ss, 85 C, low rppd). Solved from the project's gm/ID tables, the
+       review's 4:1 loop (L = 1 um, 4.18 kOhm, 39.7 uA at tt, 27 C) gives gm R = 0.92 and 35 %
+       more current at 85 C, against the review's 1.28 and 18 %, so the bias is budgeted from the
+       tables. The rest of the block (start-up, distribution, layout) is not built.
+     - ``tests/test_bias.py`` (the solved loop current against ngspice within 0.6 % at ss,
+       85 C, low rppd and ff, -40 C; rppd's temperature change against ngspice);
+       ``tests/test_ota.py``; ``incgm:cell:bias_cgm``; rows ``supply_current*``.
    * - 12
      - medium
      - Cutting C7 by 20 % fails step 6-7 (0.809 dB) but not step 7-8 (1.021 dB).
@@ -152,7 +162,8 @@ Cases of the second review
        OTA testbench ``benches/ota_step.spice`` at tt with 1 pF on each output in place of
        0.5 pF settles to 0.1 % in 22.8 ns of the 24 ns amplify phase (0.072 % left at its end,
        against 14.1 ns and 0.0005 % at 0.5 pF), so the margin is gone before corners and
-       switches. The ADC's own sampling capacitance is still to be confirmed by the user.
+       switches. The spec file is the user's statement of the load, so nothing waits on a
+       confirmation; the row goes once ``stage.spice`` and the datasheet use it.
      - ``tests/test_spec.py`` (a missing key fails); ``incgm:condition:load``.
    * - 2
      - A constant-gm loop also rests at zero current. Runs that start from the operating point
@@ -162,3 +173,72 @@ Cases of the second review
        at 0 V, a fast and a slow VDD ramp, every process corner at the temperature and supply
        extremes, and the final current within the operating point's.
      - ``incgm:bench:bias_startup``.
+
+Findings of the review of the change
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 38 30
+
+   * - #
+     - failing case
+     - what the design does
+     - covered by
+   * - 13
+     - A constant-gm core with no start-up rests with no current and every node inside the
+       rails, so a check of node voltages passes a bias that never started. The OTA's own bench
+       stand-in showed the same kind of state: at ss, -40 C, 1.08 V its sink master sat at
+       vbn = -9.65 V and carried its current by gate leakage.
+     - Each OTA bench judges its bias by 19 branch currents (the tail, and per half the sinks,
+       cascodes, sources and every booster branch) against their sized values times the bias's
+       scale at that condition, within 10 % for the main branches and 20 % for the boosters'
+       (their currents are differences of two mirrors), and prints no figure when one is off.
+       The stand-in's masters hold their drains at their devices' levels, and a diode clamps each
+       gate within a diode drop of its rail. The bias block itself must be judged the same way and
+       proved by a transient from 0 V.
+     - ``tests/test_otasim.py`` (each window just past, a dead branch, the worst branch in both
+       orders, the restored stand-in caught); fault ``ota_bias_stand_in_restored``;
+       ``make check-ota``; ``incgm:cell:bias_cgm``; ``incgm:bench:bias_startup``.
+   * - 14
+     - Under a layout fault only the top cell's labelled nets can be probed, so a stage bench
+       that reads an inner bias net errors out and the fault is not caught.
+     - Not built. ``benches/stage.spice`` must judge the bias from ports only (the supply
+       current against its predicted window, the output common mode) and print every other
+       figure whether or not the bias holds.
+     - ``incgm:cell:pga1db``; ``pga1db:spec:*``; ``incgm:fault:c7_length_cut``;
+       ``incgm:fault:bias_resistor_short``.
+   * - 15
+     - A patched selection table never reached the benches, and a layout change re-sized.
+     - ``select.spice`` has a make rule of its own from ``words.txt``, the sizing no longer
+       writes it, and the sizing's prerequisites hold no drawing code. pytest reads the
+       committed design outputs.
+     - ``tests/test_build.py`` (one bit of ``words.txt`` flipped changes exactly that source;
+       a layout change does not size; the import walk of each step's sources).
+   * - 16
+     - With the currents a constant-gm bias gives (1.18 and 1.4 times), the least VDS - Vdsat
+       margin fell from 20 mV to 13 and 2 mV, before the boosters' input offset.
+     - The sizing scales every branch current with the constant-gm core's current at each
+       condition and judges every margin and the gain at the eight extreme crossings with each
+       rppd corner, at both swing edges, with the boosters' systematic offsets modelled (their
+       mirrors sit at two VDS, which moved F by 6 mV in ngspice). A margin's claim is 20 mV plus
+       three sigma of the booster offset where the prediction allows it, and otherwise the
+       prediction less 4 mV (8 mV at the booster folds), never below 20 mV. ngspice meets every
+       claim at 21 conditions with the scaled currents (``make check-ota``: least slack 0.7 mV,
+       m4 at ff, 85 C, 1.08 V, low rppd). The 3-sigma guard is not met: three attempts are recorded on its pending row.
+       Long booster devices (sigma 0.8 and 1.1 mV) put the booster's mirror pole at 0.1 to 0.4
+       of the loop's crossover, and the step took 58 ns to settle. Lengths in between (sigma
+       1.5 to 2.3 mV) left the boosters ringing near 110 MHz. Twice the booster current would
+       take the OTA past its share of row 5.
+     - ``tests/test_ota.py`` (every claim at least 20 mV at every crossing, vcm just past the
+       floor fails, the bias scale); ``make check-ota``; ``incgm:check:ota_offset_headroom``.
+   * - 17
+     - One master held at m6's VDS gave bp0 (at 0.6 V) 41 % more current and the booster_p
+       branch 32 % less.
+     - The boosters' folding devices and booster_p's tail have lines of their own (vbnf, vbpt,
+       vbpf), each with a master at its device's VDS in the bench stand-in; only booster_n's
+       tail shares vbp with m0 (1 to 2 % apart). In ngspice (``make check-ota``) every main branch
+       lies within 6.1 % and every booster branch within 11.1 % of its sized value at the 21
+       bench conditions.
+     - ``tests/test_netlist.py`` (the OTA's ports and connections); ``make check-ota``;
+       ``incgm:cell:bias_cgm``.

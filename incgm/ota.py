@@ -163,9 +163,6 @@ class Design:
     def scale(self, condition):
         return self.core.scale(condition.corner, condition.temp, condition.res)
 
-    def need(self, name):
-        return margin_need(self.offsets, name)
-
 
 def margin_need(offsets, name):
     """The VDS - Vdsat this device should keep: MARGIN_V, and three sigma of the booster offset
@@ -529,7 +526,7 @@ def relevel(design, lookup, spec):
 
     # Each move shifts the boosters' systematic offsets a little, so settle the levels in turn
     for _ in range(3):
-        _, margins = check_margins(lookup, spec, design)
+        _, margins, _ = check_margins(lookup, spec, design)
         slack = {name: min(margin - margin_need(design.offsets, name) - allowance(name)
                            for (device, _, _), margin in margins.items() if device == name)
                  for name in ("m3", "m4", "m5", "m6") + FOLDS}
@@ -635,7 +632,8 @@ def size_boosters(lookup, spec, kit, core, array, id1, l1, gm_id1):
 def check_margins(lookup, spec, design):
     """VDS - Vdsat of every device at both swing edges, and the DC gain, at every crossing and
     rppd corner at the least supply. Problems: a margin whose claim falls below MARGIN_V, or a
-    gain below its target. Shortfalls: a claim below the device's need, listed with the design."""
+    gain below its target. Shortfalls: the worst claim below each device's need, listed with the
+    design."""
     problems, shortfalls, margins = [], {}, {}
     for condition in crossings(spec, RESISTORS):
         edges = {}
@@ -663,8 +661,7 @@ def check_margins(lookup, spec, design):
         if edge < GAIN_EDGE_DB + GAIN_ALLOWANCE_DB:
             problems.append(f"DC gain {edge:.1f} dB at the swing edges at {condition.label}, "
                             f"needs {GAIN_EDGE_DB + GAIN_ALLOWANCE_DB:g} dB")
-    design.shortfalls = [text for _, text in sorted(shortfalls.values(), reverse=True)]
-    return problems, margins
+    return problems, margins, [text for _, text in sorted(shortfalls.values(), reverse=True)]
 
 
 def edge_gain(upper, lower):
@@ -757,7 +754,7 @@ def size(spec, kit, tables):
     if drawn > limit:
         raise OtaError(f"the OTA needs {drawn * 1e3:.3f} mA at {where.label}, more than "
                        f"{CURRENT_SHARE:g} of the {spec.idd_max_ma:g} mA limit")
-    problems, _ = check_margins(lookup, spec, design)
+    problems, _, design.shortfalls = check_margins(lookup, spec, design)
     if problems:
         raise OtaError("the swing does not fit: " + "; ".join(problems[:4]))
 
@@ -776,7 +773,10 @@ def size(spec, kit, tables):
                 raise
             except OtaError:
                 break
-            if most_current(grown, spec)[0] > limit or check_margins(lookup, spec, grown)[0]:
+            if most_current(grown, spec)[0] > limit:
+                break
+            problems, _, grown.shortfalls = check_margins(lookup, spec, grown)
+            if problems:
                 break
             design = grown
     return with_predictions(design, lookup, spec, kit)
@@ -871,4 +871,5 @@ def load(params, spec, kit, tables):
     id1, icas, ib, l1, gm_id1 = scalars
     design = Design(id1 * 1e-6, icas * 1e-6, ib * 1e-6, l1, gm_id1, devices, levels, array,
                     budget(spec), core, booster_offsets(lookup, kit, devices))
+    design.shortfalls = check_margins(lookup, spec, design)[2]
     return with_predictions(design, lookup, spec, kit), lookup

@@ -75,13 +75,13 @@ def test_feedback_factor_against_a_hand_calculation(design, spec):
     c0 = design.array.c0_ff
     summing = 6.6234 * c0
     beta = design.array.feedback.drawn_ff / (summing + figures["cin_ff"] + 10.0)
-    print(f"beta {figures['beta']:.5f} against {beta:.5f} by hand")
+    print(f"beta {figures['beta']:.5f} against {beta:.5f} from the hand calculation")
     assert figures["beta"] == pytest.approx(beta, rel=2e-3)
     assert 0.05 < beta < 0.15
 
 
 def test_gains_and_margins_hold_at_every_crossing(design, lookup, spec):
-    problems, margins = ota.check_margins(lookup, spec, design)
+    problems, margins, _ = ota.check_margins(lookup, spec, design)
     assert problems == []
     assert len(margins) == len(ota.crossings(spec, ota.RESISTORS)) * 2 * len(ota.PLAN)
     for (name, condition, sign), margin in margins.items():
@@ -90,18 +90,22 @@ def test_gains_and_margins_hold_at_every_crossing(design, lookup, spec):
 
 def test_swing_just_past_the_floor_fails(design, lookup, spec):
     # Raise vcm until the tightest top-edge margin of m4 is just under its floor
-    _, margins = ota.check_margins(lookup, spec, design)
+    _, margins, _ = ota.check_margins(lookup, spec, design)
     top = min(margin for (name, _, sign), margin in margins.items() if sign > 0 and name == "m4")
     slack = top - ota.allowance("m4") - ota.MARGIN_V
     inside = dataclasses.replace(spec, vcm=spec.vcm + slack - 0.002)
     outside = dataclasses.replace(spec, vcm=spec.vcm + slack + 0.002)
     assert not any(problem.startswith("m4 ") for problem in ota.check_margins(lookup, inside, design)[0])
-    problems, _ = ota.check_margins(lookup, outside, design)
+    problems, _, _ = ota.check_margins(lookup, outside, design)
     assert any(problem.startswith("m4 ") for problem in problems)
 
 
-def test_shortfalls_against_the_offset_need_are_listed(design, spec):
-    # The need is 20 mV plus three sigma of the booster offset; every shortfall names its device
+def test_shortfalls_against_the_offset_need_are_listed(design, root):
+    # The need is 20 mV plus three sigma of the booster offset; every shortfall names its device,
+    # and predicted.json lists them as the sizing found them
+    committed = json.loads((root / "design/pga1db/predicted.json").read_text())["shortfalls"]
+    assert committed == design.shortfalls
+    assert design.shortfalls, "the listed miss incgm:check:ota_offset_headroom has no figures"
     for text in design.shortfalls:
         assert text.split()[0] in ota.BOOSTED
     assert design.offsets["n"] > 0 and design.offsets["p"] > 0
