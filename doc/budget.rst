@@ -291,3 +291,12 @@ for that fault, once on a clean copy and once on the patched one.
 
 ``make check-caps`` (``build/venv/bin/python -m incgm.capsim``) runs one AC deck of 48 points in
 0.12 CPU-s.
+
+Whole CI run
+------------
+
+``.ci/run`` on a clean clone with an empty HOME, timed by ``/usr/bin/time -v bash .ci/run``,
+took 152 s of wall time on the 8 cores of this machine. It spent 536.3 CPU-s of user time and
+21.5 CPU-s of system time in all its processes. Run one after another on one core, that work
+would take 9.3 minutes, so on 2 cores CI ends well inside the hour until the stage benches and
+the extraction arrive.
