@@ -28,12 +28,12 @@ PLAN = {
     "m5":  (NMOS, 0.25, 22.0, "cas"),     # NMOS cascodes, boosted
     "m6":  (NMOS, 0.5, 24.0, "sink"),     # sinks, ID1 + Icas
     "bn0": (PMOS, 0.5, 12.0, "btail"),    # NMOS-cascode booster: PMOS tail (on vbp with m0)
-    "bn1": (PMOS, 0.25, 15.0, "b"),        # its PMOS input pair
+    "bn1": (PMOS, 0.25, 15.0, "b"),       # its PMOS input pair
     "bn6": (NMOS, 0.5, 20.0, "bfold"),    # its folding sinks (vbnf)
     "bn5": (NMOS, 0.25, 15.0, "b"),       # its NMOS cascodes
     "bn3": (PMOS, 1.0, 12.0, "b"),        # its PMOS mirror load
     "bp0": (NMOS, 0.5, 20.0, "btail"),    # PMOS-cascode booster: NMOS tail (vbpt)
-    "bp1": (NMOS, 0.25, 15.0, "b"),        # its NMOS input pair
+    "bp1": (NMOS, 0.25, 15.0, "b"),       # its NMOS input pair
     "bp6": (PMOS, 0.5, 12.0, "bfold"),    # its folding sources (vbpf)
     "bp5": (PMOS, 0.25, 15.0, "b"),       # its PMOS cascodes
     "bp3": (NMOS, 1.0, 12.0, "b"),        # its NMOS mirror load
@@ -344,9 +344,7 @@ def evaluate(design, lookup, spec, condition, offset=0.0, systematic=False):
     d = scaled_devices(design.devices, design.core, condition)
     shifts = {"x": 0.0, "f": 0.0, "fold_n": 0.0, "fold_p": 0.0}
     result = half_circuit(design, lookup, spec, condition, d, offset, shifts)
-    if systematic:
-        shifts = booster_shifts(lookup, condition, d, result)
-        result = half_circuit(design, lookup, spec, condition, d, offset, shifts)
+    for _ in range(2 if systematic else 0):
         shifts = booster_shifts(lookup, condition, d, result)
         result = half_circuit(design, lookup, spec, condition, d, offset, shifts)
     result["shifts"] = shifts
@@ -510,10 +508,13 @@ def levels_for(lookup, spec, devices, core, offsets, shifts=None):
             for _ in range(3):
                 vds = lookup.point(scaled[name], condition, vds)["vdsat"] + extra
             worst[name] = max(worst.get(name, 0.0), vds + sign * shift.get(node, 0.0))
-    def up(level):
-        return math.ceil(round(level * 1e4, 6)) / 1e4
-    return Levels(vrefn=up(worst["m6"]), vrefp_drop=up(worst["m3"]), vfoldn=up(worst["bn6"]),
-                  vfoldp=up(worst["bp6"]))
+    return Levels(vrefn=level_up(worst["m6"]), vrefp_drop=level_up(worst["m3"]),
+                  vfoldn=level_up(worst["bn6"]), vfoldp=level_up(worst["bp6"]))
+
+
+def level_up(level):
+    """A level rounded up to the next 0.1 mV."""
+    return math.ceil(round(level * 1e4, 6)) / 1e4
 
 
 def relevel(design, lookup, spec):
@@ -534,8 +535,8 @@ def relevel(design, lookup, spec):
         levels = replace(levels,
                          vrefn=round(levels.vrefn + (slack["m5"] - slack["m6"]) / 2, 4),
                          vrefp_drop=round(levels.vrefp_drop + (slack["m4"] - slack["m3"]) / 2, 4),
-                         vfoldn=math.ceil(round((levels.vfoldn - min(slack["bn6"], 0.0)) * 1e4, 6)) / 1e4,
-                         vfoldp=math.ceil(round((levels.vfoldp - min(slack["bp6"], 0.0)) * 1e4, 6)) / 1e4)
+                         vfoldn=level_up(levels.vfoldn - min(slack["bn6"], 0.0)),
+                         vfoldp=level_up(levels.vfoldp - min(slack["bp6"], 0.0)))
         design = replace(design, levels=levels)
     return design
 
@@ -791,10 +792,10 @@ def with_predictions(design, lookup, spec, kit):
     half = evaluate(design, lookup, spec, typical)
     design.replicas = {"tail": half["tail"], "btailp_drop": typical.vdd - half["source_p"],
                        "gaten": half["gate_n"], "gatep_drop": typical.vdd - half["gate_p"]}
-    design.worst, _ = compare.worst(conditions(spec),
-                                 lambda condition: settle(design, lookup, spec, condition)["tau"], pick=max)
     design.predictions = {condition.label: predict(design, lookup, spec, condition)
                           for condition in predicted_conditions(spec)}
+    design.worst, _ = compare.worst(conditions(spec),
+                                    lambda condition: design.predictions[condition.label]["tau_ns"], pick=max)
     return design
 
 
