@@ -3,12 +3,18 @@
 SPEC     := specs/pga1db.toml
 NAME     := pga1db
 DESIGN   := design/$(NAME)
+NETLISTS := netlist
+WORK     := build
 VENV     := build/venv
 INSTALL  := $(VENV)/.installed
 PYTHON   := $(VENV)/bin/python
 INCGM    := $(PYTHON) -m incgm
 XSCHEM   := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 CELLS    := caparray ota_fc
+VIEWS    := $(addprefix $(DESIGN)/,xschem/caparray.sch xschem/caparray.sym \
+            $(addprefix benches/,caparray_cap.spice ota_ac.spice ota_step.spice))
+CASES    := $(basename $(notdir $(wildcard tests/cases/stages/*.toml)))
+REFUSED  := $(basename $(notdir $(wildcard tests/cases/refused/*.toml)))
 
 # Sources behind each step
 COMMAND_SOURCES := $(addprefix incgm/,__init__.py __main__.py cli.py)
@@ -16,6 +22,7 @@ SIZING_SOURCES  := $(COMMAND_SOURCES) $(addprefix incgm/,spec.py kit.py caps.py 
                    layout/__init__.py layout/floorplan.py)
 DRAWING_SOURCES := $(COMMAND_SOURCES) incgm/kit.py $(wildcard incgm/layout/*.py)
 TABLE_SOURCES   := $(COMMAND_SOURCES) incgm/kit.py incgm/gmid.py incgm/spice.py
+VIEW_SOURCES    := $(COMMAND_SOURCES) incgm/spec.py incgm/emit.py incgm/schematic.py $(wildcard templates/*/*.j2)
 
 export PDK := ihp-sg13g2
 
@@ -23,9 +30,10 @@ ifndef PDK_ROOT
 $(error PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2)
 endif
 
-.PHONY: all venv size select netlist layout check-layout tables check-caps check-ota test pytest signoff clean
+.PHONY: all venv size select schematic netlist layout check-layout tables check-caps check-ota cases \
+        check-cases test pytest signoff clean
 
-all: size select netlist layout check-layout
+all: size select schematic netlist layout check-layout
 
 # Install the pinned Python packages in the project's venv. Each Python step takes the venv
 # as an order-only prerequisite, so that a new install rebuilds nothing. CI's make -B all
@@ -39,24 +47,36 @@ $(INSTALL): pyproject.toml
 # Size the array and the OTA
 size: $(DESIGN)/params.json
 $(DESIGN)/params.json $(DESIGN)/params.spice $(DESIGN)/words.txt $(DESIGN)/segments.csv $(DESIGN)/predicted.json &: $(SPEC) $(SIZING_SOURCES) build/gmid/tables.json | $(INSTALL)
-	$(INCGM) size $(SPEC) --tables build/gmid
+	$(INCGM) size $(SPEC) --tables build/gmid --out $(DESIGN)
 
 # Write the selection sources from the selection words
 select: $(DESIGN)/select.spice
 $(DESIGN)/select.spice: $(DESIGN)/words.txt $(COMMAND_SOURCES) incgm/emit.py | $(INSTALL)
 	$(INCGM) select $< $@ --command "make select"
 
+# Write the bit-dependent schematics and benches from the templates
+schematic: $(VIEWS)
+$(VIEWS) &: $(SPEC) $(VIEW_SOURCES) | $(INSTALL)
+	$(INCGM) schematic $(SPEC) --out $(DESIGN)
+
 # Netlist the schematics with the sizes in numbers
-netlist: $(CELLS:%=netlist/%.spice)
-netlist/%.spice: xschem/%.sch xschem/%.sym $(DESIGN)/params.spice $(COMMAND_SOURCES) incgm/netlist.py | $(INSTALL)
-	@mkdir -p build/xschem $(HOME)/.xschem
-	rm -f build/xschem/$*.spice
-	$(XSCHEM) -o build/xschem -N $*.spice $<
-	@[ -s build/xschem/$*.spice ] || { echo "make netlist: xschem wrote no netlist of $< (build/xschem/$*.spice is missing or empty)" >&2; exit 1; }
-	$(INCGM) netlist build/xschem/$*.spice $@ --params $(DESIGN)/params.spice --command "make netlist"
+define netlist-recipe
+	@mkdir -p $(WORK)/xschem $(NETLISTS) $(HOME)/.xschem
+	rm -f $(WORK)/xschem/$(notdir $@)
+	$(XSCHEM) -o $(WORK)/xschem -N $(notdir $@) $<
+	@[ -s $(WORK)/xschem/$(notdir $@) ] || { echo "make netlist: xschem wrote no netlist of $< ($(WORK)/xschem/$(notdir $@) is missing or empty)" >&2; exit 1; }
+	$(INCGM) netlist $(WORK)/xschem/$(notdir $@) $@ --params $(DESIGN)/params.spice --command "make netlist"
+endef
+NETLIST_SOURCES := $(DESIGN)/params.spice $(COMMAND_SOURCES) incgm/netlist.py | $(INSTALL)
+
+netlist: $(CELLS:%=$(NETLISTS)/%.spice)
+$(NETLISTS)/caparray.spice: $(DESIGN)/xschem/caparray.sch $(DESIGN)/xschem/caparray.sym $(NETLIST_SOURCES)
+	$(netlist-recipe)
 
 # The OTA's netlist holds its boosters too
-netlist/ota_fc.spice: xschem/booster_n.sch xschem/booster_n.sym xschem/booster_p.sch xschem/booster_p.sym
+$(NETLISTS)/ota_fc.spice: xschem/ota_fc.sch xschem/ota_fc.sym xschem/booster_n.sch xschem/booster_n.sym \
+                          xschem/booster_p.sch xschem/booster_p.sym $(NETLIST_SOURCES)
+	$(netlist-recipe)
 
 # Draw and check the layout
 layout: build/gds/caparray.gds
@@ -71,18 +91,63 @@ tables: build/gmid/tables.json
 build/gmid/tables.json: $(TABLE_SOURCES) | $(INSTALL)
 	$(INCGM) tables --out build/gmid
 
-# Capacitances of the netlist in ngspice against the sizing
-check-caps: netlist/caparray.spice | $(INSTALL)
-	$(PYTHON) -m incgm.capsim
+# Capacitances of the netlist in ngspice against the sizing, at every code
+check-caps: $(NETLISTS)/caparray.spice $(DESIGN)/select.spice $(VIEWS) | $(INSTALL)
+	$(PYTHON) -m incgm.capsim --spec $(SPEC) --design $(DESIGN) --select $(DESIGN)/select.spice \
+	    --netlist $(NETLISTS)/caparray.spice --folder $(WORK)/capsim/caparray
 
 # OTA benches in ngspice against the sizing's claims and predictions, at the corners and crossings
-check-ota: $(CELLS:%=netlist/%.spice) $(DESIGN)/predicted.json $(DESIGN)/select.spice | $(INSTALL)
-	$(PYTHON) -m incgm.otasim
+# (OTA_SAMPLE=1: at tt and at the condition of the longest predicted settling only)
+check-ota: $(CELLS:%=$(NETLISTS)/%.spice) $(DESIGN)/predicted.json $(DESIGN)/select.spice $(VIEWS) | $(INSTALL)
+	$(PYTHON) -m incgm.otasim --spec $(SPEC) --design $(DESIGN) --select $(DESIGN)/select.spice \
+	    --netlists $(NETLISTS) --folder $(WORK)/otasim $(if $(OTA_SAMPLE),--sample)
+
+# Other stages: each case sized with its views and netlists, side by side (make -j), then
+# checked in ngspice one after another, each run spread over the cores
+CASE_MAKE = $(MAKE) --no-print-directory
+CASE = $(CASE_MAKE) SPEC=tests/cases/stages/$*.toml NAME=$* DESIGN=build/cases/$*/design \
+       NETLISTS=build/cases/$*/netlist WORK=build/cases/$*
+cases: $(CASES:%=build/cases/%/built) $(REFUSED:%=build/cases/%/refused)
+build/cases/%/built: tests/cases/stages/%.toml $(SIZING_SOURCES) $(VIEW_SOURCES) incgm/netlist.py \
+                     build/gmid/tables.json | $(INSTALL)
+	$(CASE) size select schematic netlist
+	touch $@
+
+# A case that cannot be met must end with its stated error and write nothing
+build/cases/%/refused: tests/cases/refused/%.toml tests/cases/refused/%.says $(SIZING_SOURCES) \
+                       build/gmid/tables.json | $(INSTALL)
+	rm -rf build/cases/$* && mkdir -p build/cases/$*
+	if $(INCGM) size $< --out build/cases/$*/design 2> build/cases/$*/size.err; then \
+	    echo "make cases: $< was sized, but it cannot be met" >&2; exit 1; fi
+	cat build/cases/$*/size.err
+	grep -qF -f tests/cases/refused/$*.says build/cases/$*/size.err || \
+	    { echo "make cases: the error does not say $$(cat tests/cases/refused/$*.says)" >&2; exit 1; }
+	[ ! -e build/cases/$*/design ] || { echo "make cases: $< wrote build/cases/$*/design" >&2; exit 1; }
+	touch $@
+
+# A case's check that fails must stand on signoff/pending as incgm:case:NAME:check-caps or
+# incgm:case:NAME:check-ota, a listed miss with its figures; any other failure fails the target
+check-cases: cases
+	@status=0; for name in $(CASES); do for check in check-caps check-ota; do \
+	    report=build/cases/$$name/$$check.txt; \
+	    echo "== $$name: make $$check"; \
+	    if $(CASE_MAKE) SPEC=tests/cases/stages/$$name.toml NAME=$$name DESIGN=build/cases/$$name/design \
+	        NETLISTS=build/cases/$$name/netlist WORK=build/cases/$$name OTA_SAMPLE=1 $$check > $$report 2>&1; \
+	    then verdict=pass; else verdict=fail; fi; \
+	    cat $$report; \
+	    listed=$$(grep -c "^incgm:case:$$name:$$check " signoff/pending || true); \
+	    case $$verdict$$listed in \
+	        fail0) echo "== $$name: $$check FAILS"; status=1 ;; \
+	        fail*) echo "== $$name: $$check fails, a listed miss (signoff/pending incgm:case:$$name:$$check)" ;; \
+	        pass0) echo "== $$name: $$check passes" ;; \
+	        pass*) echo "== $$name: $$check passes, listed on signoff/pending" ;; \
+	    esac; \
+	done; done; exit $$status
 
 # Tests and sign-off
-test: pytest signoff
+test: pytest check-cases signoff
 
-pytest: tables netlist layout select | $(INSTALL)
+pytest: tables netlist layout select schematic cases | $(INSTALL)
 	$(PYTHON) -m pytest -q
 
 signoff: all

@@ -242,3 +242,23 @@ Findings of the review of the change
        bench conditions.
      - ``tests/test_netlist.py`` (the OTA's ports and connections); ``make check-ota``;
        ``incgm:cell:bias_cgm``.
+   * - 18
+     - Tried with spec files written for other stages, the tool wrote a 3-bit, 1/8 dB stage at
+       20 MS/s as a success although slewing outlasted the amplify phase; stopped its C0 search
+       at 2.85 times the least C0; and wrote a 5-bit stage's netlist with 16 of its 32 segments.
+     - A slewing time past the phase is an infinite overrun, and a spec that cannot be met ends
+       with its binding constraint and figures and writes nothing. The C0 search walks up while
+       the least current falls, and otherwise stops on the area limit, on a segment that cannot
+       be drawn, or three steps past its closest miss. ``incgm schematic`` writes the array's
+       schematic, its symbol and the three testbenches for 2 to 6 bits from templates, and the
+       step bench runs at code 0, the middle code and the top code. Five more stages (2, 3, 5 and
+       6 bits, steps of 1/8 to 3 dB, 10 to 25 MS/s, bands of 0.02 to 0.2 %, loads of 0.3 to 1 pF)
+       size, and their netlists hold the same summing-node capacitance at every code. In
+       pga3db and pgahalf the step settles 25.0 to 26.7 % sooner than predicted while gm and GBW
+       agree within 9 %. A waveform of pgahalf at tt, 27 C (code 0) shows why: the error falls
+       with a time constant near the predicted 2.06 ns for the first 2 ns and then with 1.2 to
+       1.5 ns, so no single exponential fits the step and the prediction, which takes the
+       small-signal time constant from the loop's crossover, is conservative there.
+     - ``tests/test_ota.py`` (the C0 walk, the binding constraint's text, the current cap);
+       ``tests/test_schematic.py``; ``tests/test_cases.py``; ``make cases``; ``make check-cases``;
+       ``incgm:case:pga3db:check-ota`` and ``incgm:case:pgahalf:check-ota``.

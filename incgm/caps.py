@@ -14,7 +14,7 @@ class CapsError(Exception):
 
 @dataclass(frozen=True)
 class Segment:
-    name: str               # c0..c15, cf
+    name: str               # c0 up to c(N-1), and cf
     target_ff: float
     length_um: float
     drawn_ff: float
@@ -34,11 +34,11 @@ class CapArray:
     strap_um: float
     overhang_um: float
     tap_um: float
-    segments: list          # c0..c15 in order
+    segments: list          # c0 up to c(N-1) in order
     feedback: Segment
     dummy_end_length_um: float
     dummy_side_length_um: float
-    words: list = field(default_factory=list)   # code k -> selects (s1..s15), 0 or 1
+    words: list = field(default_factory=list)   # code k -> selects s1 up to s(N-1), 0 or 1
 
     @property
     def columns(self):

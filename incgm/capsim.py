@@ -3,12 +3,12 @@
 import argparse
 import json
 import math
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
-from types import SimpleNamespace
 
-from . import caps, compare, emit, kit, spec, spice
+from . import caps, compare, kit, spec, spice
 from .netlist import spice_number
 
 LIMIT = 1e-3
@@ -150,13 +150,10 @@ def measured(result, name):
     return value * 1e15
 
 
-def simulate(array, netlist, words, bench, folder, source="words.txt", limit=LIMIT):
+def simulate(array, netlist, select, bench, folder, limit=LIMIT):
     """Run the bench once; return the rows and the CPU seconds ngspice took."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    select = folder / "select.spice"
-    table = SimpleNamespace(words=words)
-    select.write_text(emit.select_spice(table, f"python -m incgm.capsim --words {source}"))
     try:
         result = spice.run(deck(bench, netlist, select), folder, name="caparray_cap.spice")
     except spice.SpiceError as error:
@@ -177,6 +174,19 @@ def simulate(array, netlist, words, bench, folder, source="words.txt", limit=LIM
     return rows, result.cpu_seconds
 
 
+def check_select(path, array):
+    """The selection sources must drive s1 to s(N-1), one each."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise CapsimError(f"{path}: cannot read the selection sources ({error.strerror})") from None
+    driven = [int(number) for number in re.findall(r"^Bs(\d+)\s", text, re.MULTILINE)]
+    needed = list(range(1, len(array.segments)))
+    if driven != needed:
+        raise CapsimError(f"{path}: drives {', '.join(f's{j}' for j in driven) or 'no select'}, "
+                          f"the array needs s1 to s{needed[-1]} in order")
+
+
 def row(name, measured_ff, predicted_ff, limit=LIMIT):
     """A capacitance in fF against its drawn value."""
     return compare.Row(CELL, name, measured_ff, predicted=predicted_ff, limit=limit)
@@ -189,22 +199,15 @@ def sized_c0(params):
         raise CapsimError(f"{params}: cannot read C0 ({error})") from None
 
 
-def check(netlist="netlist/caparray.spice", words="design/pga1db/words.txt",
-          spec_path="specs/pga1db.toml", bench="benches/caparray_cap.spice",
-          folder="build/capsim/caparray", limit=LIMIT, params="design/pga1db/params.json"):
-    array = caps.design(spec.load(spec_path), kit.Kit(), c0_ff=sized_c0(params))
+def check(netlist="netlist/caparray.spice", design="design/pga1db", select=None,
+          spec_path="specs/pga1db.toml", folder="build/capsim/caparray", limit=LIMIT):
+    design = Path(design)
+    select = design / "select.spice" if select is None else Path(select)
+    array = caps.design(spec.load(spec_path), kit.Kit(), c0_ff=sized_c0(design / "params.json"))
     ports, devices = read_cell(netlist)
     problems = topology(ports, devices, array)
-
-    # Read the selection table the stage would use
-    try:
-        table = emit.read_words(words)
-    except emit.EmitError as error:
-        raise CapsimError(str(error)) from None
-    if len(table) != len(array.words):
-        raise CapsimError(f"{words}: {len(table)} codes, the array has {len(array.words)}")
-
-    rows, cpu = simulate(array, netlist, table, bench, folder, words, limit)
+    check_select(select, array)
+    rows, cpu = simulate(array, netlist, select, design / "benches/caparray_cap.spice", folder, limit)
     return compare.Report(rows, problems, cpu_seconds={CELL: cpu})
 
 
@@ -212,15 +215,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m incgm.capsim",
                                      description="Simulate the array against caps.py.")
     parser.add_argument("--netlist", default="netlist/caparray.spice")
-    parser.add_argument("--words", default="design/pga1db/words.txt")
+    parser.add_argument("--design", default="design/pga1db",
+                        help="the sizing's folder: params.json and benches/caparray_cap.spice")
+    parser.add_argument("--select", help="selection sources (default DESIGN/select.spice)")
     parser.add_argument("--spec", default="specs/pga1db.toml")
-    parser.add_argument("--params", default="design/pga1db/params.json")
-    parser.add_argument("--bench", default="benches/caparray_cap.spice")
     parser.add_argument("--folder", default="build/capsim/caparray")
     args = parser.parse_args(argv)
     try:
-        report = check(args.netlist, args.words, args.spec, args.bench, args.folder,
-                       params=args.params)
+        report = check(args.netlist, args.design, args.select, args.spec, args.folder)
     except (CapsimError, spec.SpecError, kit.KitError, caps.CapsError) as error:
         print(f"capsim: {error}", file=sys.stderr)
         return 2

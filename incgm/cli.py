@@ -26,6 +26,20 @@ def command_size(args):
     return 0
 
 
+def command_schematic(args):
+    from . import schematic
+    given = spec.load(args.spec)
+    folder = Path(args.out or f"design/{given.name}")
+    try:
+        paths = schematic.write(given, folder, " ".join(["incgm", *args.argv]))
+    except schematic.SchematicError as error:
+        print(f"incgm schematic: {error}", file=sys.stderr)
+        return 2
+    print(f"incgm schematic: {given.bits} bits, {given.codes} segments; wrote "
+          f"{', '.join(str(path) for path in paths)}")
+    return 0
+
+
 def command_layout(args):
     from .layout import caparray
     path = caparray.write(args.params, args.out)
@@ -90,6 +104,11 @@ def main(argv=None):
     size.add_argument("--out", help="output folder (default design/NAME)")
     size.add_argument("--tables", default="build/gmid", help="gm/ID tables (incgm tables)")
     size.set_defaults(run=command_size)
+
+    views = sub.add_parser("schematic", help="write the bit-dependent schematics and benches from templates/")
+    views.add_argument("spec")
+    views.add_argument("--out", help="output folder, which gets xschem/ and benches/ (default design/NAME)")
+    views.set_defaults(run=command_schematic)
 
     layout = sub.add_parser("layout", help="draw the capacitor array with klayout.db")
     layout.add_argument("--params", default="design/pga1db/params.json")

@@ -79,6 +79,9 @@ CMFB_CAP_WIDTH_UM = 4.0
 CURRENT_SHARE = 0.7         # the OTA's share of the supply-current limit; bias, switches and clocks take the rest
 AREA_SHARE = 0.6            # the two arrays' share of the area limit
 NOISE_C0_STEP = 1.05
+C0_STEP = 1.1               # the C0 ladder from the least C0, at most C0_STEPS long; without a
+C0_STEPS = 80               # settling design it stops C0_WORSE_STEPS past its closest miss
+C0_WORSE_STEPS = 3
 
 
 class OtaError(Exception):
@@ -576,8 +579,42 @@ def settling_overrun(lookup, spec, design, guard, stop=math.inf):
     return worst, where
 
 
+@dataclass(frozen=True)
+class Miss:
+    """Why the closest attempt does not settle: its score (the overrun, or past 1000 where
+    slewing outlasts the phase), and the binding constraint in words."""
+    score: float
+    text: str
+
+
+def settling_miss(lookup, spec, design, guard):
+    """The binding constraint of a design that does not settle at its worst guard condition."""
+    overrun, where = settling_overrun(lookup, spec, design, guard)
+    figures = settle(design, lookup, spec, where)
+    plan = design.budget
+    t_amp, t_slew = plan["t_amp"], figures["t_slew"]
+    if t_slew >= t_amp:
+        return Miss(1e3 + t_slew / t_amp, f"slewing takes {1e9 * t_slew:.1f} ns of the {1e9 * t_amp:.1f} ns "
+                                          f"amplify phase at {where.label}")
+    share = (t_amp - t_slew) * (1 - SWITCH_SHARE) / math.log(1 / plan["eps"])
+    return Miss(overrun, f"the time constant is {1e9 * figures['tau']:.2f} ns at {where.label}, where "
+                         f"settling to {100 * plan['eps']:.3g} % ({EPS_SHARE:g} of the "
+                         f"{spec.settling_pct:g} % band) in the {1e9 * (t_amp - t_slew):.1f} ns "
+                         f"that slewing leaves needs {1e9 * share:.2f} ns, with {SWITCH_SHARE:g} of "
+                         f"the time held for the switches")
+
+
+def top_current(spec, core):
+    """The most ID1 the supply-current limit allows: the tail and the two sources draw
+    (2 + 2 CAS_RATIO) ID1, at the condition where the bias gives the most current."""
+    factor = max(core.scale(corner, temp, res) for corner in CORNERS for temp in TEMPS
+                 for res in ("typ", "bcs"))
+    return CURRENT_SHARE * spec.idd_max_ma * 1e-3 / ((2 + 2 * CAS_RATIO) * factor)
+
+
 def solve_current(lookup, spec, kit, core, array, l1, gm_id1, guard):
-    """Least ID1 at which every guard condition settles within the budget, or None."""
+    """Least ID1 at which every guard condition settles within the budget, or None and the
+    binding constraint at the most current the limit allows."""
     order = list(guard)
 
     def settles(id1):
@@ -595,17 +632,26 @@ def solve_current(lookup, spec, kit, core, array, l1, gm_id1, guard):
             order.insert(0, where)
         return overrun <= 1.0
 
-    # Climb a ladder of currents, then halve the last step
-    ladder = [10e-6 * 1.25 ** step for step in range(30)]
+    # Check the most current the limit allows: a pair that misses there is out
+    top = top_current(spec, core)
+    if not settles(top):
+        try:
+            design = assemble(lookup, spec, kit, core, array, top, BOOSTER_LEAST_A, l1, gm_id1)
+        except TableError:
+            raise
+        except OtaError as error:
+            return None, Miss(math.inf, str(error))
+        return None, settling_miss(lookup, spec, design, guard)
+
+    # Climb a ladder of currents below it, then halve the last step
+    ladder = [id1 for id1 in (10e-6 * 1.25 ** step for step in range(30)) if id1 < top] + [top]
     previous = None
     for id1 in ladder:
         if settles(id1):
             break
         previous = id1
-    else:
-        return None
     if previous is None:
-        return id1
+        return id1, None
     low, high = previous, id1
     while high / low > 1.005:
         middle = math.sqrt(low * high)
@@ -613,7 +659,7 @@ def solve_current(lookup, spec, kit, core, array, l1, gm_id1, guard):
             high = middle
         else:
             low = middle
-    return high
+    return high, None
 
 
 def size_boosters(lookup, spec, kit, core, array, id1, l1, gm_id1):
@@ -678,13 +724,61 @@ def cap_geometry(kit, target_ff):
 
 
 def best_pair(lookup, spec, kit, core, array, candidates, guard):
-    """The candidate (L1, gm/ID) with the least settling ID1, first found on a tie."""
-    best = None
+    """The candidate (L1, gm/ID) with the least settling ID1, first found on a tie, as (ID1, L1,
+    gm/ID); or None and the closest miss."""
+    best, closest = None, None
     for l1, gm_id1 in candidates:
-        id1 = solve_current(lookup, spec, kit, core, array, l1, gm_id1, guard)
+        id1, miss = solve_current(lookup, spec, kit, core, array, l1, gm_id1, guard)
         if id1 is not None and (best is None or id1 < best[0]):
             best = (id1, l1, gm_id1)
-    return best
+        if miss is not None and (closest is None or miss.score < closest.score):
+            closest = replace(miss, text=f"L1 = {l1} um, gm/ID {gm_id1:g}: {miss.text}")
+    return best, (None if best else closest)
+
+
+def arrays_area(array, kit):
+    """Area of the stage's two capacitor arrays, um2."""
+    return 2 * floorplan.plan(emit.caps_table(array), kit).area_um2
+
+
+def search_c0(lookup, spec, kit, core, ladder, guard, candidates):
+    """Walk C0 up the ladder while the least settling current falls. Returns the chosen
+    (array, (ID1, L1, gm/ID)) or None, the closest miss as (C0, Miss) where nothing settles,
+    and why the walk stopped."""
+    chosen, closest, worse = None, None, 0
+    for c0 in ladder:
+        try:
+            array = caps.design(spec, kit, c0_ff=c0)
+        except caps.CapsError as error:
+            return chosen, closest, f"C0 = {c0:.2f} fF cannot be drawn: {error}"
+        area = arrays_area(array, kit)
+        if area > AREA_SHARE * spec.area_max_um2:
+            return chosen, closest, (f"at C0 = {c0:.2f} fF the two arrays would take {area:.0f} um2, "
+                                     f"more than {AREA_SHARE:g} of the {spec.area_max_um2:g} um2 area limit")
+
+        # Search every pair until one settles, then the chosen pair's neighbours
+        if chosen is not None:
+            _, l1, gm_id1 = chosen[1]
+            candidates = [(l1, gm_id1 + step) for step in (-1, 0, 1) if gm_id1 + step in INPUT_GM_ID]
+        best, miss = best_pair(lookup, spec, kit, core, array, candidates, guard)
+        if chosen is not None:
+            if best is None or best[0] > chosen[1][0] * 1.0001:
+                return chosen, None, f"the current rises past C0 = {chosen[0].c0_ff:.2f} fF"
+            chosen = (array, best)
+            continue
+        if best is not None:
+            chosen = (array, best)
+            continue
+
+        # Give up once the closest miss has not improved for C0_WORSE_STEPS steps
+        if closest is None or miss.score < closest[1].score:
+            closest, worse = (c0, miss), 0
+        else:
+            worse += 1
+        if worse >= C0_WORSE_STEPS:
+            return None, closest, (f"settling got no closer in {C0_WORSE_STEPS} steps past "
+                                   f"C0 = {closest[0]:.2f} fF")
+    return chosen, closest, f"the ladder ends at {ladder[-1]:.2f} fF"
 
 
 def settled_design(lookup, spec, kit, core, array, best, guard):
@@ -732,24 +826,22 @@ def size(spec, kit, tables):
             raise OtaError(f"C0 = {spec.c0_ff:g} fF is below the least the array allows ({least:.2f} fF)")
         ladder = [spec.c0_ff]
     else:
-        ladder = [least * 1.001 * 1.1 ** step for step in range(12)]
-    chosen = None
-    for c0 in ladder:
-        array = caps.design(spec, kit, c0_ff=c0)
-        if chosen is None:
-            candidates = everything
-        else:
-            _, l1, gm_id1 = chosen[1]
-            candidates = [(l1, gm_id1 + step) for step in (-1, 0, 1) if gm_id1 + step in INPUT_GM_ID]
-        best = best_pair(lookup, spec, kit, core, array, candidates, guard)
-        if best is None:
-            continue
-        if chosen is not None and best[0] > chosen[1][0] * 1.0001:
-            break
-        chosen = (array, best)
+        ladder = [least * 1.001 * C0_STEP ** step for step in range(C0_STEPS)]
+    chosen, closest, stop = search_c0(lookup, spec, kit, core, ladder, guard, everything)
+    if chosen is None and closest is None:
+        raise OtaError(f"the array does not fit: {stop}, and the least C0 the array allows is "
+                       f"{least:.2f} fF")
     if chosen is None:
-        raise OtaError(f"no input pair settles within {budget(spec)['t_amp'] * 1e9:.1f} ns with a "
-                       f"{spec.load_pf:g} pF load at every corner")
+        t_amp = budget(spec)["t_amp"] * 1e9
+        searched = (f"and C0 = {spec.c0_ff:.2f} fF" if spec.c0_ff else
+                    f"at any C0 from {ladder[0]:.2f} fF up ({stop})")
+        text = (f"no input pair settles within the {t_amp:.1f} ns amplify phase with a "
+                f"{spec.load_pf:g} pF load {searched}")
+        if closest is not None:
+            text += (f"; the closest, at C0 = {closest[0]:.2f} fF and ID1 = "
+                     f"{1e6 * top_current(spec, core):.1f} uA, the most the {spec.idd_max_ma:g} mA "
+                     f"limit allows, is {closest[1].text}")
+        raise OtaError(text)
     design = relevel(settled_design(lookup, spec, kit, core, *chosen, guard), lookup, spec)
     drawn, where = most_current(design, spec)
     if drawn > limit:
@@ -762,10 +854,13 @@ def size(spec, kit, tables):
     # Grow C0 toward the noise target while the current and area keep their margins
     if spec.noise_uv and not spec.c0_ff:
         while noise_at(design, lookup, spec) * 1e6 > spec.noise_uv:
-            array = caps.design(spec, kit, c0_ff=design.array.c0_ff * NOISE_C0_STEP)
-            if 2 * floorplan.plan(emit.caps_table(array), kit).area_um2 > AREA_SHARE * spec.area_max_um2:
+            try:
+                array = caps.design(spec, kit, c0_ff=design.array.c0_ff * NOISE_C0_STEP)
+            except caps.CapsError:
                 break
-            best = best_pair(lookup, spec, kit, core, array, [(design.l1, design.gm_id1)], guard)
+            if arrays_area(array, kit) > AREA_SHARE * spec.area_max_um2:
+                break
+            best, _ = best_pair(lookup, spec, kit, core, array, [(design.l1, design.gm_id1)], guard)
             if best is None:
                 break
             try:

@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import compare, kit, ota, spec, spice
+from . import caps, compare, kit, ota, spec, spice
 
 LIMIT = 0.25                # predicted against simulated gm, GBW and settling time
 BIAS_WINDOW = 0.10          # each branch current against its sized value,
@@ -19,12 +19,11 @@ NORMAL_PHASES = (1, 2)
 EDGE_TOLERANCE = 0.01
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
-# Predictions: figure, predicted key, bench, bench figure, scale to the predicted unit. GBW is the
+# Predictions: figure, predicted key, bench figure, scale to the predicted unit. GBW is the
 # gain-bandwidth product, |A| f at 10 MHz where the gain falls as one pole.
 PREDICTED = (
-    ("gm1_ms", "gm1_ms", "ac", "gm1", 1e3),
-    ("gbw_mhz", "gbw_mhz", "ac", "gbw_1pole_hz", 1e-6),
-    ("t_settle_ns", "t_settle_ns", "step", "t_settle_ns", 1.0),
+    ("gm1_ms", "gm1_ms", "gm1", 1e3),
+    ("gbw_mhz", "gbw_mhz", "gbw_1pole_hz", 1e-6),
 )
 # The unity-gain crossing against the same GBW: a listed miss
 UGF_MISS = ("the boosted cascodes' doublet between 200 and 700 MHz bends the crossing down, "
@@ -116,15 +115,26 @@ def number(predicted, key, where):
     return float(value)
 
 
-def compare_condition(where, predicted, offsets, ac, step):
-    """Rows of one condition from its prediction, the claimed margins and its benches' figures."""
-    benches = {"ac": ac, "step": step}
+def settling_codes(bits):
+    """The codes whose settling is run: 0, the middle code and the top code."""
+    return sorted({0, 2 ** (bits - 1) - 1, 2 ** bits - 1})
+
+
+def compare_condition(where, predicted, offsets, ac, steps):
+    """Rows of one condition from its prediction, the claimed margins and its benches' figures;
+    steps holds the step bench's figures by code."""
     rows = []
-    for name, key, bench, figure, scale in PREDICTED:
+    for name, key, figure, scale in PREDICTED:
         value = number(predicted, key, where)
         if value == 0:
             raise OtasimError(f"{where}: predicted {key} is zero")
-        rows.append(compare.Row(where, name, benches[bench][figure] * scale, predicted=value, limit=LIMIT))
+        rows.append(compare.Row(where, name, ac[figure] * scale, predicted=value, limit=LIMIT))
+    settling = number(predicted, "t_settle_ns", where)
+    if settling == 0:
+        raise OtasimError(f"{where}: predicted t_settle_ns is zero")
+    for code, step in steps.items():
+        rows.append(compare.Row(where, f"t_settle_ns_c{code}", step["t_settle_ns"], predicted=settling,
+                                limit=LIMIT))
     rows.append(compare.Row(where, "ugf_mhz", ac["gbw_hz"] * 1e-6, predicted=number(predicted, "gbw_mhz", where),
                             limit=LIMIT, listed=UGF_MISS))
     for name, figure, least, key in LEAST:
@@ -135,14 +145,15 @@ def compare_condition(where, predicted, offsets, ac, step):
         claim = 1e3 * ota.margin_claim(offsets, device, expected * 1e-3)
         rows.append(compare.Row(where, f"margin_{name}_mv", 1e3 * ac[f"margin_{name}"], predicted=expected,
                                 least=claim))
-    rows.append(compare.Row(where, "err_pct", step["err_pct"],
-                            predicted=number(predicted, "err_pct_at_t_amp", where)))
+    for code, step in steps.items():
+        rows.append(compare.Row(where, f"err_pct_c{code}", step["err_pct"],
+                                predicted=number(predicted, "err_pct_at_t_amp", where)))
     return rows
 
 
-def expected_rows(labels):
+def expected_rows(labels, codes):
     judged = [name for name, *_ in PREDICTED] + [name for name, *_ in LEAST]
-    judged += [f"margin_{name}_mv" for name in MARGINS]
+    judged += [f"margin_{name}_mv" for name in MARGINS] + [f"t_settle_ns_c{code}" for code in codes]
     return {(label, name) for label in labels for name in judged}
 
 
@@ -223,65 +234,95 @@ def bench_conditions(given):
 
 # Runs
 
-def check(labels=None, spec_path="specs/pga1db.toml", predicted="design/pga1db/predicted.json",
-          params_json="design/pga1db/params.json", netlist="netlist/ota_fc.spice",
-          caparray="netlist/caparray.spice", params="design/pga1db/params.spice",
-          select="design/pga1db/select.spice", bias="benches/ota_bias.spice", benches="benches",
-          folder="build/otasim", width=None):
+def code_gains(given, params_json):
+    """The drawn gain at each code, from the sized C0."""
+    data = read_json(params_json, "design")
+    try:
+        c0 = float(data["caps"]["c0_ff"])
+    except (KeyError, TypeError, ValueError):
+        raise OtasimError(f"{params_json}: no C0") from None
+    try:
+        array = caps.design(given, kit.Kit(), c0_ff=c0)
+    except caps.CapsError as error:
+        raise OtasimError(f"{params_json}: {error}") from None
+    return [array.sampled_ff(code) / array.feedback.drawn_ff for code in range(given.codes)]
+
+
+def sample_labels(given, predicted):
+    """tt at 27 C and the nominal supply, and the bench condition of the longest predicted settling."""
+    typical = ota.Condition("tt", 27, given.vdd).label
+    labels = [condition.label for condition in bench_conditions(given)]
+    slowest, _ = compare.worst(labels, lambda label: number(read_predicted(predicted, label), "t_settle_ns", label))
+    return [typical] if slowest == typical else [typical, slowest]
+
+
+def check(labels=None, spec_path="specs/pga1db.toml", design="design/pga1db", select=None,
+          netlists="netlist", bias="benches/ota_bias.spice", folder="build/otasim", width=None,
+          sample=False):
     given = spec.load(spec_path)
-    targets = {"ota_fc.spice": netlist, "caparray.spice": caparray, "params.spice": params,
-               "select.spice": select, "ota_bias.spice": bias}
-    for name, path in targets.items():
+    design = Path(design)
+    select = design / "select.spice" if select is None else Path(select)
+    targets = {"ota_fc.spice": Path(netlists) / "ota_fc.spice", "caparray.spice": Path(netlists) / "caparray.spice",
+               "params.spice": design / "params.spice", "select.spice": select, "ota_bias.spice": Path(bias)}
+    benches = {bench: design / "benches" / f"ota_{bench}.spice" for bench in BENCHES}
+    for name, path in list(targets.items()) + [(path.name, path) for path in benches.values()]:
         if not Path(path).is_file():
             raise OtasimError(f"{path}: missing ({name})")
     every = {condition.label: condition for condition in bench_conditions(given)}
+    if sample:
+        labels = sample_labels(given, design / "predicted.json")
     labels = list(every) if labels is None else list(labels)
     unknown = [label for label in labels if label not in every]
     if unknown:
         raise OtasimError(f"no bench condition {', '.join(unknown)}; the conditions are {', '.join(every)}")
-    offsets = read_offsets(params_json)
+    offsets = read_offsets(design / "params.json")
+    gains = code_gains(given, design / "params.json")
+    codes = settling_codes(given.bits)
 
-    # Write one deck per condition and bench
+    # Write one deck per condition and bench, and per code for the step
     jobs, names, predictions = [], [], {}
     for label in labels:
         condition = every[label]
-        predictions[label] = figures = read_predicted(predicted, label)
+        predictions[label] = figures = read_predicted(design / "predicted.json", label)
         for key in ("tau_ns", "beta", "scale"):
             number(figures, key, label)
         common = {"bias_scale": figures["scale"], "bias_window": BIAS_WINDOW, "booster_window": BOOSTER_WINDOW}
-        settings = {
-            "ac": {"swing_vpp": given.swing_vpp, "beta_loop": figures["beta"], **common},
-            "step": {"t_hold": hold_time(given, figures), "v_target": given.swing_vpp / 2,
-                     "settle_band": given.settling_pct / 100, **common},
-        }
-        for bench in BENCHES:
-            text = deck(Path(benches) / f"ota_{bench}.spice", condition, targets, settings[bench])
-            jobs.append((text, Path(folder) / f"{label.replace(' ', '_')}_{bench}"))
-            names.append((label, bench))
+        runs = [("ac", None, {"swing_vpp": given.swing_vpp, "beta_loop": figures["beta"], **common})]
+        runs += [("step", code, {"t_hold": hold_time(given, figures), "v_target": given.swing_vpp / 2,
+                                 "settle_band": given.settling_pct / 100, "code_under_test": code,
+                                 "gain_code": gains[code], **common}) for code in codes]
+        for bench, code, settings in runs:
+            text = deck(benches[bench], condition, targets, settings)
+            run = f"{label.replace(' ', '_')}_{bench}" + ("" if code is None else f"_c{code}")
+            jobs.append((text, Path(folder) / run))
+            names.append((label, bench, code))
 
     # Run them side by side
-    report = compare.Report([], expected=expected_rows(labels))
+    report = compare.Report([], expected=expected_rows(labels, codes))
     results = spice.run_many(jobs, width=width, keep_going=True)
 
     # Read every figure and compare
     outputs = {}
-    for (label, bench), result in zip(names, results):
-        if isinstance(result, spice.SpiceError):
-            outputs[label, bench] = result
-            continue
-        report.cpu_seconds[f"{label} {bench}"] = result.cpu_seconds
-        outputs[label, bench] = result.output
+    for (label, bench, code), result in zip(names, results):
+        if not isinstance(result, spice.SpiceError):
+            report.cpu_seconds[f"{label} {bench}" + ("" if code is None else f" code {code}")] = result.cpu_seconds
+        outputs[label, bench, code] = result
     for label in labels:
         try:
-            for bench in BENCHES:
-                if isinstance(outputs[label, bench], spice.SpiceError):
-                    raise OtasimError(f"{label} {bench}: ngspice: {str(outputs[label, bench]).splitlines()[0]}")
-                check_bias(outputs[label, bench], f"{label} {bench}")
-            ac = read_figures(outputs[label, "ac"], AC_FIGURES, f"{label} ac")
+            for (where, bench, code), result in outputs.items():
+                if where != label:
+                    continue
+                run = f"{label} {bench}" + ("" if code is None else f" code {code}")
+                if isinstance(result, spice.SpiceError):
+                    raise OtasimError(f"{run}: ngspice: {str(result).splitlines()[0]}")
+                check_bias(result.output, run)
+            ac = read_figures(outputs[label, "ac", None].output, AC_FIGURES, f"{label} ac")
             check_edge(ac["edge_diff"], given.swing_vpp / 2, f"{label} ac")
-            raw = read_figures(outputs[label, "step"], STEP_FIGURES, f"{label} step")
-            step = step_figures(raw, f"{label} step")
-            report.rows += compare_condition(label, predictions[label], offsets, ac, step)
+            steps = {}
+            for code in codes:
+                run = f"{label} step code {code}"
+                steps[code] = step_figures(read_figures(outputs[label, "step", code].output, STEP_FIGURES, run), run)
+            report.rows += compare_condition(label, predictions[label], offsets, ac, steps)
         except OtasimError as error:
             report.problems.append(str(error))
     return report
@@ -294,19 +335,19 @@ def main(argv=None):
     parser.add_argument("--conditions", nargs="+", metavar="LABEL",
                         help="condition labels as predicted.json names them (default: every bench condition)")
     parser.add_argument("--spec", default="specs/pga1db.toml")
-    parser.add_argument("--predicted", default="design/pga1db/predicted.json")
-    parser.add_argument("--params-json", default="design/pga1db/params.json")
-    parser.add_argument("--netlist", default="netlist/ota_fc.spice")
-    parser.add_argument("--caparray", default="netlist/caparray.spice")
-    parser.add_argument("--params", default="design/pga1db/params.spice")
+    parser.add_argument("--design", default="design/pga1db",
+                        help="the sizing's folder: params.json, params.spice, predicted.json and benches/")
+    parser.add_argument("--select", help="selection sources (default DESIGN/select.spice)")
+    parser.add_argument("--netlists", default="netlist", help="folder of ota_fc.spice and caparray.spice")
     parser.add_argument("--bias", default="benches/ota_bias.spice")
-    parser.add_argument("--benches", default="benches")
     parser.add_argument("--folder", default="build/otasim")
+    parser.add_argument("--sample", action="store_true",
+                        help="only tt at 27 C and the condition of the longest predicted settling")
     args = parser.parse_args(argv)
-    print("otasim: ota_ac and ota_step at the corners and crossings")
+    print("otasim: ota_ac, and ota_step at the settling codes, at the corners and crossings")
     try:
-        report = check(args.conditions, args.spec, args.predicted, args.params_json, args.netlist,
-                       args.caparray, args.params, bias=args.bias, benches=args.benches, folder=args.folder)
+        report = check(args.conditions, args.spec, args.design, args.select, args.netlists,
+                       bias=args.bias, folder=args.folder, sample=args.sample)
     except (OtasimError, spec.SpecError, kit.KitError) as error:
         print(f"otasim: {error}", file=sys.stderr)
         print("otasim ota_fc: FAIL")

@@ -15,7 +15,7 @@ SCHEMA = {
     "stage": {
         "name": (str, None, None, True),
         "step_db": (float, 0.01, 6.0, True),
-        "bits": (int, 1, 6, True),
+        "bits": (int, 2, 6, True),
         "fs_mhz": (float, 0.1, 200.0, True),
         "settling_pct": (float, 0.001, 5.0, True),
         "swing_vpp": (float, 0.05, 2.4, True),

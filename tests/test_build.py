@@ -12,7 +12,7 @@ import pytest
 
 from incgm import cli
 
-COPIED = ("Makefile", "pyproject.toml", "incgm", "xschem", "design", "netlist", "specs")
+COPIED = ("Makefile", "pyproject.toml", "incgm", "xschem", "design", "netlist", "specs", "templates", "tests/cases")
 WORDS = "design/pga1db/words.txt"
 SELECT = "design/pga1db/select.spice"
 NETLIST = "netlist/caparray.spice"
@@ -84,7 +84,7 @@ def test_silent_xschem_fails_the_netlist(tree, root, left_over):
         shutil.copy(root / left_over, tree / "build/xschem/caparray.spice")
     result = make(tree, "-B", PARAMS_OLD, "XSCHEM=true", NETLIST)
     assert result.returncode != 0
-    assert "xschem wrote no netlist of xschem/caparray.sch" in result.stderr
+    assert "xschem wrote no netlist of design/pga1db/xschem/caparray.sch" in result.stderr
     assert (tree / NETLIST).read_bytes() == committed
     assert (root / NETLIST).read_bytes() == committed
 
@@ -238,11 +238,22 @@ def test_words_change_writes_only_the_selection(tree):
         assert step not in plan
 
 
-def test_pytest_does_not_size(tree):
+def test_pytest_does_not_size_the_committed_spec(tree):
+    # pytest reads the committed design; the other stages' cases are sized for it
     settle(tree)
     plan = planned(tree, "pytest")
     assert "-m pytest" in plan
-    for step in ("incgm size", "incgm select", "incgm netlist", "incgm layout "):
+    assert "SPEC=tests/cases/stages/pgafine.toml" in plan and "incgm size tests/cases/refused/" in plan
+    for step in ("incgm size specs/", "incgm select design/", "incgm netlist build/xschem/", "incgm layout "):
+        assert step not in plan
+
+
+def test_template_change_writes_only_the_views(tree):
+    settle(tree)
+    (tree / "templates/benches/ota_step.spice.j2").touch()
+    plan = planned(tree)
+    assert "incgm schematic specs/pga1db.toml --out design/pga1db" in plan
+    for step in ("incgm size", "incgm select", "incgm layout "):
         assert step not in plan
 
 
@@ -289,12 +300,12 @@ def imports(root, path):
     return found
 
 
-@pytest.mark.parametrize("name", ["SIZING_SOURCES", "DRAWING_SOURCES", "TABLE_SOURCES"])
+@pytest.mark.parametrize("name", ["SIZING_SOURCES", "DRAWING_SOURCES", "TABLE_SOURCES", "VIEW_SOURCES"])
 def test_step_lists_every_module_its_modules_import(tree, name):
     sources = listed(tree, name)
     shell = listed(tree, "COMMAND_SOURCES")
     assert shell and shell < sources
-    waiting = [tree / source for source in sorted(sources - shell)]
+    waiting = [tree / source for source in sorted(sources - shell) if source.endswith(".py")]
     reached = set()
     while waiting:
         path = waiting.pop()

@@ -1,13 +1,15 @@
 # Capacitor array in ngspice against caps.py
 
 import re
+import shutil
+from types import SimpleNamespace
 
 import pytest
 
-from incgm import capsim, compare
+from incgm import capsim, compare, emit
 
 NETLIST = "netlist/caparray.spice"
-WORDS = "design/pga1db/words.txt"
+DESIGN = "design/pga1db"
 
 
 @pytest.fixture(autouse=True)
@@ -16,8 +18,8 @@ def at_root(root, monkeypatch):
     monkeypatch.chdir(root)
 
 
-def run(tmp_path, netlist=NETLIST, words=WORDS, bench="benches/caparray_cap.spice"):
-    report = capsim.check(netlist, words, bench=bench, folder=tmp_path / "run")
+def run(tmp_path, netlist=NETLIST, select=None, design=DESIGN):
+    report = capsim.check(netlist, design, select, folder=tmp_path / "run")
     for line in report.lines():
         print(line)
     return report
@@ -100,12 +102,19 @@ def test_multiplier_fails(tmp_path):
     assert not report.passed
 
 
-def test_select_skipping_c4_fails(tmp_path, root):
+def select_from(tmp_path, text):
     words = tmp_path / "words.txt"
-    text = (root / WORDS).read_text()
+    words.write_text(text)
+    select = tmp_path / "select.spice"
+    select.write_text(emit.select_spice(SimpleNamespace(words=emit.read_words(words)), "test"))
+    return select
+
+
+def test_select_skipping_c4_fails(tmp_path, root):
+    text = (root / DESIGN / "words.txt").read_text()
     assert "\n4 111100000000000\n" in text
-    words.write_text(text.replace("\n4 111100000000000\n", "\n4 111000000000000\n"))
-    report = run(tmp_path, words=words)
+    select = select_from(tmp_path, text.replace("\n4 111100000000000\n", "\n4 111000000000000\n"))
+    report = run(tmp_path, select=select)
     failed = [row.figure for row in report.rows if abs(row.error) > capsim.LIMIT]
     assert failed == ["sampled_4"]
     assert not report.passed
@@ -132,19 +141,23 @@ def test_garbled_device_fails(tmp_path):
         run(tmp_path, path)
 
 
-def test_garbled_words_fail(tmp_path):
-    words = tmp_path / "words.txt"
-    words.write_text("0 000\n1 100\n2 110\n3 111\n")
-    with pytest.raises(capsim.CapsimError, match="4 codes, the array has 16"):
-        run(tmp_path, words=words)
+def test_select_for_another_bit_count_fails(tmp_path):
+    select = select_from(tmp_path, "0 000\n1 100\n2 110\n3 111\n")
+    with pytest.raises(capsim.CapsimError, match="drives s1, s2, s3, the array needs s1 to s15"):
+        run(tmp_path, select=select)
+    with pytest.raises(capsim.CapsimError, match="cannot read the selection sources"):
+        run(tmp_path, select=tmp_path / "none.spice")
 
 
 def test_missing_measure_fails(tmp_path, root):
-    bench = tmp_path / "bench.spice"
-    text = (root / "benches/caparray_cap.spice").read_text()
-    bench.write_text(text.replace("  print total_$code\n", ""))
+    design = tmp_path / "design"
+    (design / "benches").mkdir(parents=True)
+    shutil.copy(root / DESIGN / "params.json", design)
+    shutil.copy(root / DESIGN / "select.spice", design)
+    text = (root / DESIGN / "benches/caparray_cap.spice").read_text()
+    (design / "benches/caparray_cap.spice").write_text(text.replace("  print total_$code\n", ""))
     with pytest.raises(capsim.CapsimError, match="no value for total_0"):
-        run(tmp_path, bench=bench)
+        run(tmp_path, design=design)
 
 
 def test_missing_ngspice_fails(tmp_path, monkeypatch):
@@ -173,4 +186,4 @@ def test_worst_in_both_orders(order):
 
 def test_missing_sizing_parameters_fail(tmp_path):
     with pytest.raises(capsim.CapsimError, match="cannot read C0"):
-        capsim.check(params=tmp_path / "absent.json", folder=tmp_path / "run")
+        capsim.check(design=tmp_path, folder=tmp_path / "run")

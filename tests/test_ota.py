@@ -3,6 +3,7 @@
 import dataclasses
 import json
 import math
+import re
 
 import pytest
 
@@ -122,12 +123,73 @@ def test_worst_condition_in_both_orders(design, lookup, spec, order):
 @pytest.mark.parametrize("order", [1, -1])
 def test_best_pair_takes_the_least_current_in_both_orders(monkeypatch, spec, order):
     currents = {(0.13, 20.0): 160e-6, (0.18, 16.0): 150e-6, (0.25, 12.0): 150e-6, (0.13, 8.0): None}
-    monkeypatch.setattr(ota, "solve_current", lambda *args: currents[args[5], args[6]])
+    misses = {(0.13, 8.0): ota.Miss(1.5, "slow"), (0.13, 9.0): ota.Miss(1.2, "closer")}
+    monkeypatch.setattr(ota, "solve_current", lambda *args: (currents.get((args[5], args[6])),
+                                                             misses.get((args[5], args[6]))))
     candidates = list(currents)[::order]
-    best = ota.best_pair(None, spec, None, None, None, candidates, [])
+    best, miss = ota.best_pair(None, spec, None, None, None, candidates, [])
     first_of_tie = (0.18, 16.0) if order == 1 else (0.25, 12.0)
-    assert best == (150e-6, *first_of_tie)
-    assert ota.best_pair(None, spec, None, None, None, [(0.13, 8.0)], []) is None
+    assert best == (150e-6, *first_of_tie) and miss is None
+
+    # Without a settling pair, the closest miss in either order
+    best, miss = ota.best_pair(None, spec, None, None, None, list(misses)[::order], [])
+    assert best is None and miss.text == "L1 = 0.13 um, gm/ID 9: closer"
+
+
+# The C0 walk, with the pair search stood in by a current or a miss for each C0
+
+def walk(monkeypatch, spec, kit, outcome, area=lambda c0: 0.0):
+    monkeypatch.setattr(ota, "best_pair", lambda lookup, spec, kit, core, array, *rest: outcome(array.c0_ff))
+    monkeypatch.setattr(ota, "arrays_area", lambda array, kit: area(array.c0_ff))
+    least = 37.5
+    ladder = [least * ota.C0_STEP ** step for step in range(ota.C0_STEPS)]
+    return least, ota.search_c0(None, spec, kit, None, ladder, [], [(0.13, 20.0)])
+
+
+def test_c0_walk_goes_on_past_the_old_ladder_while_the_current_falls(monkeypatch, spec, kit):
+    # Nothing settles below 4 times the least C0; the current is least at 8 times
+    def outcome(c0):
+        ratio = c0 / 37.5
+        if ratio < 4:
+            return None, ota.Miss(5 / ratio, "too slow")
+        return (100e-6 * (1 + (math.log(ratio / 8)) ** 2), 0.13, 20.0), None
+    least, (chosen, closest, stop) = walk(monkeypatch, spec, kit, outcome)
+    print(stop)
+    assert chosen[0].c0_ff / least == pytest.approx(8, rel=0.1) and closest is None
+    assert stop.startswith("the current rises past C0")
+
+
+def test_c0_walk_stops_when_settling_gets_no_closer(monkeypatch, spec, kit):
+    # The miss is least at 3 times the least C0, where beta stops paying for the load
+    least, (chosen, closest, stop) = walk(
+        monkeypatch, spec, kit, lambda c0: (None, ota.Miss(2 + abs(math.log(c0 / 37.5 / 3)), "too slow")))
+    assert chosen is None and closest[0] / least == pytest.approx(3, rel=0.1)
+    assert stop.startswith(f"settling got no closer in {ota.C0_WORSE_STEPS} steps past C0 = {closest[0]:.2f} fF")
+
+
+def test_c0_walk_stops_at_the_area_limit(monkeypatch, spec, kit):
+    limit = ota.AREA_SHARE * spec.area_max_um2
+    least, (chosen, closest, stop) = walk(
+        monkeypatch, spec, kit, lambda c0: (None, ota.Miss(1e3 / c0, "too slow")),
+        area=lambda c0: limit * c0 / (6 * 37.5))
+    assert chosen is None and closest[0] < 6 * least <= closest[0] * ota.C0_STEP ** 2
+    assert "more than 0.6 of the 30000 um2 area limit" in stop
+
+
+def test_slewing_past_the_phase_names_the_binding_constraint(design, lookup, spec):
+    wide = dataclasses.replace(spec, swing_vpp=40.0)
+    miss = ota.settling_miss(lookup, wide, design, [ota.Condition("tt", 27, spec.vdd)])
+    print(miss.text)
+    assert re.fullmatch(r"slewing takes \d+\.\d ns of the 24\.0 ns amplify phase at tt 27 C 1\.2 V", miss.text)
+    assert miss.score > 1e3
+
+
+def test_top_current_against_a_hand_calculation(design, spec):
+    # 0.7 of 1.5 mA over 3 ID1 at the bias's greatest scale
+    factor = max(design.core.scale(corner, temp, res) for corner in ota.CORNERS for temp in ota.TEMPS
+                 for res in ("typ", "bcs"))
+    assert ota.top_current(spec, design.core) == pytest.approx(1.05e-3 / 3 / factor)
+    assert 1.3 < factor < 1.45
 
 
 def test_bias_scales_the_currents(design, spec):
@@ -159,8 +221,12 @@ def test_current_limit_just_past_fails(design, spec, kit, tables, monkeypatch):
 def test_load_that_cannot_settle_fails(design, spec, kit, tables, monkeypatch):
     narrow(monkeypatch, design)
     heavy = dataclasses.replace(spec, load_pf=20.0, c0_ff=design.array.c0_ff, noise_uv=None)
-    with pytest.raises(ota.OtaError, match="no input pair settles"):
+    with pytest.raises(ota.OtaError, match="no input pair settles") as error:
         ota.size(heavy, kit, tables)
+    print(error.value)
+    assert re.search(r"with a 20 pF load and C0 = 107.09 fF; the closest, at C0 = 107.09 fF and ID1 = "
+                     r"\d+\.\d uA, the most the 1.5 mA limit allows, is L1 = 0.13 um, gm/ID 20: "
+                     r"(slewing takes|the time constant is) .* at \w\w -?\d+ C 1.08 V", str(error.value))
 
 
 def test_swing_that_cannot_fit_fails(design, spec, kit, tables, monkeypatch):

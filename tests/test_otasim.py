@@ -1,5 +1,6 @@
 # OTA benches against the sizing's claims and predictions
 
+import json
 import shutil
 import subprocess
 
@@ -99,14 +100,17 @@ def test_missing_or_garbled_bias_fails():
 
 # Figures, claims and rows
 
-def rows(ac=None, step=None, predicted=PREDICTED):
+STEPS = {0: {"t_settle_ns": 14.0, "err_pct": 4e-4}, 7: {"t_settle_ns": 14.1, "err_pct": 4e-4},
+         15: {"t_settle_ns": 14.2, "err_pct": 4e-4}}
+
+
+def rows(ac=None, steps=None, predicted=PREDICTED):
     ac = otasim.read_figures(ac or ac_output(), otasim.AC_FIGURES, "ac")
-    step = step or {"t_settle_ns": 14.0, "err_pct": 4e-4}
-    return otasim.compare_condition("tt 27 C 1.2 V", predicted, OFFSETS, ac, step)
+    return otasim.compare_condition("tt 27 C 1.2 V", predicted, OFFSETS, ac, steps or STEPS)
 
 
 def test_a_clean_condition_passes_with_its_listed_miss():
-    report = compare.Report(rows(), expected=otasim.expected_rows(["tt 27 C 1.2 V"]))
+    report = compare.Report(rows(), expected=otasim.expected_rows(["tt 27 C 1.2 V"], [0, 7, 15]))
     for line in report.lines():
         print(line)
     assert report.passed
@@ -161,9 +165,26 @@ def test_swing_edge_must_be_reached(reached, passes):
 
 def test_missing_prediction_fails():
     ac = otasim.read_figures(ac_output(), otasim.AC_FIGURES, "ac")
-    step = {"t_settle_ns": 14.0, "err_pct": 4e-4}
     with pytest.raises(otasim.OtasimError, match="no gbw_mhz"):
-        otasim.compare_condition("tt", {k: v for k, v in PREDICTED.items() if k != "gbw_mhz"}, OFFSETS, ac, step)
+        otasim.compare_condition("tt", {k: v for k, v in PREDICTED.items() if k != "gbw_mhz"}, OFFSETS, ac, STEPS)
+
+
+@pytest.mark.parametrize("slow_code", [0, 7, 15])
+def test_settling_is_judged_at_every_code(slow_code):
+    steps = {code: dict(figures, t_settle_ns=17.6 if code == slow_code else 14.0) for code, figures in STEPS.items()}
+    report = compare.Report(rows(steps=steps))
+    assert [row.figure for row in report.misses] == [f"t_settle_ns_c{slow_code}"]
+
+
+def test_a_code_left_out_is_missing():
+    steps = {code: figures for code, figures in STEPS.items() if code != 7}
+    report = compare.Report(rows(steps=steps), expected=otasim.expected_rows(["tt 27 C 1.2 V"], [0, 7, 15]))
+    assert report.missing == [("tt 27 C 1.2 V", "t_settle_ns_c7")] and not report.passed
+
+
+@pytest.mark.parametrize("bits, codes", [(2, [0, 1, 3]), (3, [0, 3, 7]), (4, [0, 7, 15]), (6, [0, 31, 63])])
+def test_settling_codes(bits, codes):
+    assert otasim.settling_codes(bits) == codes
 
 
 # Decks and inputs
@@ -171,22 +192,47 @@ def test_missing_prediction_fails():
 TARGETS = {"ota_fc.spice": "netlist/ota_fc.spice", "caparray.spice": "netlist/caparray.spice",
            "params.spice": "design/pga1db/params.spice", "select.spice": "design/pga1db/select.spice",
            "ota_bias.spice": "benches/ota_bias.spice"}
+BENCHES = "design/pga1db/benches"
+
+
+def copied_design(tmp_path, root, *leave_out):
+    design = tmp_path / "design"
+    shutil.copytree(root / "design/pga1db", design)
+    for name in leave_out:
+        (design / name).unlink()
+    return design
 
 
 def test_deck_points_at_the_files_and_condition(tmp_path, spec):
     condition = ota.Condition("sf", -40, spec.vdd_min, "wcs")
-    text = otasim.deck("benches/ota_step.spice", condition, TARGETS, {"t_hold": 1.1e-7, "bias_scale": 0.69})
+    text = otasim.deck(f"{BENCHES}/ota_step.spice", condition, TARGETS,
+                       {"t_hold": 1.1e-7, "bias_scale": 0.69, "code_under_test": 15, "gain_code": 5.62})
     assert ".lib cornerMOSlv.lib mos_sf\n" in text and ".temp -40\n" in text
     assert ".param t_hold = 1.1e-07\n" in text and ".param bias_scale = 0.69\n" in text
+    assert ".param code_under_test = 15\n" in text and ".param gain_code = 5.62\n" in text
+    assert "benches/ota_bias.spice\n" in text and "../" not in text
     bench = tmp_path / "ota_ac.spice"
-    bench.write_text(open("benches/ota_ac.spice").read().replace(".include ota_bias.spice\n", ""))
+    bench.write_text(open(f"{BENCHES}/ota_ac.spice").read().replace(".include ../../../benches/ota_bias.spice\n", ""))
     with pytest.raises(otasim.OtasimError, match="no .include of ota_bias.spice"):
         otasim.deck(bench, condition, TARGETS, {})
 
 
-def test_missing_prediction_file_fails(tmp_path):
+def test_gain_at_each_code_against_a_hand_calculation(spec):
+    # Code k samples C0 to Ck, a^k C0, on Cf = C0: 10^(k/20) within the quantisation
+    gains = otasim.code_gains(spec, "design/pga1db/params.json")
+    assert gains == pytest.approx([10 ** (code / 20) for code in range(16)], rel=1e-3)
+
+
+def test_missing_prediction_file_fails(tmp_path, root):
+    design = copied_design(tmp_path, root, "predicted.json")
     with pytest.raises(otasim.OtasimError, match="cannot read the predictions"):
-        otasim.check(["tt 27 C 1.2 V"], predicted=tmp_path / "none.json", folder=tmp_path / "run")
+        otasim.check(["tt 27 C 1.2 V"], design=design, folder=tmp_path / "run")
+
+
+def test_missing_bench_fails(tmp_path, root):
+    design = copied_design(tmp_path, root, "benches/ota_step.spice")
+    with pytest.raises(otasim.OtasimError, match="ota_step.spice: missing"):
+        otasim.check(["tt 27 C 1.2 V"], design=design, folder=tmp_path / "run")
 
 
 def test_unknown_condition_fails(tmp_path):
@@ -194,11 +240,21 @@ def test_unknown_condition_fails(tmp_path):
         otasim.check(["tt 30 C 1.2 V"], folder=tmp_path / "run")
 
 
-def test_design_without_offsets_fails(tmp_path):
-    path = tmp_path / "params.json"
-    path.write_text('{"ota": {"offsets_mv": {"n": 1.0}}}')
+def test_design_without_offsets_fails(tmp_path, root):
+    design = copied_design(tmp_path, root)
+    (design / "params.json").write_text('{"ota": {"offsets_mv": {"n": 1.0}}}')
     with pytest.raises(otasim.OtasimError, match="not for every booster"):
-        otasim.check(["tt 27 C 1.2 V"], params_json=path, folder=tmp_path / "run")
+        otasim.check(["tt 27 C 1.2 V"], design=design, folder=tmp_path / "run")
+
+
+@pytest.mark.parametrize("slowest", ["ss 85 C 1.08 V", "ff -40 C 1.08 V wcs rppd"])
+def test_sample_is_tt_and_the_slowest(tmp_path, root, spec, slowest):
+    design = copied_design(tmp_path, root)
+    data = json.loads((design / "predicted.json").read_text())
+    for label, figures in data["conditions"].items():
+        figures["t_settle_ns"] = 20.0 if label == slowest else 10.0
+    (design / "predicted.json").write_text(json.dumps(data))
+    assert otasim.sample_labels(spec, design / "predicted.json") == ["tt 27 C 1.2 V", slowest]
 
 
 def test_conditions_are_the_corners_and_crossings(spec):
@@ -226,8 +282,7 @@ def test_restored_stand_in_is_caught(tmp_path, root, kit):
     shutil.copytree(root / "benches", copy)
     patch = root / "tests/faults/ota_bias_stand_in_restored.patch"
     subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, check=True, capture_output=True)
-    report = otasim.check(["tt 27 C 1.2 V"], bias=copy / "ota_bias.spice", benches=copy,
-                          folder=tmp_path / "run")
+    report = otasim.check(["tt 27 C 1.2 V"], bias=copy / "ota_bias.spice", folder=tmp_path / "run")
     print(report.problems)
     assert not report.passed
     assert any("the bias is off" in problem for problem in report.problems)

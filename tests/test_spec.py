@@ -59,6 +59,7 @@ def test_good_spec_reads(tmp_path):
     ("step_db = 1.0", "step_db = 6.01", "step_db = 6.01: above"),
     ("step_db = 1.0", "step_db = 0.009", "step_db = 0.009: below"),
     ("bits = 4", "bits = 7", "bits = 7: above"),
+    ("bits = 4", "bits = 1", "bits = 1: below"),
     ("bits = 4", "bits = 4.0", "bits: expected a whole number"),
     ("load_pf = 0.5", "load_pf = true", "load_pf: expected a number"),
     ("load_pf = 0.5", "load_pf = \"0.5p\"", "load_pf: expected a number"),

@@ -21,18 +21,22 @@ file:
 
     make
 
-and then the tests, which are pytest followed by the whole sign-off:
+and then the tests, which are pytest, the checks of the other stages in `tests/cases/` and the
+whole sign-off:
 
     make test
+
+`make -j8 cases` before `make test` sizes the other stages side by side on eight cores.
 
 `make` first installs the pinned Python packages of `pyproject.toml` into a venv in
 `build/venv`, and installs them again whenever `pyproject.toml` changes. It then runs
 `incgm tables` (gm/ID tables of the kit's devices at every process corner and temperature, in
 `build/gmid/`), `incgm size` (the capacitor array and the OTA, written to `design/pga1db/`),
 `incgm select` (the selection sources `select.spice` from the selection words `words.txt`),
-`make netlist` (xschem netlists in `netlist/`), `incgm layout` (writes `build/gds/`) and
-`incgm check-layout` (the dummy-ring check). CI runs `.ci/run`, which does all of the above
-from a clean clone.
+`incgm schematic` (the schematics and testbenches whose shape follows the bit count, written
+from `templates/` to `design/pga1db/xschem/` and `design/pga1db/benches/`), `make netlist`
+(xschem netlists in `netlist/`), `incgm layout` (writes `build/gds/`) and `incgm check-layout`
+(the dummy-ring check). CI runs `.ci/run`, which does all of the above from a clean clone.
 
 Each step has its own prerequisites, so make runs only what a change needs. A change to the
 drawing code re-draws the layout without sizing again, a changed `words.txt` gives a new
@@ -41,14 +45,57 @@ tables are read from ngspice's binary raw files by incgm's own reader in `incgm/
 which is faster than spicelib's on these files (see `doc/budget.rst`).
 
 A few more targets check the design against ngspice outside the chain: `make check-caps`
-compares the array's netlist with the sizing, and `make check-ota` runs the OTA's AC and step
-benches at the five process corners, at the four other corners at -40 and 85 C and 1.08 V, and
-at the rppd extremes against those corners. Each bench first judges its bias by every branch
+compares the array's netlist with the sizing at every code, and `make check-ota` runs the OTA's
+AC bench, and its step bench at code 0, the middle code and the top code, at the five process
+corners, at the four other corners at -40 and 85 C and 1.08 V, and at the rppd extremes against
+those corners. Each bench first judges its bias by every branch
 current against its sized value and reads no figure when one is off. `make check-ota` then
 judges the DC gain (70 dB at mid-swing, 60 dB at the swing edges), the loop's phase margin
 (60 deg), every VDS - VDsat margin the sizing claims, and gm, GBW and settling time against the
 sizing's predictions (25 %). It exits 1 on any miss. The unity-gain crossing is printed as a
 listed miss, which `signoff/pending` holds.
+
+## Other stages
+
+To size another stage, write its spec file and run the same commands on it:
+
+    build/venv/bin/python -m incgm size my_stage.toml --out build/my_stage
+    build/venv/bin/python -m incgm schematic my_stage.toml --out build/my_stage
+
+A spec that cannot be met ends with an error that names the binding constraint and its figures
+(for example the time constant against the share of the amplify phase it needs, or the arrays'
+area against the area limit), exits with status 2 and writes nothing. The Makefile's variables
+`SPEC`, `NAME`, `DESIGN`, `NETLISTS` and `WORK` point every step at another stage, which is how
+`make cases` sizes the stages in `tests/cases/stages/` side by side (use `make -j`) and checks
+that the ones in `tests/cases/refused/` end with the error their `.says` file gives. `make
+check-cases` then runs `check-caps` and `check-ota` on each stage, the OTA benches at tt and at
+the condition of the longest predicted settling only. A case's check that fails must stand on
+`signoff/pending` as a listed miss.
+
+## Spec file
+
+Every key drives the sizing and every bench that uses it. A key outside its range, an unknown
+key or table, or a missing required key is an error.
+
+| key | unit | range | what it drives |
+|---|---|---|---|
+| `[stage] name` | | a name of letters, digits and `_` | the design folder `design/NAME/` |
+| `[stage] step_db` | dB | 0.01 to 6 | the step a = 10^(step/20): segment ratios, the least C0, the gains checked at every code |
+| `[stage] bits` | | 2 to 6 | 2^bits codes and segments, the selection words, the templated schematics and benches, the settling codes 0, 2^(bits-1) - 1 and 2^bits - 1 |
+| `[stage] fs_mhz` | MHz | 0.1 to 200 | the amplify phase, half a period less the non-overlap, which the OTA must settle in; the benches' clocks |
+| `[stage] settling_pct` | % | 0.001 to 5 | the step bench's settling band; the sizing settles to half of it |
+| `[stage] swing_vpp` | V | 0.05 to 2.4 | the differential output swing: half of it is the step the OTA slews and the step bench's target, and each output's swing edge (a quarter of it) sets the margins and the gain at the edges |
+| `[stage] load_pf` | pF | 0.01 to 20 | the load on each output in the sizing and the OTA benches |
+| `[stage] noise_uv` | uV | 1 to 1e5, optional | output noise target at code 0: C0 grows toward it while the current and area limits allow |
+| `[stage] idd_max_ma` | mA | 0.01 to 100 | supply-current limit: the OTA takes at most 0.7 of it where the bias gives the most current, which also caps ID1 in the search |
+| `[stage] area_max_um2` | um2 | 100 to 1e7 | area limit: the two arrays take at most 0.6 of it, which ends the C0 search |
+| `[clock] nonoverlap_ns` | ns | 0 to 100, less than half a phase | the gap between p1 and p2 |
+| `[clock] early_ns` | ns | 0 to 100, well inside a phase | how much earlier p1e falls than p1 |
+| `[supply] vdd`, `vdd_min`, `vdd_max` | V | 0.9 to 1.5, `vdd_min < vdd < vdd_max` | the nominal supply, and the supplies of every corner and crossing |
+| `[common_mode] vcm` | V | 0.1 to 1.4, with the swing inside 0 and `vdd_min` | the outputs' and bottom plates' common mode |
+| `[common_mode] vcmi` | V | 0.1 to 1.4, below `vdd_min` | the OTA's input common mode and the summing-node reset |
+| `[caps] c0_ff` | fF | 1 to 5000, optional | C0 fixed instead of searched |
+| `[caps] width_um` | um | 0.5 to 75, optional | the segments' width (default: the kit's least MIM width, Mim_a) |
 
 ## Files
 
@@ -57,9 +104,11 @@ listed miss, which `signoff/pending` holds.
 | `specs/pga1db.toml` | the stage's spec file |
 | `incgm/` | the tool: spec reader, kit rules, gm/ID tables, capacitor array, OTA, layout, checks |
 | `design/pga1db/` | sizing outputs, generated by `incgm size` (`select.spice` by `make select`) and committed |
-| `xschem/` | schematics and symbols |
+| `design/pga1db/xschem/`, `design/pga1db/benches/` | the array's schematic and symbol and the testbenches that follow the bit count, generated by `incgm schematic` and committed |
+| `templates/` | the jinja2 templates `incgm schematic` writes them from |
+| `xschem/` | the drawn schematics and symbols (OTA and boosters) |
 | `netlist/` | numeric netlists, generated by `make netlist` and committed |
-| `benches/` | ngspice decks |
+| `benches/` | the drawn ngspice decks (the OTA's bias stand-in and the budget probe) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest, its input cases and the planted faults |
+| `tests/` | pytest, its input cases (other stages' spec files among them) and the planted faults |
 | `doc/` | budget and design review |
