@@ -79,12 +79,12 @@ $(NETLISTS)/ota_fc.spice: xschem/ota_fc.sch xschem/ota_fc.sym xschem/booster_n.s
 	$(netlist-recipe)
 
 # Draw and check the layout
-layout: build/gds/caparray.gds
-build/gds/caparray.gds: $(DESIGN)/params.json $(DRAWING_SOURCES) | $(INSTALL)
-	$(INCGM) layout --params $(DESIGN)/params.json --out build/gds
+layout: $(WORK)/gds/caparray.gds
+$(WORK)/gds/caparray.gds: $(DESIGN)/params.json $(DRAWING_SOURCES) | $(INSTALL)
+	$(INCGM) layout --params $(DESIGN)/params.json --out $(WORK)/gds
 
-check-layout: build/gds/caparray.gds | $(INSTALL)
-	$(INCGM) check-layout --gds build/gds/caparray.gds --params $(DESIGN)/params.json
+check-layout: $(WORK)/gds/caparray.gds | $(INSTALL)
+	$(INCGM) check-layout --gds $(WORK)/gds/caparray.gds --params $(DESIGN)/params.json
 
 # gm/ID tables of the kit's devices, every corner and temperature
 tables: build/gmid/tables.json
@@ -102,15 +102,15 @@ check-ota: $(CELLS:%=$(NETLISTS)/%.spice) $(DESIGN)/predicted.json $(DESIGN)/sel
 	$(PYTHON) -m incgm.otasim --spec $(SPEC) --design $(DESIGN) --select $(DESIGN)/select.spice \
 	    --netlists $(NETLISTS) --folder $(WORK)/otasim $(if $(OTA_SAMPLE),--sample)
 
-# Other stages: each case sized with its views and netlists, side by side (make -j), then
+# Other stages: each case sized with its views, netlists and array layout, side by side (make -j), then
 # checked in ngspice one after another, each run spread over the cores
 CASE_MAKE = $(MAKE) --no-print-directory
-CASE = $(CASE_MAKE) SPEC=tests/cases/stages/$*.toml NAME=$* DESIGN=build/cases/$*/design \
-       NETLISTS=build/cases/$*/netlist WORK=build/cases/$*
+case-variables = SPEC=tests/cases/stages/$(1).toml NAME=$(1) DESIGN=build/cases/$(1)/design \
+                 NETLISTS=build/cases/$(1)/netlist WORK=build/cases/$(1)
 cases: $(CASES:%=build/cases/%/built) $(REFUSED:%=build/cases/%/refused)
-build/cases/%/built: tests/cases/stages/%.toml $(SIZING_SOURCES) $(VIEW_SOURCES) incgm/netlist.py \
+build/cases/%/built: tests/cases/stages/%.toml $(SIZING_SOURCES) $(VIEW_SOURCES) $(DRAWING_SOURCES) incgm/netlist.py \
                      build/gmid/tables.json | $(INSTALL)
-	$(CASE) size select schematic netlist
+	$(CASE_MAKE) $(call case-variables,$*) size select schematic netlist layout check-layout
 	touch $@
 
 # A case that cannot be met must end with its stated error and write nothing
@@ -131,8 +131,7 @@ check-cases: cases
 	@status=0; for name in $(CASES); do for check in check-caps check-ota; do \
 	    report=build/cases/$$name/$$check.txt; \
 	    echo "== $$name: make $$check"; \
-	    if $(CASE_MAKE) SPEC=tests/cases/stages/$$name.toml NAME=$$name DESIGN=build/cases/$$name/design \
-	        NETLISTS=build/cases/$$name/netlist WORK=build/cases/$$name OTA_SAMPLE=1 $$check > $$report 2>&1; \
+	    if $(CASE_MAKE) $(call case-variables,$$name) OTA_SAMPLE=1 $$check > $$report 2>&1; \
 	    then verdict=pass; else verdict=fail; fi; \
 	    cat $$report; \
 	    listed=$$(grep -c "^incgm:case:$$name:$$check " signoff/pending || true); \

@@ -261,11 +261,13 @@ spicelib installed first (``build/venv/bin/pip install spicelib==1.6.4``).
 Benches
 -------
 
-``make check-ota`` (``build/venv/bin/python -m incgm.otasim``) runs the two OTA testbenches at
-21 conditions: the five process corners at 27 C and 1.2 V, the other four corners at -40 and
-85 C and 1.08 V, and the rppd extremes against those four corners. That is 42 runs side by side
-on one thread each. The figures below are the ngspice CPU time of each run from that command on
-this machine, and the whole command's time from ``/usr/bin/time -v``.
+``make check-ota`` (``build/venv/bin/python -m incgm.otasim``) runs the OTA's AC testbench, and
+its step testbench at code 0, the middle code and the top code, at 21 conditions: the five
+process corners at 27 C and 1.2 V, the other four corners at -40 and 85 C and 1.08 V, and the
+rppd extremes against those four corners. That is 84 runs side by side on one thread each. The
+figures below are the ngspice CPU time of each run from that command on this machine, and the
+whole command's time from ``/usr/bin/time -v make check-ota``, which sized the committed spec
+again first (about 15 CPU-s).
 
 .. list-table::
    :header-rows: 1
@@ -274,16 +276,16 @@ this machine, and the whole command's time from ``/usr/bin/time -v``.
    * - testbench
      - CPU-s per run
      - what it runs
-   * - ``benches/ota_ac.spice``
-     - 1.1 to 2.5
+   * - ``design/pga1db/benches/ota_ac.spice``
+     - 1.0 to 2.2
      - operating point, AC sweep to 100 GHz, four more operating points and an AC sweep at the
        swing edge
-   * - ``benches/ota_step.spice``
-     - 7.4 to 9.6
-     - a switched-capacitor transient over four amplify phases and a long hold
-   * - the 42 runs
-     - 214.4 (user, whole command)
-     - 36.6 s wall on 8 cores, so about 1.8 minutes on 2
+   * - ``design/pga1db/benches/ota_step.spice``
+     - 6.9 to 8.9
+     - a switched-capacitor transient over four amplify phases and a long hold, once per code
+   * - the 84 runs
+     - 518.7 (ngspice), 537.2 (user, whole command)
+     - 88 s wall on 8 cores, so about 4.5 minutes on 2
 
 A bench whose bias is off stops after its operating point, so the planted fault
 ``ota_bias_stand_in_restored`` costs a few CPU-s per run. The sign-off runs the command twice
@@ -292,11 +294,38 @@ for that fault, once on a clean copy and once on the patched one.
 ``make check-caps`` (``build/venv/bin/python -m incgm.capsim``) runs one AC deck of 48 points in
 0.12 CPU-s.
 
+Other stages
+------------
+
+The five stages in ``tests/cases/stages/`` and the two refused ones in ``tests/cases/refused/``
+cost the following, each from ``/usr/bin/time -v`` on this machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - command
+     - time
+     - what it runs
+   * - ``make -j8 cases``
+     - 137.6 CPU-s (user), 40 s wall on 8 cores
+     - seven sizings side by side (12 to 38 CPU-s each, the refusals 1 to 11 CPU-s), then the
+       views, netlists, layout and ring check of each stage
+   * - ``make check-cases``
+     - 307.0 CPU-s (user), 55 s wall on 8 cores
+     - per stage, ``check-caps`` at every code (up to 64 codes) and ``check-ota`` at tt and at
+       the condition of the longest predicted settling: 45 ngspice runs in all, 295.9 CPU-s,
+       the step runs 6.7 to 12.6 CPU-s each
+
+On 2 cores the two take about 4 minutes.
+
 Whole CI run
 ------------
 
 ``.ci/run`` on a clean clone with an empty HOME, timed by ``/usr/bin/time -v bash .ci/run``,
-took 152 s of wall time on the 8 cores of this machine. It spent 536.3 CPU-s of user time and
-21.5 CPU-s of system time in all its processes. Run one after another on one core, that work
-would take 9.3 minutes, so on 2 cores CI ends well inside the hour until the stage benches and
-the extraction arrive.
+took 300 s of wall time on the 8 cores of this machine. It spent 1398.7 CPU-s of user time and
+39.6 CPU-s of system time in all its processes. Run one after another on one core, that work
+would take 24 minutes, so on 2 cores CI ends in about 12 minutes, inside the hour until the
+stage benches and the extraction arrive. The step testbench at three codes in ``make check-ota``
+(twice in the sign-off's fault) and the other stages take most of the growth since the 152 s
+run before them.

@@ -332,3 +332,34 @@ def test_import_walk_finds_a_drawing_import(tmp_path):
     (package / "ota.py").write_text("from .kit import snap\n\n\ndef area():\n    from .layout import caparray\n")
     found = {path.relative_to(tmp_path).as_posix() for path in imports(tmp_path, package / "ota.py")}
     assert found == {"incgm/__init__.py", "incgm/kit.py", "incgm/layout/__init__.py", "incgm/layout/caparray.py"}
+
+
+# Other stages' checks against the pending list
+
+def fake_case_make(folder, failing):
+    """A make stand-in for one case's check: fails the checks named in failing."""
+    script = folder / "case_make"
+    script.write_text("#!/bin/sh\n"
+                      "for word in \"$@\"; do last=$word; done\n"
+                      f"case \" {' '.join(failing)} \" in *\" $last \"*) echo \"$last: FAIL\"; exit 1 ;; esac\n"
+                      "echo \"$last: PASS\"\n")
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    return str(script)
+
+
+@pytest.mark.parametrize("failing, listed, passes, says", [
+    ((), (), True, "pga2db: check-ota passes"),
+    (("check-ota",), (), False, "pga2db: check-ota FAILS"),
+    (("check-ota",), ("check-ota",), True, "check-ota fails, a listed miss"),
+    (("check-caps",), ("check-ota",), False, "pga2db: check-caps FAILS"),
+    ((), ("check-caps",), True, "check-caps passes, listed on signoff/pending"),
+])
+def test_case_failures_must_be_listed(tree, failing, listed, passes, says):
+    (tree / "signoff").mkdir()
+    (tree / "build/cases/pga2db").mkdir(parents=True)
+    (tree / "signoff/pending").write_text("".join(f"incgm:case:pga2db:{check}  listed miss: figures\n"
+                                                 for check in listed))
+    result = make(tree, "CASES=pga2db", "REFUSED=", "--old-file=build/cases/pga2db/built",
+                  f"CASE_MAKE={fake_case_make(tree.parent, failing)}", "check-cases")
+    assert (result.returncode == 0) is passes
+    assert says in result.stdout

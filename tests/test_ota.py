@@ -282,3 +282,11 @@ def test_spec_file_with_an_unmeetable_load_writes_nothing(design, root, tmp_path
     assert code == 2
     assert "no input pair settles" in capsys.readouterr().err
     assert not out.exists()
+
+
+def test_settling_band_comes_from_the_spec(design, lookup, spec):
+    # A band five times tighter adds ln(5) time constants to the predicted settling
+    condition = ota.Condition("tt", 27, spec.vdd)
+    loose = ota.predict(design, lookup, spec, condition)
+    tight = ota.predict(design, lookup, dataclasses.replace(spec, settling_pct=0.02), condition)
+    assert tight["t_settle_ns"] - loose["t_settle_ns"] == pytest.approx(loose["tau_ns"] * math.log(5), rel=1e-6)

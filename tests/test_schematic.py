@@ -171,3 +171,12 @@ def test_xschem_netlists_every_port(spec_with, root, tmp_path, bits):
     ports = re.search(r"^\.subckt caparray (.*)$", netlist, re.MULTILINE).group(1).split()
     assert len(ports) == 2 ** bits + 3
     assert ports == ["sum", "out"] + [f"b{k}" for k in range(2 ** bits)] + ["VSS"]
+
+
+def test_command_line_refuses_without_templates_and_writes_nothing(root, tmp_path, monkeypatch, capsys):
+    from incgm import cli
+    monkeypatch.setattr(schematic, "TEMPLATES", tmp_path / "none")
+    out = tmp_path / "views"
+    assert cli.main(["schematic", str(root / "specs/pga1db.toml"), "--out", str(out)]) == 2
+    assert "incgm schematic: xschem/caparray.sch.j2: no template" in capsys.readouterr().err
+    assert not out.exists()

@@ -66,7 +66,8 @@ A spec that cannot be met ends with an error that names the binding constraint a
 (for example the time constant against the share of the amplify phase it needs, or the arrays'
 area against the area limit), exits with status 2 and writes nothing. The Makefile's variables
 `SPEC`, `NAME`, `DESIGN`, `NETLISTS` and `WORK` point every step at another stage, which is how
-`make cases` sizes the stages in `tests/cases/stages/` side by side (use `make -j`) and checks
+`make cases` sizes the stages in `tests/cases/stages/` side by side (use `make -j`), writes
+their views and netlists, draws each array and runs its ring check, and checks
 that the ones in `tests/cases/refused/` end with the error their `.says` file gives. `make
 check-cases` then runs `check-caps` and `check-ota` on each stage, the OTA benches at tt and at
 the condition of the longest predicted settling only. A case's check that fails must stand on
