@@ -41,9 +41,23 @@ def command_schematic(args):
 
 
 def command_layout(args):
-    from .layout import caparray
-    path = caparray.write(args.params, args.out)
-    print(f"incgm layout: wrote {path}")
+    from .layout import caparray, ota as ota_layout
+    cells = args.cells or ["caparray", "ota_fc"]
+    unknown = sorted(set(cells) - {"caparray", "ota_fc"})
+    if unknown:
+        print(f"incgm layout: no cell {', '.join(unknown)}; the cells are caparray and ota_fc", file=sys.stderr)
+        return 2
+    if "caparray" in cells:
+        path = caparray.write(args.params, args.out)
+        print(f"incgm layout: wrote {path}")
+    if "ota_fc" in cells:
+        try:
+            path, width, height = ota_layout.write(args.params, args.netlist, args.out)
+        except ota_layout.OtaLayoutError as error:
+            print(f"incgm layout: {error}", file=sys.stderr)
+            return 2
+        print(f"incgm layout: wrote {path}, {width:.2f} um wide, {height:.2f} um high, "
+              f"{width * height:.0f} um2")
     return 0
 
 
@@ -110,12 +124,14 @@ def main(argv=None):
     views.add_argument("--out", help="output folder, which gets xschem/ and benches/ (default design/NAME)")
     views.set_defaults(run=command_schematic)
 
-    layout = sub.add_parser("layout", help="draw the capacitor array with klayout.db")
+    layout = sub.add_parser("layout", help="draw the capacitor array and the OTA with klayout.db")
+    layout.add_argument("cells", nargs="*", metavar="CELL", help="caparray, ota_fc or both (default)")
     layout.add_argument("--params", default="design/pga1db/params.json")
+    layout.add_argument("--netlist", default="netlist/ota_fc.spice", help="the OTA's numeric netlist")
     layout.add_argument("--out", default="build/gds")
     layout.set_defaults(run=command_layout)
 
-    check = sub.add_parser("check-layout", help="the dummy-ring check on a drawn array")
+    check = sub.add_parser("check-layout", help="the dummy-ring check on the array, the guard-ring check on the OTA")
     check.add_argument("--gds", default="build/gds/caparray.gds")
     check.add_argument("--params", default="design/pga1db/params.json")
     check.add_argument("--cell", default="caparray")

@@ -90,6 +90,7 @@ def ota_table(design):
         "offsets_mv": {name: 1e3 * value for name, value in design.offsets.items()},
         "devices": {name: {"kind": d.kind, "w_um": d.w_um, "l_um": d.l_um, "ng": d.ng,
                            "current_ua": 1e6 * d.current} for name, d in design.devices.items()},
+        "cmfb": {name: {"w_um": width, "l_um": length} for name, (width, length) in design.cmfb.items()},
         "worst": design.worst.label if design.worst else None,
     }
 

@@ -50,6 +50,7 @@ INPUT_GM_ID = tuple(float(value) for value in range(8, 25))
 FINGER_UM = gmid.WIDTH_UM   # the tables' own width: a device of such fingers has their density
 LEAST_WIDTH_UM = 0.15
 RATIOED = ("tail", "input", "cas", "sink", "btail", "bfold")
+PAIR_FINGERS = 4            # the input pair's fingers per side: two rows of ABBA units, cross-coupled
 
 # Devices whose VDS a booster's input offset moves, by booster
 BOOSTED = {"m1": "n", "m5": "n", "m6": "n", "m3": "p", "m4": "p"}
@@ -212,13 +213,14 @@ def predicted_conditions(spec):
     return conditions(spec) + rppd_crossings(spec)
 
 
-def fingers(width, whole=True):
-    """Fingers of the tables' width, so that devices on one gate line share a current density.
+def fingers(width, whole=True, multiple=1):
+    """Fingers of the tables' width, so that devices on one gate line share a current density,
+    in a multiple of `multiple`.
 
     A device narrower than half a finger that mirrors nothing (whole=False) keeps one narrow
     finger; its density then differs from the tables' by the narrow-width effect."""
     if whole or width >= FINGER_UM / 2:
-        count = max(1, round(width / FINGER_UM))
+        count = max(multiple, multiple * round(width / FINGER_UM / multiple))
         return count, round(count * FINGER_UM, 4)
     return 1, max(LEAST_WIDTH_UM, snap(width, 0.005))
 
@@ -280,7 +282,8 @@ def size_device(lookup, name, current, l_um=None, gm_id=None, vds=0.2, vsb=0.0):
         point = table.at_gm_id(gm_id, l_um, vds, vsb)
     except gmid.GmidError as error:
         raise OtaError(f"{name}: {error}") from None
-    ng, width = fingers(current / point.id_w, whole=PLAN[name][3] in RATIOED)
+    ng, width = fingers(current / point.id_w, whole=PLAN[name][3] in RATIOED,
+                        multiple=PAIR_FINGERS if name == "m1" else 1)
     return Device(name, kind, width, l_um, ng, current)
 
 

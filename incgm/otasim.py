@@ -43,6 +43,9 @@ MARGINS = ("m0",) + tuple(f"{name}{half}" for half in "ab"
                           for name in ("m1", "m3", "m4", "m5", "m6") + BOOSTER_DEVICES)
 AC_FIGURES = ("gm1", "gbw_hz", "pm_ol_deg", "a0_db", "a0_edge_db", "pm_loop_deg", "gbw_1pole_hz",
               "edge_diff") + tuple(f"margin_{name}" for name in MARGINS)
+# The extracted OTA has no device names to probe: its bias is judged by its supply current
+AC_FIGURES_EXTRACTED = ("gbw_hz", "pm_ol_deg", "a0_db", "a0_edge_db", "pm_loop_deg", "gbw_1pole_hz", "edge_diff")
+SUPPLY_WINDOW = 0.10
 STEP_FIGURES = tuple(f"{name}_{phase}" for phase in PHASES
                      for name in ("t_settle_ns", "err_pct", "settled"))
 
@@ -89,6 +92,15 @@ def check_bias(output, where, windows=(BIAS_WINDOW, BOOSTER_WINDOW)):
     return figures
 
 
+def check_supply(output, where, window=SUPPLY_WINDOW):
+    """The extracted OTA's supply current within its window of the predicted; else no figure counts."""
+    figures = read_figures(output, ["supply_ratio", "bias_off"], where)
+    if abs(figures["supply_ratio"] - 1) > window or figures["bias_off"] != 0:
+        raise OtasimError(f"{where}: the bias is off, the OTA draws {figures['supply_ratio']:.3f} of its "
+                          f"predicted supply current (window {100 * window:g} %), so no figure is read")
+    return figures
+
+
 def check_edge(reached, target, where):
     """The swing-edge figures count only where the outputs reached their target."""
     if not abs(reached - target) <= EDGE_TOLERANCE * abs(target):
@@ -120,11 +132,11 @@ def settling_codes(bits):
     return sorted({0, 2 ** (bits - 1) - 1, 2 ** bits - 1})
 
 
-def compare_condition(where, predicted, offsets, ac, steps):
+def compare_condition(where, predicted, offsets, ac, steps, extracted=False):
     """Rows of one condition from its prediction, the claimed margins and its benches' figures;
-    steps holds the step bench's figures by code."""
+    steps holds the step bench's figures by code. The extracted OTA has no gm or margin probes."""
     rows = []
-    for name, key, figure, scale in PREDICTED:
+    for name, key, figure, scale in PREDICTED[1:] if extracted else PREDICTED:
         value = number(predicted, key, where)
         if value == 0:
             raise OtasimError(f"{where}: predicted {key} is zero")
@@ -139,7 +151,7 @@ def compare_condition(where, predicted, offsets, ac, steps):
                             limit=LIMIT, listed=UGF_MISS))
     for name, figure, least, key in LEAST:
         rows.append(compare.Row(where, name, ac[figure], predicted=number(predicted, key, where), least=least))
-    for name in MARGINS:
+    for name in () if extracted else MARGINS:
         device = name if name == "m0" else name[:-1]
         expected = number(predicted, f"margin_{device}_mv", where)
         claim = 1e3 * ota.margin_claim(offsets, device, expected * 1e-3)
@@ -151,9 +163,10 @@ def compare_condition(where, predicted, offsets, ac, steps):
     return rows
 
 
-def expected_rows(labels, codes):
-    judged = [name for name, *_ in PREDICTED] + [name for name, *_ in LEAST]
-    judged += [f"margin_{name}_mv" for name in MARGINS] + [f"t_settle_ns_c{code}" for code in codes]
+def expected_rows(labels, codes, extracted=False):
+    judged = [name for name, *_ in (PREDICTED[1:] if extracted else PREDICTED)] + [name for name, *_ in LEAST]
+    judged += [] if extracted else [f"margin_{name}_mv" for name in MARGINS]
+    judged += [f"t_settle_ns_c{code}" for code in codes]
     return {(label, name) for label in labels for name in judged}
 
 
@@ -248,6 +261,11 @@ def code_gains(given, params_json):
     return [array.sampled_ff(code) / array.feedback.drawn_ff for code in range(given.codes)]
 
 
+def extracted_conditions(given):
+    """The five corners at 27 C and the nominal supply, and the crossings at the least supply."""
+    return [ota.Condition(corner, 27, given.vdd) for corner in ota.CORNERS] + ota.crossings(given)
+
+
 def sample_labels(given, predicted):
     """tt at 27 C and the nominal supply, and the bench condition of the longest predicted settling."""
     typical = ota.Condition("tt", 27, given.vdd).label
@@ -258,26 +276,33 @@ def sample_labels(given, predicted):
 
 def check(labels=None, spec_path="specs/pga1db.toml", design="design/pga1db", select=None,
           netlists="netlist", bias="benches/ota_bias.spice", folder="build/otasim", width=None,
-          sample=False):
+          sample=False, extracted=None, codes=None):
     given = spec.load(spec_path)
     design = Path(design)
     select = design / "select.spice" if select is None else Path(select)
-    targets = {"ota_fc.spice": Path(netlists) / "ota_fc.spice", "caparray.spice": Path(netlists) / "caparray.spice",
+    targets = {"ota_fc.spice": Path(extracted or Path(netlists) / "ota_fc.spice"),
+               "caparray.spice": Path(netlists) / "caparray.spice",
                "params.spice": design / "params.spice", "select.spice": select, "ota_bias.spice": Path(bias)}
-    benches = {bench: design / "benches" / f"ota_{bench}.spice" for bench in BENCHES}
+    variant = "_extracted" if extracted else ""
+    benches = {bench: design / "benches" / f"ota_{bench}{variant}.spice" for bench in BENCHES}
     for name, path in list(targets.items()) + [(path.name, path) for path in benches.values()]:
         if not Path(path).is_file():
             raise OtasimError(f"{path}: missing ({name})")
     every = {condition.label: condition for condition in bench_conditions(given)}
     if sample:
         labels = sample_labels(given, design / "predicted.json")
-    labels = list(every) if labels is None else list(labels)
+    if labels is None:
+        labels = [condition.label for condition in (extracted_conditions(given) if extracted else every.values())]
+    labels = list(labels)
     unknown = [label for label in labels if label not in every]
     if unknown:
         raise OtasimError(f"no bench condition {', '.join(unknown)}; the conditions are {', '.join(every)}")
     offsets = read_offsets(design / "params.json")
     gains = code_gains(given, design / "params.json")
-    codes = settling_codes(given.bits)
+    every_code = settling_codes(given.bits)
+    codes = every_code if codes is None else list(codes)
+    if set(codes) - set(every_code) or not codes:
+        raise OtasimError(f"codes {codes}: the settling codes are {', '.join(map(str, every_code))}")
 
     # Write one deck per condition and bench, and per code for the step
     jobs, names, predictions = [], [], {}
@@ -287,6 +312,8 @@ def check(labels=None, spec_path="specs/pga1db.toml", design="design/pga1db", se
         for key in ("tau_ns", "beta", "scale"):
             number(figures, key, label)
         common = {"bias_scale": figures["scale"], "bias_window": BIAS_WINDOW, "booster_window": BOOSTER_WINDOW}
+        if extracted:
+            common.update(supply_expected=number(figures, "supply_ua", label) * 1e-6, supply_window=SUPPLY_WINDOW)
         runs = [("ac", None, {"swing_vpp": given.swing_vpp, "beta_loop": figures["beta"], **common})]
         runs += [("step", code, {"t_hold": hold_time(given, figures), "v_target": given.swing_vpp / 2,
                                  "settle_band": given.settling_pct / 100, "code_under_test": code,
@@ -298,7 +325,7 @@ def check(labels=None, spec_path="specs/pga1db.toml", design="design/pga1db", se
             names.append((label, bench, code))
 
     # Run them side by side
-    report = compare.Report([], expected=expected_rows(labels, codes))
+    report = compare.Report([], expected=expected_rows(labels, codes, bool(extracted)))
     results = spice.run_many(jobs, width=width, keep_going=True)
 
     # Read every figure and compare
@@ -315,14 +342,18 @@ def check(labels=None, spec_path="specs/pga1db.toml", design="design/pga1db", se
                 run = f"{label} {bench}" + ("" if code is None else f" code {code}")
                 if isinstance(result, spice.SpiceError):
                     raise OtasimError(f"{run}: ngspice: {str(result).splitlines()[0]}")
-                check_bias(result.output, run)
-            ac = read_figures(outputs[label, "ac", None].output, AC_FIGURES, f"{label} ac")
+                if extracted:
+                    check_supply(result.output, run)
+                else:
+                    check_bias(result.output, run)
+            ac = read_figures(outputs[label, "ac", None].output,
+                              AC_FIGURES_EXTRACTED if extracted else AC_FIGURES, f"{label} ac")
             check_edge(ac["edge_diff"], given.swing_vpp / 2, f"{label} ac")
             steps = {}
             for code in codes:
                 run = f"{label} step code {code}"
                 steps[code] = step_figures(read_figures(outputs[label, "step", code].output, STEP_FIGURES, run), run)
-            report.rows += compare_condition(label, predictions[label], offsets, ac, steps)
+            report.rows += compare_condition(label, predictions[label], offsets, ac, steps, bool(extracted))
         except OtasimError as error:
             report.problems.append(str(error))
     return report
@@ -341,18 +372,23 @@ def main(argv=None):
     parser.add_argument("--netlists", default="netlist", help="folder of ota_fc.spice and caparray.spice")
     parser.add_argument("--bias", default="benches/ota_bias.spice")
     parser.add_argument("--folder", default="build/otasim")
+    parser.add_argument("--extracted", metavar="NETLIST",
+                        help="run the benches on this extracted ota_fc netlist, at the corners and crossings")
+    parser.add_argument("--codes", nargs="+", type=int, metavar="CODE",
+                        help="settling codes of the step bench (default: 0, the middle and the top code)")
     parser.add_argument("--sample", action="store_true",
                         help="only tt at 27 C and the condition of the longest predicted settling")
     args = parser.parse_args(argv)
     print("otasim: ota_ac, and ota_step at the settling codes, at the corners and crossings")
     try:
         report = check(args.conditions, args.spec, args.design, args.select, args.netlists,
-                       bias=args.bias, folder=args.folder, sample=args.sample)
+                       bias=args.bias, folder=args.folder, sample=args.sample, extracted=args.extracted,
+                       codes=args.codes)
     except (OtasimError, spec.SpecError, kit.KitError) as error:
         print(f"otasim: {error}", file=sys.stderr)
         print("otasim ota_fc: FAIL")
         return 1
-    return compare.verdict(report, "otasim ota_fc")
+    return compare.verdict(report, "otasim ota_fc" + (" extracted" if args.extracted else ""))
 
 
 if __name__ == "__main__":

@@ -7,8 +7,17 @@ import jinja2
 from . import emit
 
 TEMPLATES = Path(__file__).resolve().parents[1] / "templates"
-OUTPUTS = ("xschem/caparray.sch", "xschem/caparray.sym", "benches/caparray_cap.spice",
-           "benches/ota_ac.spice", "benches/ota_step.spice")
+# Each output's template, and whether it is the variant for the extracted OTA, which has no
+# device names to probe
+OUTPUTS = {
+    "xschem/caparray.sch": ("xschem/caparray.sch.j2", False),
+    "xschem/caparray.sym": ("xschem/caparray.sym.j2", False),
+    "benches/caparray_cap.spice": ("benches/caparray_cap.spice.j2", False),
+    "benches/ota_ac.spice": ("benches/ota_ac.spice.j2", False),
+    "benches/ota_step.spice": ("benches/ota_step.spice.j2", False),
+    "benches/ota_ac_extracted.spice": ("benches/ota_ac.spice.j2", True),
+    "benches/ota_step_extracted.spice": ("benches/ota_step.spice.j2", True),
+}
 BITS = (2, 6)
 
 
@@ -40,10 +49,9 @@ def render(spec, command):
 
     # Render every template before anything is written
     texts = {}
-    for output in OUTPUTS:
-        name = f"{output}.j2"
+    for output, (name, extracted) in OUTPUTS.items():
         try:
-            texts[output] = environment.get_template(name).render(context)
+            texts[output] = environment.get_template(name).render(context, extracted=extracted)
         except jinja2.TemplateNotFound as error:
             raise SchematicError(f"{name}: no template {error.name} in {TEMPLATES}") from None
         except jinja2.TemplateSyntaxError as error:

@@ -193,10 +193,11 @@ def settle(tree):
     for folder in ("design", "netlist"):
         for path in (tree / folder).rglob("*"):
             os.utime(path, (1_000_000_100, 1_000_000_100))
-    gds = tree / "build/gds/caparray.gds"
-    gds.parent.mkdir(parents=True)
-    gds.write_bytes(b"")
-    os.utime(gds, (1_000_000_200, 1_000_000_200))
+    for cell in ("caparray", "ota_fc"):
+        gds = tree / f"build/gds/{cell}.gds"
+        gds.parent.mkdir(parents=True, exist_ok=True)
+        gds.write_bytes(b"")
+        os.utime(gds, (1_000_000_200, 1_000_000_200))
 
 
 def planned(tree, target="all"):

@@ -5,6 +5,17 @@ import math
 import klayout.db as db
 
 LAYERS = {
+    "Activ": "Activ.drawing",
+    "GatPoly": "GatPoly.drawing",
+    "Cont": "Cont.drawing",
+    "NWell": "NWell.drawing",
+    "pSD": "pSD.drawing",
+    "Metal1": "Metal1.drawing",
+    "Via1": "Via1.drawing",
+    "Metal2": "Metal2.drawing",
+    "Via2": "Via2.drawing",
+    "Metal3": "Metal3.drawing",
+    "Via3": "Via3.drawing",
     "Metal4": "Metal4.drawing",
     "Via4": "Via4.drawing",
     "Metal5": "Metal5.drawing",
@@ -13,6 +24,9 @@ LAYERS = {
     "TopMetal1": "TopMetal1.drawing",
     "TopVia2": "TopVia2.drawing",
     "TopMetal2": "TopMetal2.drawing",
+    "Metal1.pin": "Metal1.pin",
+    "Metal2.pin": "Metal2.pin",
+    "Metal3.pin": "Metal3.pin",
     "Metal4.pin": "Metal4.pin",
     "Metal5.pin": "Metal5.pin",
     "TopMetal1.pin": "TopMetal1.pin",
@@ -36,8 +50,10 @@ class Canvas:
     def pin(self, layer, left, bottom, right, top, text):
         self.box(layer, left, bottom, right, top)
         self.box(f"{layer}.pin", left, bottom, right, top)
-        centre = db.DVector((left + right) / 2, (bottom + top) / 2)
-        self.cell.shapes(self.index[f"{layer}.pin"]).insert(db.DText(text, db.DTrans(centre)))
+        self.label(f"{layer}.pin", (left + right) / 2, (bottom + top) / 2, text)
+
+    def label(self, layer, x, y, text):
+        self.cell.shapes(self.index[layer]).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
 
     def write(self, path):
         self.layout.write(str(path))

@@ -1,4 +1,4 @@
-* ota_fc open-loop differential gain in the amplify phase
+* ota_fc open-loop differential gain in the amplify phase{{ ", extracted OTA" if extracted }}
 {{ spice_banner }}
 
 * Each output carries the array of its side with every bottom plate at vcm, its sum port on the
@@ -35,6 +35,12 @@
 .csparam i_btailp = {bias_scale * ota_i_btailp}
 .csparam i_foldp = {bias_scale * ota_i_foldp}
 .csparam i_boostp = {bias_scale * ota_i_boostp}
+{% if extracted %}
+.param supply_expected = 0.00066
+.param supply_window = 0.1
+.csparam i_supply = {supply_expected}
+.csparam supply_window = {supply_window}
+{% endif %}
 
 * Supply, common modes and clocks (p1 low, p2 high)
 VDD VDD 0 {vsupply}
@@ -58,7 +64,12 @@ CSERVO servo 0 1
 ECM cmd 0 vol = 'min(max(v(vbcm) + k_cm * ((v(outp) + v(outn)) / 2 - vcm), 0), vsupply)'
 LCM cmd cmfb 1e12
 
+{% if extracted %}
+Xota inp inn outp outn cmfb vcm p1 p2 vbp vbn vbcm vrefn vrefp vcnb vcpb vbnf vbpt vbpf vdd_ota 0 ota_fc
+VOTA VDD vdd_ota 0
+{% else %}
 Xota inp inn outp outn cmfb vcm p1 p2 vbp vbn vbcm vrefn vrefp vcnb vcpb vbnf vbpt vbpf VDD 0 ota_fc
+{% endif %}
 
 * Start the operating point at the sized levels. The boosted cascodes have a second solution with
 * the NMOS or PMOS cascodes off, which the branch currents below would reject.
@@ -75,11 +86,20 @@ CLN outn 0 {cload}
 .control
 set noaskquit
 set numdgt = 7
+{% if not extracted %}
 save all @n.xota.xm1a.nsg13_lv_pmos[gm]
 save @n.xota.xm0.nsg13_lv_pmos[ids] @n.xota.xm6a.nsg13_lv_nmos[ids] @n.xota.xm5a.nsg13_lv_nmos[ids] @n.xota.xm3a.nsg13_lv_pmos[ids] @n.xota.xbna.xb0.nsg13_lv_pmos[ids] @n.xota.xbna.xb6o.nsg13_lv_nmos[ids] @n.xota.xbna.xb5o.nsg13_lv_nmos[ids] @n.xota.xbpa.xb0.nsg13_lv_nmos[ids] @n.xota.xbpa.xb6o.nsg13_lv_pmos[ids] @n.xota.xbpa.xb5o.nsg13_lv_pmos[ids] @n.xota.xm6b.nsg13_lv_nmos[ids] @n.xota.xm5b.nsg13_lv_nmos[ids] @n.xota.xm3b.nsg13_lv_pmos[ids] @n.xota.xbnb.xb0.nsg13_lv_pmos[ids] @n.xota.xbnb.xb6o.nsg13_lv_nmos[ids] @n.xota.xbnb.xb5o.nsg13_lv_nmos[ids] @n.xota.xbpb.xb0.nsg13_lv_nmos[ids] @n.xota.xbpb.xb6o.nsg13_lv_pmos[ids] @n.xota.xbpb.xb5o.nsg13_lv_pmos[ids]
 save @n.xota.xm0.nsg13_lv_pmos[vds] @n.xota.xm0.nsg13_lv_pmos[vdss] @n.xota.xm1a.nsg13_lv_pmos[vds] @n.xota.xm1a.nsg13_lv_pmos[vdss] @n.xota.xm3a.nsg13_lv_pmos[vds] @n.xota.xm3a.nsg13_lv_pmos[vdss] @n.xota.xm4a.nsg13_lv_pmos[vds] @n.xota.xm4a.nsg13_lv_pmos[vdss] @n.xota.xm5a.nsg13_lv_nmos[vds] @n.xota.xm5a.nsg13_lv_nmos[vdss] @n.xota.xm6a.nsg13_lv_nmos[vds] @n.xota.xm6a.nsg13_lv_nmos[vdss] @n.xota.xbna.xb0.nsg13_lv_pmos[vds] @n.xota.xbna.xb0.nsg13_lv_pmos[vdss] @n.xota.xbna.xb1o.nsg13_lv_pmos[vds] @n.xota.xbna.xb1o.nsg13_lv_pmos[vdss] @n.xota.xbna.xb6o.nsg13_lv_nmos[vds] @n.xota.xbna.xb6o.nsg13_lv_nmos[vdss] @n.xota.xbna.xb5o.nsg13_lv_nmos[vds] @n.xota.xbna.xb5o.nsg13_lv_nmos[vdss] @n.xota.xbna.xb3o.nsg13_lv_pmos[vds] @n.xota.xbna.xb3o.nsg13_lv_pmos[vdss] @n.xota.xbpa.xb0.nsg13_lv_nmos[vds] @n.xota.xbpa.xb0.nsg13_lv_nmos[vdss] @n.xota.xbpa.xb1o.nsg13_lv_nmos[vds] @n.xota.xbpa.xb1o.nsg13_lv_nmos[vdss] @n.xota.xbpa.xb6o.nsg13_lv_pmos[vds] @n.xota.xbpa.xb6o.nsg13_lv_pmos[vdss] @n.xota.xbpa.xb5o.nsg13_lv_pmos[vds] @n.xota.xbpa.xb5o.nsg13_lv_pmos[vdss] @n.xota.xbpa.xb3o.nsg13_lv_nmos[vds] @n.xota.xbpa.xb3o.nsg13_lv_nmos[vdss] @n.xota.xm1b.nsg13_lv_pmos[vds] @n.xota.xm1b.nsg13_lv_pmos[vdss] @n.xota.xm3b.nsg13_lv_pmos[vds] @n.xota.xm3b.nsg13_lv_pmos[vdss] @n.xota.xm4b.nsg13_lv_pmos[vds] @n.xota.xm4b.nsg13_lv_pmos[vdss] @n.xota.xm5b.nsg13_lv_nmos[vds] @n.xota.xm5b.nsg13_lv_nmos[vdss] @n.xota.xm6b.nsg13_lv_nmos[vds] @n.xota.xm6b.nsg13_lv_nmos[vdss] @n.xota.xbnb.xb0.nsg13_lv_pmos[vds] @n.xota.xbnb.xb0.nsg13_lv_pmos[vdss] @n.xota.xbnb.xb1o.nsg13_lv_pmos[vds] @n.xota.xbnb.xb1o.nsg13_lv_pmos[vdss] @n.xota.xbnb.xb6o.nsg13_lv_nmos[vds] @n.xota.xbnb.xb6o.nsg13_lv_nmos[vdss] @n.xota.xbnb.xb5o.nsg13_lv_nmos[vds] @n.xota.xbnb.xb5o.nsg13_lv_nmos[vdss] @n.xota.xbnb.xb3o.nsg13_lv_pmos[vds] @n.xota.xbnb.xb3o.nsg13_lv_pmos[vdss] @n.xota.xbpb.xb0.nsg13_lv_nmos[vds] @n.xota.xbpb.xb0.nsg13_lv_nmos[vdss] @n.xota.xbpb.xb1o.nsg13_lv_nmos[vds] @n.xota.xbpb.xb1o.nsg13_lv_nmos[vdss] @n.xota.xbpb.xb6o.nsg13_lv_pmos[vds] @n.xota.xbpb.xb6o.nsg13_lv_pmos[vdss] @n.xota.xbpb.xb5o.nsg13_lv_pmos[vds] @n.xota.xbpb.xb5o.nsg13_lv_pmos[vdss] @n.xota.xbpb.xb3o.nsg13_lv_nmos[vds] @n.xota.xbpb.xb3o.nsg13_lv_nmos[vdss]
+{% endif %}
 op
 
+{% if extracted %}
+* Judge the bias by the OTA's supply current against its predicted value; no figure counts
+* without it
+let supply_ratio = i(vota) / i_supply
+print supply_ratio
+if abs(supply_ratio - 1) > supply_window
+{% else %}
 * Judge the bias by its branch currents against their sized values; no figure counts without it
 let bias_tail = @n.xota.xm0.nsg13_lv_pmos[ids] / i_tail
 let bias_sink_a = @n.xota.xm6a.nsg13_lv_nmos[ids] / i_sink
@@ -107,15 +127,22 @@ let booster_worst = vecmax(abs(bias_boosters - 1))
 print bias_tail bias_sink_a bias_cas_a bias_source_a bias_btailn_a bias_foldn_a bias_boostn_a bias_btailp_a bias_foldp_a bias_boostp_a bias_sink_b bias_cas_b bias_source_b bias_btailn_b bias_foldn_b bias_boostn_b bias_btailp_b bias_foldp_b bias_boostp_b
 print bias_worst booster_worst
 if bias_worst > bias_window or booster_worst > booster_window
+{% endif %}
   echo "bias_off = 1"
 else
   echo "bias_off = 0"
 
+{% if extracted %}
+  let out_cm = (v(outp) + v(outn)) / 2
+  let out_diff = v(outp) - v(outn)
+  print out_cm out_diff
+{% else %}
   let gm1 = @n.xota.xm1a.nsg13_lv_pmos[gm]
   let out_cm = (v(outp) + v(outn)) / 2
   let out_diff = v(outp) - v(outn)
   print gm1 out_cm out_diff
   print v(xota.tail) v(xota.xa) v(xota.fa) v(xota.gna) v(xota.gpa) v(cmfb) v(vbcm) v(vbp) v(vbn)
+{% endif %}
 
   * Gain, crossover and phase margin at mid-swing
   ac dec 40 1 100g
@@ -145,6 +172,7 @@ else
   let edge_diff = v(outp) - v(outn)
   print edge_diff
 
+{% if not extracted %}
   * VDS - Vdsat of every device with half A's output at the lower edge and half B's at the upper
   let margin_m0 = @n.xota.xm0.nsg13_lv_pmos[vds] - @n.xota.xm0.nsg13_lv_pmos[vdss]
   let margin_m1a = @n.xota.xm1a.nsg13_lv_pmos[vds] - @n.xota.xm1a.nsg13_lv_pmos[vdss]
@@ -179,6 +207,7 @@ else
   let margin_bp3b = @n.xota.xbpb.xb3o.nsg13_lv_nmos[vds] - @n.xota.xbpb.xb3o.nsg13_lv_nmos[vdss]
   print margin_m0 margin_m1a margin_m3a margin_m4a margin_m5a margin_m6a margin_bn0a margin_bn1a margin_bn6a margin_bn5a margin_bn3a margin_bp0a margin_bp1a margin_bp6a margin_bp5a margin_bp3a margin_m1b margin_m3b margin_m4b margin_m5b margin_m6b margin_bn0b margin_bn1b margin_bn6b margin_bn5b margin_bn3b margin_bp0b margin_bp1b margin_bp6b margin_bp5b margin_bp3b
 
+{% endif %}
   ac dec 10 1 100
   let gain_edge = db(v(outp) - v(outn))
   meas ac a0_edge_db find gain_edge at=10

@@ -1,4 +1,4 @@
-* ota_fc closed-loop settling of the amplify phase at the code under test
+* ota_fc closed-loop settling of the amplify phase at the code under test{{ ", extracted OTA" if extracted }}
 {{ spice_banner }}
 
 * Each side holds the array with its sum port on the OTA input of the opposite sign. Ideal
@@ -44,6 +44,12 @@
 .csparam i_btailp = {bias_scale * ota_i_btailp}
 .csparam i_foldp = {bias_scale * ota_i_foldp}
 .csparam i_boostp = {bias_scale * ota_i_boostp}
+{% if extracted %}
+.param supply_expected = 0.00066
+.param supply_window = 0.1
+.csparam i_supply = {supply_expected}
+.csparam supply_window = {supply_window}
+{% endif %}
 
 * Cycle timing: cycle n starts with p1 at s_n
 .param t_period = {1 / fs}
@@ -122,7 +128,12 @@ SVN{{ k }} bn{{ k }} vcm cv{{ k }} 0 switch
 {% endfor %}
 
 * Stage
+{% if extracted %}
+Xota inp inn outp outn cmfb vcm p1 p2 vbp vbn vbcm vrefn vrefp vcnb vcpb vbnf vbpt vbpf vdd_ota 0 ota_fc
+VOTA VDD vdd_ota 0
+{% else %}
 Xota inp inn outp outn cmfb vcm p1 p2 vbp vbn vbcm vrefn vrefp vcnb vcpb vbnf vbpt vbpf VDD 0 ota_fc
+{% endif %}
 
 * Start the operating point at the sized levels. The boosted cascodes have a second solution with
 * the NMOS or PMOS cascodes off, which the branch currents below would reject.
@@ -141,11 +152,39 @@ CLN outn 0 {cload}
 set noaskquit
 set numdgt = 7
 
+{% if not extracted %}
 save all @n.xota.xm3a.nsg13_lv_pmos[gm]
 save @n.xota.xm0.nsg13_lv_pmos[ids] @n.xota.xm6a.nsg13_lv_nmos[ids] @n.xota.xm5a.nsg13_lv_nmos[ids] @n.xota.xm3a.nsg13_lv_pmos[ids] @n.xota.xbna.xb0.nsg13_lv_pmos[ids] @n.xota.xbna.xb6o.nsg13_lv_nmos[ids] @n.xota.xbna.xb5o.nsg13_lv_nmos[ids] @n.xota.xbpa.xb0.nsg13_lv_nmos[ids] @n.xota.xbpa.xb6o.nsg13_lv_pmos[ids] @n.xota.xbpa.xb5o.nsg13_lv_pmos[ids] @n.xota.xm6b.nsg13_lv_nmos[ids] @n.xota.xm5b.nsg13_lv_nmos[ids] @n.xota.xm3b.nsg13_lv_pmos[ids] @n.xota.xbnb.xb0.nsg13_lv_pmos[ids] @n.xota.xbnb.xb6o.nsg13_lv_nmos[ids] @n.xota.xbnb.xb5o.nsg13_lv_nmos[ids] @n.xota.xbpb.xb0.nsg13_lv_nmos[ids] @n.xota.xbpb.xb6o.nsg13_lv_pmos[ids] @n.xota.xbpb.xb5o.nsg13_lv_pmos[ids]
+{% endif %}
 op
 
 
+{% if extracted %}
+* Find the cmfb level at which the output resets carry no current: secant steps from vbcm
+* and 10 mV above it. A plain op ignores .ic, so each step takes the initial point of a 1 ps
+* transient, and the levels are kept in variables because each transient is a plot of its own.
+let level = v(vbcm)
+set level_a = "$&level"
+alterparam cmfb_start = $level_a
+reset
+tran 0.5p 1p
+let current = i(voreset)[0]
+set current_a = "$&current"
+let level = $level_a + 0.01
+set level_b = "$&level"
+repeat 4
+  alterparam cmfb_start = $level_b
+  reset
+  tran 0.5p 1p
+  let current = i(voreset)[0]
+  set current_b = "$&current"
+  let level = ($level_b) - ($current_b) * (($level_b) - ($level_a)) / (($current_b) - ($current_a))
+  set level_a = "$level_b"
+  set current_a = "$current_b"
+  set level_b = "$&level"
+end
+let cmfb_level = $level_b
+{% else %}
 * Find the cmfb level at which the output resets carry no current: three Newton steps on the
 * PMOS sources' gm from vbcm. A plain op ignores .ic, so each step takes the initial point of a
 * 1 ps transient.
@@ -156,11 +195,19 @@ repeat 3
   tran 0.5p 1p
   let cmfb_level = v(cmfb)[0] + i(voreset)[0] / (2 * @n.xota.xm3a.nsg13_lv_pmos[gm])
 end
+{% endif %}
 print cmfb_level
 alterparam cmfb_start = $&cmfb_level
 reset
 tran 0.5p 1p
 
+{% if extracted %}
+* Judge the bias by the OTA's supply current against its predicted value; no figure counts
+* without it
+let supply_ratio = i(vota)[0] / i_supply
+print supply_ratio
+if abs(supply_ratio - 1) > supply_window
+{% else %}
 * Judge the bias by its branch currents at the start of the run against their sized values; no
 * figure counts without it
 let bias_tail = @n.xota.xm0.nsg13_lv_pmos[ids] / i_tail
@@ -189,6 +236,7 @@ let booster_worst = vecmax(abs(bias_boosters - 1))
 print bias_tail bias_sink_a bias_cas_a bias_source_a bias_btailn_a bias_foldn_a bias_boostn_a bias_btailp_a bias_foldp_a bias_boostp_a bias_sink_b bias_cas_b bias_source_b bias_btailn_b bias_foldn_b bias_boostn_b bias_btailp_b bias_foldp_b bias_boostp_b
 print bias_worst booster_worst
 if bias_worst > bias_window or booster_worst > booster_window
+{% endif %}
   echo "bias_off = 1"
 else
   echo "bias_off = 0"
