@@ -294,6 +294,16 @@ for that fault, once on a clean copy and once on the patched one.
 ``make check-caps`` (``build/venv/bin/python -m incgm.capsim``) runs one AC deck of 48 points in
 0.12 CPU-s.
 
+The extracted OTA
+-----------------
+
+``signoff extract signoff/pga1db.toml ota_fc`` writes the OTA's extraction with wire resistance
+and capacitance in 6.2 s (4.9 CPU-s). It holds 714 transistor fingers, 4 MIM capacitors, 2378
+resistors and 3472 capacitors on 1200 nodes, against 67 transistors in the schematic netlist.
+On it, ``make check-ota-extracted`` takes 45 to 50 CPU-s for an AC run and about 345 CPU-s for
+a step run, 40 times the schematic's 7 to 9 CPU-s, so it runs the step at code 0 only and
+stays out of CI. ``make check-parasitics`` takes 1.2 s and runs in CI.
+
 Other stages
 ------------
 

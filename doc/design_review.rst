@@ -262,3 +262,21 @@ Findings of the review of the change
      - ``tests/test_ota.py`` (the C0 walk, the binding constraint's text, the current cap);
        ``tests/test_schematic.py``; ``tests/test_cases.py``; ``make cases``; ``make check-cases``;
        ``incgm:case:pga3db:check-ota`` and ``incgm:case:pgahalf:check-ota``.
+   * - 19
+     - The first extraction of the OTA layout settled in 23.4 ns at tt, 27 C (schematic 13.1 ns,
+       predicted 16.5 ns) and drew 0.79 of its predicted supply current at ss, 85 C, 1.08 V.
+       The two halves' folding nodes coupled 112 fF to each other where their sinks shared one
+       Activ. The supply straps, 0.2 um wide, dropped enough to set the two halves apart by
+       17 mV at the output. The op at ss, 85 C found a false point with the sink masters' gates
+       kilovolts above VDD.
+     - The two halves' sinks and sources are matched rows side by side instead of interleaved.
+       The straps of the fast nets keep an empty place on each side. The supply, tail and
+       folding-node straps and lines are widened. The boosters, cascodes and switches sit next
+       to the input pair's and boosters' wells, with the large arrays at the far ends. Each
+       strap starts at the first row that has it. The extracted benches clamp each bias
+       master's gate toward both rails. The extracted OTA then settles in 17.4 ns at tt, 27 C,
+       draws 0.985 to 0.989 of its predicted current, and keeps 70 and 60 dB and 60 deg.
+       Its wiring is still 2 to 5 times what the sizing assumes on the summing nodes and
+       outputs.
+     - ``make check-ota-extracted`` (doc/ota_extracted.txt); ``make check-parasitics``;
+       ``incgm:check:ota_parasitics``; ``tests/test_ota_layout.py``.

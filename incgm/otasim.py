@@ -379,7 +379,9 @@ def main(argv=None):
     parser.add_argument("--sample", action="store_true",
                         help="only tt at 27 C and the condition of the longest predicted settling")
     args = parser.parse_args(argv)
-    print("otasim: ota_ac, and ota_step at the settling codes, at the corners and crossings")
+    print("otasim: ota_ac, and ota_step at the settling codes, at the corners and crossings"
+          + (f", with the OTA from {args.extracted} in the benches for a netlist without device names"
+             if args.extracted else ""))
     try:
         report = check(args.conditions, args.spec, args.design, args.select, args.netlists,
                        bias=args.bias, folder=args.folder, sample=args.sample, extracted=args.extracted,
@@ -388,7 +390,7 @@ def main(argv=None):
         print(f"otasim: {error}", file=sys.stderr)
         print("otasim ota_fc: FAIL")
         return 1
-    return compare.verdict(report, "otasim ota_fc" + (" extracted" if args.extracted else ""))
+    return compare.verdict(report, "otasim ota_fc" + (f" from {args.extracted}" if args.extracted else ""))
 
 
 if __name__ == "__main__":

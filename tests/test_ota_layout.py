@@ -116,3 +116,23 @@ def test_drawn_cell_labels_every_port_on_metal(root, tmp_path, parts):
     assert labels == set(ports)
     box = cell.dbbox()
     assert (box.width(), box.height()) == pytest.approx((width, height))
+
+
+def test_regions_keep_the_large_arrays_at_the_far_ends(kit, parts):
+    _, transistors, _ = parts
+    found = ota.regions(ota.units(kit, transistors))
+    assert [region.well for region in found] == ["VSS", "tail", "XBNA.t", "XBNB.t", "VDD"]
+    nmos, vdd = found[0], found[-1]
+
+    def is_far(band):
+        return all(unit.name.startswith(ota.FAR) for unit in band)
+    flags = [is_far(band) for band in nmos.bands]
+    assert flags == sorted(flags, reverse=True) and flags[0] and not flags[-1]
+    flags = [is_far(band) for band in vdd.bands]
+    assert flags == sorted(flags) and flags[-1] and not flags[0]
+
+
+def test_strap_orders_space_the_fast_nets():
+    order = ota.spaced({"VDD": None, "xa": None, "vbn": None})
+    assert order[0] == "VDD" and order[2] == "xa" and order[-1] == "vbn"
+    assert order[1].startswith(ota.GAP_NET) and order[3].startswith(ota.GAP_NET) and len(set(order)) == 5

@@ -286,3 +286,42 @@ def test_restored_stand_in_is_caught(tmp_path, root, kit):
     print(report.problems)
     assert not report.passed
     assert any("the bias is off" in problem for problem in report.problems)
+
+
+# The benches on an extracted netlist
+
+@pytest.mark.parametrize("ratio, passes", [(0.901, True), (1.099, True), (0.899, False), (1.101, False)])
+def test_supply_window_edges(ratio, passes):
+    output = f"supply_ratio = {ratio}\nbias_off = 0\n"
+    if passes:
+        otasim.check_supply(output, "ac")
+    else:
+        with pytest.raises(otasim.OtasimError, match="the bias is off, the OTA draws"):
+            otasim.check_supply(output, "ac")
+
+
+def test_supply_check_needs_its_figures():
+    with pytest.raises(otasim.OtasimError, match="no value for supply_ratio"):
+        otasim.check_supply("bias_off = 0\n", "ac")
+    with pytest.raises(otasim.OtasimError, match="the bias is off"):
+        otasim.check_supply("supply_ratio = 1.0\nbias_off = 1\n", "ac")
+
+
+def test_extracted_rows_leave_out_the_probes():
+    ac = otasim.read_figures(ac_output(), otasim.AC_FIGURES_EXTRACTED, "ac")
+    rows = otasim.compare_condition("tt 27 C 1.2 V", PREDICTED, OFFSETS, ac, STEPS, extracted=True)
+    figures = {row.figure for row in rows}
+    assert "gm1_ms" not in figures and not any(figure.startswith("margin_") for figure in figures)
+    report = compare.Report(rows, expected=otasim.expected_rows(["tt 27 C 1.2 V"], [0, 7, 15], extracted=True))
+    assert report.passed
+
+
+def test_extracted_conditions_are_the_corners_and_crossings(spec):
+    labels = [condition.label for condition in otasim.extracted_conditions(spec)]
+    assert len(labels) == 13 and "ff -40 C 1.08 V" in labels and "ss 85 C 1.08 V" in labels
+    assert not any("rppd" in label for label in labels)
+
+
+def test_unknown_code_fails(tmp_path):
+    with pytest.raises(otasim.OtasimError, match="the settling codes are 0, 7, 15"):
+        otasim.check(["tt 27 C 1.2 V"], codes=[3], folder=tmp_path / "run")

@@ -2,7 +2,7 @@
 
 import json
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from ..kit import Kit, snap, snap_up
@@ -266,32 +266,47 @@ def units(kit, transistors):
 
 
 def regions(found):
-    """Units grouped by kind and bulk, then packed into bands of one finger width each."""
+    """Units grouped by kind and bulk and packed into bands of one finger width each, bottom up:
+    the NMOS region, the wells of their own, then the VDD well. The large sink and source arrays
+    lie at the far ends, so that the boosters, the cascodes and the switches sit next to the wells
+    in the middle and their nets stay short."""
     grouped = {}
     for unit in found:
         grouped.setdefault((unit.row.kind, unit.well), []).append(unit)
     result = []
     for (kind, well), members in grouped.items():
         region = Region(kind, well)
-        by_width = {}
-        for unit in members:
-            by_width.setdefault(unit.row.finger_um, []).append(unit)
-        for width in sorted(by_width, reverse=True):
-            bands = []
-            for unit in sorted(by_width[width], key=lambda unit: -unit.width):
-                for band in bands:
-                    if band_width(band) + GAP_UM + unit.width <= BAND_UM:
-                        band.append(unit)
-                        break
-                else:
-                    bands.append([unit])
-            region.bands += bands
+        far = [unit for unit in members if unit.name.startswith(FAR)]
+        near = [unit for unit in members if not unit.name.startswith(FAR)]
+        outer, inner = packed(far), packed(near)
+        region.bands = outer + inner if kind == "nmos" else inner + outer
         result.append(region)
 
-    # NMOS first, then the VDD well, then the wells of their own
     def order(region):
-        return (region.kind != "nmos", region.well != "VDD", region.well)
+        return (region.kind != "nmos", region.well == "VDD", region.well != "tail", region.well)
     return sorted(result, key=order)
+
+
+FAR = ("XM6", "XM3")
+
+
+def packed(units_list):
+    """Bands of one finger width each, widest units first, each band at most BAND_UM wide."""
+    by_width = {}
+    for unit in units_list:
+        by_width.setdefault(unit.row.finger_um, []).append(unit)
+    bands = []
+    for width in sorted(by_width, reverse=True):
+        group = []
+        for unit in sorted(by_width[width], key=lambda unit: -unit.width):
+            for band in group:
+                if band_width(band) + GAP_UM + unit.width <= BAND_UM:
+                    band.append(unit)
+                    break
+            else:
+                group.append([unit])
+        bands += group
+    return bands
 
 
 GAP_UM = 1.0
@@ -325,12 +340,17 @@ def spaced(nets):
 GAP_NET = "~gap"
 
 
+def widened(row, nets):
+    """The row with the band's wide straps, the same in every row of the band."""
+    return replace(row, track_widths=tuple((net, WIDE_UM[net]) for net in nets if net in WIDE_UM))
+
+
 def band_strips(kit, band):
     """Each unit's Activ origin in a band whose lowest box edge is at 0, the band's strap orders
     and its box."""
     above = spaced(dict.fromkeys(net for unit in band for net in unit.row.columns))
     below = spaced(dict.fromkeys(net for unit in band for net in unit.row.gates))
-    shapes = [mos.shapes(kit, unit.row, above, below)[1] for unit in band]
+    shapes = [mos.shapes(kit, widened(unit.row, above + below), above, below)[1] for unit in band]
     lift = snap_up(-min(geometry.box.bottom for geometry in shapes), kit.grid)
     origins, x = [], 0.0
     for geometry in shapes:
@@ -356,22 +376,23 @@ def draw(params, netlist, kit=None):
         inner = None
         for band in region.bands:
             origins, above, below = band_strips(kit, band)
-            geometries = [mos.draw_row(canvas, unit.row, round(x, 6), round(band_y + lift, 6), above, below)
+            geometries = [mos.draw_row(canvas, widened(unit.row, above + below), round(x, 6),
+                                       round(band_y + lift, 6), above, below)
                           for unit, (x, lift) in zip(band, origins)]
             box = geometries[0].box
             for geometry in geometries[1:]:
                 box = box + geometry.box
             inner = box if inner is None else inner + box
 
-            # Each strap's height, from a row that has it
+            # Each strap from the first row that has it on to the spines
             for net in (net for net in above if not net.startswith(GAP_NET)):
                 strap = next(geometry.tracks[net] for unit, geometry in zip(band, geometries)
                              if net in unit.row.columns)
-                connections.setdefault(net, []).append((box.left, strap.bottom, strap.top))
+                connections.setdefault(net, []).append((strap.left, strap.bottom, strap.top))
             for net in (net for net in below if not net.startswith(GAP_NET)):
                 strap = next(geometry.gate_tracks[net] for unit, geometry in zip(band, geometries)
                              if net in unit.row.gates)
-                connections.setdefault(net, []).append((box.left, strap.bottom, strap.top))
+                connections.setdefault(net, []).append((strap.left, strap.bottom, strap.top))
             band_y = snap_up(box.top + GAP_UM, kit.grid)
         geometry = ring.draw_ring(canvas, "ptap" if region.kind == "nmos" else "ntap", inner, region.well)
         rings.append((region, geometry))
@@ -385,25 +406,26 @@ def draw(params, netlist, kit=None):
 
     # Spines: one Metal3 line per net, each Metal2 strap run out to it
     spine_width = snap_up(max(rule("Mn_a"), rule("Vn_a") + 2 * rule("Vn_c1")), kit.grid)
-    pitch = snap_up(spine_width + rule("Mn_b"), kit.grid)
+    pitch = snap_up(spine_width + max(rule("Mn_b"), rule("Mn_e")), kit.grid)
     nets = sorted(set(connections) | {capacitor.top for capacitor in capacitors}
                   | {capacitor.bottom for capacitor in capacitors})
     first_spine = snap_up(right + SPINE_GAP_UM, kit.grid)
-    spine_x, x = {}, first_spine
+    spine_x, widths, x = {}, {}, first_spine
     for net in nets:
-        wide = net in FAST_NETS
-        x = round(x + (SIGNAL_SPACE_UM if wide else 0.0), 6)
-        spine_x[net] = snap_up(x, kit.grid)
-        x = spine_x[net] + pitch + (SIGNAL_SPACE_UM if wide else 0.0)
+        room = SIGNAL_SPACE_UM if net in FAST_NETS else 0.0
+        widths[net] = max(spine_width, SPINE_UM.get(net, 0.0))
+        spine_x[net] = snap_up(x + room, kit.grid)
+        x = spine_x[net] + widths[net] + pitch - spine_width + room
     spans = {}
     size = rule("Vn_a")
+    inset = rule("Vn_c1")
     for net, places in connections.items():
-        centre = spine_x[net] + spine_width / 2
+        right_edge = spine_x[net] + widths[net]
         for left, bottom, top_edge in places:
-            canvas.box("Metal2", left, bottom, spine_x[net] + spine_width, top_edge)
-            middle = snap((bottom + top_edge) / 2, kit.grid / 2)
-            canvas.box("Via2", centre - size / 2, middle - size / 2, centre + size / 2, middle + size / 2)
-            spans.setdefault(net, []).append(middle)
+            canvas.box("Metal2", left, bottom, right_edge, top_edge)
+            via_array(canvas, "Via2", (spine_x[net] + inset, bottom + rule("Vn_c"), right_edge - inset,
+                                       top_edge - rule("Vn_c")), size, rule("Vn_b"))
+            spans.setdefault(net, []).append((bottom, top_edge))
 
     # Capacitors right of the spines, each plate out to its spine on Metal4
     cap_left = snap_up(x + SPINE_GAP_UM, kit.grid)
@@ -413,23 +435,23 @@ def draw(params, netlist, kit=None):
         cap_y, plates = draw_capacitor(canvas, kit, capacitor, cap_left, cap_y)
         for net, middle in plates:
             canvas.box("Metal4", spine_x[net], middle - half, cap_left, middle + half)
-            centre = spine_x[net] + half
-            canvas.box("Via3", centre - size / 2, middle - size / 2, centre + size / 2, middle + size / 2)
-            spans.setdefault(net, []).append(middle)
+            via_array(canvas, "Via3", (spine_x[net] + inset, middle - half, spine_x[net] + widths[net] - inset,
+                                       middle + half), size, rule("Vn_b"))
+            spans.setdefault(net, []).append((middle - half, middle + half))
 
     # Draw the spines, the ports labelled on them
     missing = [port for port in ports if port not in spine_x]
     if missing:
         raise OtaLayoutError(f"ports with nothing to connect: {', '.join(missing)}")
-    least = snap_up(rule("Mn_d") / spine_width, kit.grid)
     for net in nets:
-        low, high = min(spans[net]) - half, max(spans[net]) + half
+        low, high = min(bottom for bottom, _ in spans[net]), max(top for _, top in spans[net])
+        least = snap_up(rule("Mn_d") / widths[net], kit.grid)
         if high - low < least:
             low, high = (low + high - least) / 2, (low + high + least) / 2
         if net in ports:
-            canvas.pin("Metal3", spine_x[net], low, spine_x[net] + spine_width, high, net)
+            canvas.pin("Metal3", spine_x[net], low, spine_x[net] + widths[net], high, net)
         else:
-            canvas.box("Metal3", spine_x[net], low, spine_x[net] + spine_width, high)
+            canvas.box("Metal3", spine_x[net], low, spine_x[net] + widths[net], high)
     return canvas
 
 
@@ -438,6 +460,12 @@ RING_CLEAR_UM = 2.0
 # that the long Metal3 lines load them less
 FAST_NETS = ("inp", "inn", "outp", "outn", "xa", "xb", "fa", "fb", "gna", "gnb", "gpa", "gpb", "cmfb")
 SIGNAL_SPACE_UM = 1.0
+# Straps and spines of the nets that carry the branch currents, widened so that their drops stay
+# below a millivolt: 0.2 um straps and spines of the supplies dropped tens of mV along the cell
+# and set the two halves' sinks apart
+WIDE_UM = {"VDD": 1.0, "VSS": 1.0, "tail": 0.8, "xa": 0.6, "xb": 0.6, "fa": 0.6, "fb": 0.6}
+SPINE_UM = {"VDD": 3.0, "VSS": 3.0, "tail": 2.0, "xa": 1.0, "xb": 1.0, "fa": 1.0, "fb": 1.0,
+            "outp": 0.6, "outn": 0.6}
 REGION_GAP_UM = 3.0
 SPINE_GAP_UM = 2.0
 

@@ -36,7 +36,8 @@ whole sign-off:
 `incgm schematic` (the schematics and testbenches whose shape follows the bit count, written
 from `templates/` to `design/pga1db/xschem/` and `design/pga1db/benches/`), `make netlist`
 (xschem netlists in `netlist/`), `incgm layout` (writes `build/gds/`) and `incgm check-layout`
-(the dummy-ring check). CI runs `.ci/run`, which does all of the above from a clean clone.
+(the dummy-ring check of the array, and the guard-ring and common-centroid check of the OTA's
+input pair). CI runs `.ci/run`, which does all of the above from a clean clone.
 
 Each step has its own prerequisites, so make runs only what a change needs. A change to the
 drawing code re-draws the layout without sizing again, a changed `words.txt` gives a new
@@ -54,6 +55,29 @@ judges the DC gain (70 dB at mid-swing, 60 dB at the swing edges), the loop's ph
 (60 deg), every VDS - VDsat margin the sizing claims, and gm, GBW and settling time against the
 sizing's predictions (25 %). It exits 1 on any miss. The unity-gain crossing is printed as a
 listed miss, which `signoff/pending` holds.
+
+## Layout
+
+`incgm layout` draws both cells with klayout.db from the project's own primitives, and places no
+kit cell. The capacitor array comes from `params.json`. The OTA takes its devices and
+connections from `netlist/ota_fc.spice` and checks their sizes against `params.json`, so layout
+and schematic cannot drift apart. Its devices are rows of shared-diffusion fingers
+(`incgm/layout/mos.py`), grouped by bulk into guard rings (`incgm/layout/ring.py`). The NMOS
+devices sit in a p+ ring, the input pair and each booster's input pair in n-wells of their own,
+and the VDD-bulk PMOS devices in an n-well ring. The input pair is two rows in a cross-coupled
+ABBA pattern with a shorted dummy finger at each end. Every net's Metal2 straps run to a Metal3
+line of its own on the right, where the ports are labelled, and the CMFB capacitors are MIMs
+beside them. `incgm layout` prints the OTA's width, height and area.
+
+`signoff run` checks both cells in DRC, LVS and extraction. Two more targets use the OTA's
+extraction, which `signoff extract` writes to `build/extracted/ota_fc.spice`:
+
+| target | what it does |
+|---|---|
+| `make check-parasitics` | compares the extracted wiring on the summing nodes and outputs with the sizing's assumption (10 %); part of `make test` |
+| `make check-ota-extracted` | runs the OTA's AC bench and its step bench at code 0 on the extracted netlist at the five corners and the eight crossings, judged like `check-ota` against the same predictions, and writes `doc/ota_extracted.txt`; a step run takes about 6 CPU-minutes, so it stays out of CI |
+
+A failure of `check-parasitics` passes CI only while `signoff/pending` lists it.
 
 ## Other stages
 
