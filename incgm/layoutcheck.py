@@ -43,6 +43,23 @@ class Report:
         return self.failures == 0
 
 
+def read_cell(gds, cell, report):
+    """The layout and its cell, or a failure in the report and no cell."""
+    if not Path(gds).is_file():
+        report.fail(f"layout {gds}: no such file")
+        return None, None
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        report.fail(f"layout {gds}: cannot read ({str(error).splitlines()[0]})")
+        return None, None
+    top = layout.cell(cell)
+    if top is None:
+        report.fail(f"layout {gds}: no cell {cell}")
+    return layout, top
+
+
 class UnionFind:
     def __init__(self):
         self.parent = {}
@@ -165,18 +182,8 @@ def check(gds, params, cell="caparray", summing="sum", kit=None):
     except (OSError, ValueError, KeyError, TypeError) as error:
         report.fail(f"sizing parameters {params}: cannot read ({error})")
         return report
-    if not Path(gds).is_file():
-        report.fail(f"layout {gds}: no such file")
-        return report
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        report.fail(f"layout {gds}: cannot read ({str(error).splitlines()[0]})")
-        return report
-    top = layout.cell(cell)
+    layout, top = read_cell(gds, cell, report)
     if top is None:
-        report.fail(f"layout {gds}: no cell {cell}")
         return report
 
     nets = Nets(layout, top, kit)
@@ -422,18 +429,8 @@ def check_ota(gds, cell=OTA_CELL, kit=None):
     """The OTA's input pair: fingers on inp and inn, their guard ring and common centroid."""
     report = Report()
     kit = kit or Kit()
-    if not Path(gds).is_file():
-        report.fail(f"layout {gds}: no such file")
-        return report
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        report.fail(f"layout {gds}: cannot read ({str(error).splitlines()[0]})")
-        return report
-    top = layout.cell(cell)
+    layout, top = read_cell(gds, cell, report)
     if top is None:
-        report.fail(f"layout {gds}: no cell {cell}")
         return report
     dbu = layout.dbu
 

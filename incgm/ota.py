@@ -74,6 +74,7 @@ BOOSTER_SPEED = 3.0         # booster unity-gain frequency over the loop's cross
 BOOSTER_LEAST_A = 4e-6
 WIRING_SUM_FF = 10.0        # wiring on each summing node
 WIRING_OUT_FF = 20.0        # wiring on each output
+WIRING_GATE_FF = 50.0       # wiring on each boosted cascode gate, from the OTA's extraction
 CMFB_CC_FF = 60.0           # SC CMFB: fixed capacitor per output
 CMFB_CS_FF = 30.0           # SC CMFB: switched capacitor per output
 CMFB_CAP_WIDTH_UM = 4.0
@@ -448,7 +449,7 @@ def half_circuit(design, lookup, spec, condition, d, offset, shifts):
     c_out = (p["m4"]["cdd"] + p["m5"]["cdd"] + (CMFB_CC_FF + CMFB_CS_FF + WIRING_OUT_FF) * 1e-15)
     c_x = (p["m1"]["cdd"] + p["m6"]["cdd"] + (p["m5"]["cdd"] - p["m5"]["cgd"])
            + p["m5"]["cgs"] + p["bn1"]["cgg"])
-    c_gate_n = p["m5"]["cgg"] + p["bn5"]["cdd"] + p["bn3"]["cdd"]
+    c_gate_n = p["m5"]["cgg"] + p["bn5"]["cdd"] + p["bn3"]["cdd"] + WIRING_GATE_FF * 1e-15
     result.update(boost_n=boost_n, boost_p=boost_p, r_out=parallel(r_up, r_down), gain=gain,
                   gm1=p["m1"]["gm"], cin=cin, c_out=c_out, c_x=c_x, c_gate_n=c_gate_n,
                   gm5=p["m5"]["gm"] + p["m5"]["gmb"], gm6=p["m6"]["gm"], gm3=p["m3"]["gm"],

@@ -11,7 +11,9 @@ from .netlist import spice_number
 LIMIT = 0.10
 # Nets whose wiring the sizing assumes, by the constant it holds for each
 ASSUMED = {"inp": ota.WIRING_SUM_FF, "inn": ota.WIRING_SUM_FF,
-           "outp": ota.WIRING_OUT_FF, "outn": ota.WIRING_OUT_FF}
+           "outp": ota.WIRING_OUT_FF, "outn": ota.WIRING_OUT_FF,
+           "gna": ota.WIRING_GATE_FF, "gnb": ota.WIRING_GATE_FF,
+           "gpa": ota.WIRING_GATE_FF, "gpb": ota.WIRING_GATE_FF}
 
 
 class ParasiticsError(Exception):

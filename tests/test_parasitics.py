@@ -18,6 +18,10 @@ Rw0 inp inp__a1 12.5
 """
 
 
+# The boosted cascode gates at the sizing's assumption
+GATES = "".join(f"Cg{index} {net} VSS {ota.WIRING_GATE_FF}f\n" for index, net in enumerate(("gna", "gnb", "gpa", "gpb")))
+
+
 def write(tmp_path, text):
     path = tmp_path / "ota_fc.spice"
     path.write_text(text)
@@ -37,7 +41,7 @@ def test_totals_against_a_hand_calculation(tmp_path):
 def test_limit_edges(tmp_path, outp, passes):
     # outp's 20 fF assumption, 10 % either way; the other nets are set to their assumptions
     text = (f"Cw0 inp VSS {ota.WIRING_SUM_FF}f\nCw1 inn VSS {ota.WIRING_SUM_FF}f\n"
-            f"Cw2 outp VSS {outp}f\nCw3 outn VSS {ota.WIRING_OUT_FF}f\n")
+            f"Cw2 outp VSS {outp}f\nCw3 outn VSS {ota.WIRING_OUT_FF}f\n" + GATES)
     report = parasitics.check(write(tmp_path, text))
     assert report.passed is passes
     assert [row.figure for row in report.misses] == ([] if passes else ["wiring_outp_ff"])
@@ -47,7 +51,7 @@ def test_limit_edges(tmp_path, outp, passes):
 def test_worst_net_in_both_orders(tmp_path, order):
     lines = [f"Cw0 inp VSS {ota.WIRING_SUM_FF * 1.5}f", f"Cw1 inn VSS {ota.WIRING_SUM_FF * 1.2}f",
              f"Cw2 outp VSS {ota.WIRING_OUT_FF}f", f"Cw3 outn VSS {ota.WIRING_OUT_FF}f"]
-    report = parasitics.check(write(tmp_path, "\n".join(lines[::order]) + "\n"))
+    report = parasitics.check(write(tmp_path, "\n".join(lines[::order]) + "\n" + GATES))
     assert report.worst().figure == "wiring_inp_ff"
 
 
@@ -63,5 +67,5 @@ def test_missing_garbled_or_empty_netlist_fails(tmp_path):
 
 
 def test_net_without_wiring_fails(tmp_path):
-    report = parasitics.check(write(tmp_path, "Cw0 inp VSS 10f\nCw1 inn VSS 10f\nCw2 outp VSS 20f\n"))
+    report = parasitics.check(write(tmp_path, "Cw0 inp VSS 10f\nCw1 inn VSS 10f\nCw2 outp VSS 20f\n" + GATES))
     assert not report.passed and any("no capacitance on outn" in problem for problem in report.problems)

@@ -187,10 +187,13 @@ repeat 4
   tran 0.5p 1p
   let current = i(voreset)[0]
   set current_b = "$&current"
-  let level = ($level_b) - ($current_b) * (($level_b) - ($level_a)) / (($current_b) - ($current_a))
-  set level_a = "$level_b"
-  set current_a = "$current_b"
-  set level_b = "$&level"
+  let slope = ($current_b) - ($current_a)
+  if abs(slope) > 1e-15
+    let level = ($level_b) - ($current_b) * (($level_b) - ($level_a)) / slope
+    set level_a = "$level_b"
+    set current_a = "$current_b"
+    set level_b = "$&level"
+  end
 end
 let cmfb_level = $level_b
 {% else %}
