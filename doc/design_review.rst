@@ -277,6 +277,11 @@ Findings of the review of the change
        master's gate toward both rails. The extracted OTA then settles in 17.4 ns at tt, 27 C,
        draws 0.985 to 0.989 of its predicted current, and keeps 70 and 60 dB and 60 deg.
        Its wiring is still 2 to 5 times what the sizing assumes on the summing nodes and
-       outputs.
+       outputs. The boosters are now sized with 50 fF of wiring on each cascode gate (the
+       extraction gives 35 to 48 fF), which raised their branch current from 11.3 to 15.3 uA.
+       At 12 of the 13 conditions the extracted step then ends its amplify phase 0.017 to
+       0.036 % from its final value. At ss, -40 C, 1.08 V it ends 0.136 % away, unchanged by
+       the booster current, while its small-signal figures hold (80.0 dB, 76.5 deg, 504 MHz),
+       so the cause lies in the large-signal step and is not found yet.
      - ``make check-ota-extracted`` (doc/ota_extracted.txt); ``make check-parasitics``;
-       ``incgm:check:ota_parasitics``; ``tests/test_ota_layout.py``.
+       ``incgm:check:ota_parasitics``; ``incgm:check:ota_extracted``; ``tests/test_ota_layout.py``.
