@@ -282,6 +282,9 @@ Findings of the review of the change
        At 12 of the 13 conditions the extracted step then ends its amplify phase 0.017 to
        0.036 % from its final value. At ss, -40 C, 1.08 V it ends 0.136 % away, unchanged by
        the booster current, while its small-signal figures hold (80.0 dB, 76.5 deg, 504 MHz),
-       so the cause lies in the large-signal step and is not found yet.
+       so the cause lies in the large-signal step and is not found yet. With the new booster
+       current the schematic steps of pga3db and pgahalf agree with their predictions within
+       19 %, where they were 25 to 27 % sooner (finding 18), and pgafine's are 25.05 % sooner
+       at tt, just past the bound.
      - ``make check-ota-extracted`` (doc/ota_extracted.txt); ``make check-parasitics``;
        ``incgm:check:ota_parasitics``; ``incgm:check:ota_extracted``; ``tests/test_ota_layout.py``.
