@@ -333,9 +333,9 @@ Whole CI run
 ------------
 
 ``.ci/run`` on a clean clone with an empty HOME, timed by ``/usr/bin/time -v bash .ci/run``,
-took 300 s of wall time on the 8 cores of this machine. It spent 1398.7 CPU-s of user time and
-39.6 CPU-s of system time in all its processes. Run one after another on one core, that work
-would take 24 minutes, so on 2 cores CI ends in about 12 minutes, inside the hour until the
-stage benches and the extraction arrive. The step testbench at three codes in ``make check-ota``
-(twice in the sign-off's fault) and the other stages take most of the growth since the 152 s
-run before them.
+took 368 s of wall time on the 8 cores of this machine. It spent 1700.6 CPU-s of user time and
+51.2 CPU-s of system time in all its processes. Run one after another on one core, that work
+would take 29 minutes, so on 2 cores CI ends in about 15 minutes, inside the hour until the
+stage benches arrive. The run took 300 s before the OTA was drawn. Since then it also draws and
+extracts the OTA, runs its two guard-ring faults in the sign-off, and draws the other stages'
+OTAs in ``make cases``. The extracted OTA's benches stay out of CI.
