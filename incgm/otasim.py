@@ -44,7 +44,7 @@ MARGINS = ("m0",) + tuple(f"{name}{half}" for half in "ab"
 AC_FIGURES = ("gm1", "gbw_hz", "pm_ol_deg", "a0_db", "a0_edge_db", "pm_loop_deg", "gbw_1pole_hz",
               "edge_diff") + tuple(f"margin_{name}" for name in MARGINS)
 # The extracted OTA has no device names to probe: its bias is judged by its supply current
-AC_FIGURES_EXTRACTED = ("gbw_hz", "pm_ol_deg", "a0_db", "a0_edge_db", "pm_loop_deg", "gbw_1pole_hz", "edge_diff")
+AC_FIGURES_EXTRACTED = tuple(name for name in AC_FIGURES if name != "gm1" and not name.startswith("margin_"))
 SUPPLY_WINDOW = 0.10
 STEP_FIGURES = tuple(f"{name}_{phase}" for phase in PHASES
                      for name in ("t_settle_ns", "err_pct", "settled"))
@@ -132,11 +132,16 @@ def settling_codes(bits):
     return sorted({0, 2 ** (bits - 1) - 1, 2 ** bits - 1})
 
 
+def predictions_judged(extracted):
+    """The predicted figures a bench can judge: the extracted OTA has no gm probe."""
+    return tuple(entry for entry in PREDICTED if not (extracted and entry[2] == "gm1"))
+
+
 def compare_condition(where, predicted, offsets, ac, steps, extracted=False):
     """Rows of one condition from its prediction, the claimed margins and its benches' figures;
     steps holds the step bench's figures by code. The extracted OTA has no gm or margin probes."""
     rows = []
-    for name, key, figure, scale in PREDICTED[1:] if extracted else PREDICTED:
+    for name, key, figure, scale in predictions_judged(extracted):
         value = number(predicted, key, where)
         if value == 0:
             raise OtasimError(f"{where}: predicted {key} is zero")
@@ -164,7 +169,7 @@ def compare_condition(where, predicted, offsets, ac, steps, extracted=False):
 
 
 def expected_rows(labels, codes, extracted=False):
-    judged = [name for name, *_ in (PREDICTED[1:] if extracted else PREDICTED)] + [name for name, *_ in LEAST]
+    judged = [name for name, *_ in predictions_judged(extracted)] + [name for name, *_ in LEAST]
     judged += [] if extracted else [f"margin_{name}_mv" for name in MARGINS]
     judged += [f"t_settle_ns_c{code}" for code in codes]
     return {(label, name) for label in labels for name in judged}

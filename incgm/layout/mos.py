@@ -226,26 +226,28 @@ def shapes(kit, row, above=None, below=None):
     above = {net: span for net, span in above.items() if net in row.columns}
     below = {net: span for net, span in below.items() if net in row.gates}
 
+    def strap_vias(left, span):
+        """Via1 heights in a strap, and their boxes over a Metal1 column at left."""
+        bottom, top = span
+        via_y = positions(bottom + rules.metal2_enclosure, top - rules.metal2_enclosure,
+                          rules.via, rules.via_space, grid)
+        via_x = round(left + rules.via_inset, 6)
+        return via_y, [db.DBox(via_x, y, via_x + rules.via, y + rules.via) for y in via_y]
+
     # Metal1 of each column up to its own strap, with Via1 only there
     vias = []
     for x, net in zip(contact_x, row.columns):
         left = round(x - rules.metal_inset, 6)
-        bottom, top = above[net]
-        via_y = positions(bottom + rules.metal2_enclosure, top - rules.metal2_enclosure,
-                          rules.via, rules.via_space, grid)
-        via_x = round(left + rules.via_inset, 6)
-        vias += [db.DBox(via_x, y, via_x + rules.via, y + rules.via) for y in via_y]
+        via_y, boxes = strap_vias(left, above[net])
+        vias += boxes
         metal_top = round(via_y[-1] + rules.via + rules.via_endcap, 6)
         drawn.append(("Metal1", db.DBox(left, column_bottom, left + rules.metal, metal_top)))
 
     # Metal1 of each gate down to its own strap
     for x, net in zip(gate_x, row.gates):
         left = round(x - rules.metal_inset, 6)
-        bottom, top = below[net]
-        via_y = positions(bottom + rules.metal2_enclosure, top - rules.metal2_enclosure,
-                          rules.via, rules.via_space, grid)
-        via_x = round(left + rules.via_inset, 6)
-        vias += [db.DBox(via_x, y, via_x + rules.via, y + rules.via) for y in via_y]
+        via_y, boxes = strap_vias(left, below[net])
+        vias += boxes
         metal_top = round(contact_top + rules.metal1_endcap, 6)
         metal_bottom = min(via_y[0] - rules.via_endcap, metal_top - rules.metal1_area / rules.metal)
         metal_bottom = round(math.floor(round(metal_bottom / grid, 6)) * grid, 6)

@@ -12,7 +12,6 @@ from .mim import Canvas, mim, via_positions
 
 CELL = "ota_fc"
 BAND_UM = 34.0          # widest band, so that every device lies within the latch-up distance of a ring side
-BOOSTERS = {"booster_n": "bn", "booster_p": "bp"}
 
 
 class OtaLayoutError(Exception):
@@ -227,6 +226,11 @@ def split(total, parts):
     return [total // parts + (1 if index < total % parts else 0) for index in range(parts)]
 
 
+def parts_for(kit, row):
+    """How many rows of at most BAND_UM this row folds into."""
+    return max(1, -(-int(mos.row_width(kit, row) * 1000) // int(BAND_UM * 1000)))
+
+
 def units(kit, transistors):
     """Every device as Units of at most BAND_UM, the input pair as a cross-coupled pair of rows."""
     by_name = {device.name: device for device in transistors}
@@ -248,8 +252,7 @@ def units(kit, transistors):
     # Matched pairs, folded into parts of at most BAND_UM
     for name_a, name_b in pair_names(transistors):
         first, second = by_name[name_a], by_name[name_b]
-        whole = mos.row_width(kit, pair_row(first, second, (first.ng, second.ng)))
-        parts = max(1, -(-int(whole * 1000) // int(BAND_UM * 1000)))
+        parts = parts_for(kit, pair_row(first, second, (first.ng, second.ng)))
         for index, (count_a, count_b) in enumerate(zip(split(first.ng, parts), split(second.ng, parts))):
             add(f"{name_a}_{index}", pair_row(first, second, (count_a, count_b)), first.bulk)
         done |= {name_a, name_b}
@@ -258,8 +261,7 @@ def units(kit, transistors):
     for device in transistors:
         if device.name in done:
             continue
-        whole = mos.row_width(kit, single_row(device, device.ng))
-        parts = max(1, -(-int(whole * 1000) // int(BAND_UM * 1000)))
+        parts = parts_for(kit, single_row(device, device.ng))
         for index, count in enumerate(split(device.ng, parts)):
             add(f"{device.name}_{index}", single_row(device, count), device.bulk)
     return found
@@ -346,8 +348,8 @@ def widened(row, nets):
 
 
 def band_strips(kit, band):
-    """Each unit's Activ origin in a band whose lowest box edge is at 0, the band's strap orders
-    and its box."""
+    """Each unit's Activ origin in a band whose lowest box edge is at 0, and the band's strap
+    orders above and below."""
     above = spaced(dict.fromkeys(net for unit in band for net in unit.row.columns))
     below = spaced(dict.fromkeys(net for unit in band for net in unit.row.gates))
     shapes = [mos.shapes(kit, widened(unit.row, above + below), above, below)[1] for unit in band]
@@ -395,14 +397,14 @@ def draw(params, netlist, kit=None):
                 connections.setdefault(net, []).append((strap.left, strap.bottom, strap.top))
             band_y = snap_up(box.top + GAP_UM, kit.grid)
         geometry = ring.draw_ring(canvas, "ptap" if region.kind == "nmos" else "ntap", inner, region.well)
-        rings.append((region, geometry))
+        rings.append(geometry)
 
         # Strap the ring to its net along its bottom side
         bottom_side = min(geometry.metal, key=lambda box: box.bottom)
         connections.setdefault(region.well, []).append((bottom_side.left, bottom_side.bottom, bottom_side.top))
         strap_vias(canvas, kit, bottom_side)
         y = snap_up(geometry.outer.top + REGION_GAP_UM, kit.grid)
-    right = max(geometry.outer.right for _, geometry in rings)
+    right = max(geometry.outer.right for geometry in rings)
 
     # Spines: one Metal3 line per net, each Metal2 strap run out to it
     spine_width = snap_up(max(rule("Mn_a"), rule("Vn_a") + 2 * rule("Vn_c1")), kit.grid)
