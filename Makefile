@@ -19,10 +19,11 @@ REFUSED  := $(basename $(notdir $(wildcard tests/cases/refused/*.toml)))
 # Sources behind each step
 COMMAND_SOURCES := $(addprefix incgm/,__init__.py __main__.py cli.py)
 SIZING_SOURCES  := $(COMMAND_SOURCES) $(addprefix incgm/,spec.py kit.py caps.py gmid.py spice.py bias.py compare.py ota.py emit.py \
-                   layout/__init__.py layout/floorplan.py)
+                   layout/__init__.py layout/floorplan.py layout/rppd.py layout/mos.py)
 DRAWING_SOURCES := $(COMMAND_SOURCES) incgm/kit.py incgm/netlist.py $(wildcard incgm/layout/*.py)
 TABLE_SOURCES   := $(COMMAND_SOURCES) incgm/kit.py incgm/gmid.py incgm/spice.py
-VIEW_SOURCES    := $(COMMAND_SOURCES) incgm/spec.py incgm/emit.py incgm/schematic.py $(wildcard templates/*/*.j2)
+VIEW_SOURCES    := $(COMMAND_SOURCES) $(addprefix incgm/,spec.py emit.py schematic.py bias.py gmid.py kit.py spice.py \
+                   layout/__init__.py layout/rppd.py layout/mos.py) $(wildcard templates/*/*.j2)
 
 export PDK := ihp-sg13g2
 
@@ -55,9 +56,14 @@ $(DESIGN)/select.spice: $(DESIGN)/words.txt $(COMMAND_SOURCES) incgm/emit.py | $
 	$(INCGM) select $< $@ --command "make select"
 
 # Write the bit-dependent schematics and benches from the templates
-schematic: $(VIEWS)
+BIAS_VIEWS := $(DESIGN)/xschem/bias_cgm.sch $(DESIGN)/xschem/bias_cgm.sym
+schematic: $(VIEWS) $(BIAS_VIEWS)
 $(VIEWS) &: $(SPEC) $(VIEW_SOURCES) | $(INSTALL)
 	$(INCGM) schematic $(SPEC) --out $(DESIGN)
+
+# The bias block's resistors take as many rppd bodies as the sizing gives them
+$(BIAS_VIEWS) &: $(SPEC) $(DESIGN)/params.json $(VIEW_SOURCES) | $(INSTALL)
+	$(INCGM) schematic $(SPEC) --out $(DESIGN) --bias $(DESIGN)/params.json
 
 # Netlist the schematics with the sizes in numbers
 define netlist-recipe
@@ -69,8 +75,10 @@ define netlist-recipe
 endef
 NETLIST_SOURCES := $(DESIGN)/params.spice $(COMMAND_SOURCES) incgm/netlist.py | $(INSTALL)
 
-netlist: $(CELLS:%=$(NETLISTS)/%.spice)
+netlist: $(CELLS:%=$(NETLISTS)/%.spice) $(NETLISTS)/bias_cgm.spice
 $(NETLISTS)/caparray.spice: $(DESIGN)/xschem/caparray.sch $(DESIGN)/xschem/caparray.sym $(NETLIST_SOURCES)
+	$(netlist-recipe)
+$(NETLISTS)/bias_cgm.spice: $(DESIGN)/xschem/bias_cgm.sch $(DESIGN)/xschem/bias_cgm.sym $(NETLIST_SOURCES)
 	$(netlist-recipe)
 
 # The OTA's netlist holds its boosters too
@@ -79,13 +87,17 @@ $(NETLISTS)/ota_fc.spice: xschem/ota_fc.sch xschem/ota_fc.sym xschem/booster_n.s
 	$(netlist-recipe)
 
 # Draw and check the layout
-layout: $(WORK)/gds/caparray.gds $(WORK)/gds/ota_fc.gds
+layout: $(WORK)/gds/caparray.gds $(WORK)/gds/ota_fc.gds $(WORK)/gds/bias_cgm.gds
 $(WORK)/gds/caparray.gds: $(DESIGN)/params.json $(DRAWING_SOURCES) | $(INSTALL)
 	$(INCGM) layout caparray --params $(DESIGN)/params.json --out $(WORK)/gds
 
 # The OTA takes its connections from its netlist and its sizes from the sizing
 $(WORK)/gds/ota_fc.gds: $(DESIGN)/params.json $(NETLISTS)/ota_fc.spice $(DRAWING_SOURCES) | $(INSTALL)
 	$(INCGM) layout ota_fc --params $(DESIGN)/params.json --netlist $(NETLISTS)/ota_fc.spice --out $(WORK)/gds
+
+# The bias likewise, its resistors as meanders of the sizing's rppd bodies
+$(WORK)/gds/bias_cgm.gds: $(DESIGN)/params.json $(NETLISTS)/bias_cgm.spice $(DRAWING_SOURCES) | $(INSTALL)
+	$(INCGM) layout bias_cgm --params $(DESIGN)/params.json --netlist $(NETLISTS)/bias_cgm.spice --out $(WORK)/gds
 
 check-layout: $(WORK)/gds/caparray.gds $(WORK)/gds/ota_fc.gds | $(INSTALL)
 	$(INCGM) check-layout --gds $(WORK)/gds/caparray.gds --params $(DESIGN)/params.json
@@ -101,9 +113,15 @@ check-caps: $(NETLISTS)/caparray.spice $(DESIGN)/select.spice $(VIEWS) | $(INSTA
 	$(PYTHON) -m incgm.capsim --spec $(SPEC) --design $(DESIGN) --select $(DESIGN)/select.spice \
 	    --netlist $(NETLISTS)/caparray.spice --folder $(WORK)/capsim/caparray
 
+# The bias block alone in ngspice: its operating point against the sizing's predictions, and its
+# start-up from 0 V with a fast and a slow supply ramp
+check-bias: $(NETLISTS)/bias_cgm.spice $(DESIGN)/predicted.json | $(INSTALL)
+	$(PYTHON) -m incgm.biassim --spec $(SPEC) --design $(DESIGN) --netlist $(NETLISTS)/bias_cgm.spice \
+	    --folder $(WORK)/biassim --bench op --bench startup
+
 # OTA benches in ngspice against the sizing's claims and predictions, at the corners and crossings
 # (OTA_SAMPLE=1: at tt and at the condition of the longest predicted settling only)
-check-ota: $(CELLS:%=$(NETLISTS)/%.spice) $(DESIGN)/predicted.json $(DESIGN)/select.spice $(VIEWS) | $(INSTALL)
+check-ota: $(CELLS:%=$(NETLISTS)/%.spice) $(NETLISTS)/bias_cgm.spice $(DESIGN)/predicted.json $(DESIGN)/select.spice $(VIEWS) | $(INSTALL)
 	$(PYTHON) -m incgm.otasim --spec $(SPEC) --design $(DESIGN) --select $(DESIGN)/select.spice \
 	    --netlists $(NETLISTS) --folder $(WORK)/otasim $(if $(OTA_SAMPLE),--sample)
 
@@ -119,7 +137,7 @@ check-parasitics: $(EXTRACTED) incgm/parasitics.py | $(INSTALL)
 
 OTA_EXTRACTED_RUN = $(PYTHON) -m incgm.otasim --codes 0 --spec $(SPEC) --design $(DESIGN) \
 	--select $(DESIGN)/select.spice --netlists $(NETLISTS)
-check-ota-extracted: $(EXTRACTED) $(NETLISTS)/ota_fc.spice $(DESIGN)/predicted.json $(DESIGN)/select.spice $(VIEWS) | $(INSTALL)
+check-ota-extracted: $(EXTRACTED) $(NETLISTS)/ota_fc.spice $(NETLISTS)/bias_cgm.spice $(DESIGN)/predicted.json $(DESIGN)/select.spice $(VIEWS) | $(INSTALL)
 	@mkdir -p $(WORK)
 	$(OTA_EXTRACTED_RUN) --extracted $(NETLISTS)/ota_fc.spice --folder $(WORK)/otasim_schematic \
 	    > $(WORK)/ota_schematic.txt 2>&1; status=$$?; cat $(WORK)/ota_schematic.txt; \

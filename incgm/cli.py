@@ -17,12 +17,17 @@ def command_size(args):
     folder = Path(args.out or f"design/{given.name}")
     emit.write_all(folder, emit.size_outputs(design.array, given, command, design))
     drawn, where = ota.most_current(design, given)
+    total, hottest = ota.most_total(design, given)
     print(f"incgm size: C0 = {design.array.c0_ff:.2f} fF, W = {design.array.width_um} um, "
           f"ring gap {design.array.ring_gap_um} um; OTA ID1 = {design.id1 * 1e6:.1f} uA at "
           f"L = {design.l1} um, gm/ID {design.gm_id1:g}, {design.supply_current * 1e6:.0f} uA at tt, 27 C "
-          f"and {drawn * 1e6:.0f} uA at {where.label}; worst settling at {design.worst.label}; wrote {folder}/")
+          f"and {drawn * 1e6:.0f} uA at {where.label}; with its bias {total * 1e3:.3f} mA at {hottest}, "
+          f"{given.idd_max_ma - total * 1e3:.3f} mA below the limit; worst settling at {design.worst.label}; "
+          f"wrote {folder}/")
     for text in design.shortfalls:
         print(f"incgm size: short of the booster offset guard: {text}")
+    for text in design.floor_misses:
+        print(f"incgm size: below the margin floor at the bias block's own levels: {text}")
     return 0
 
 
@@ -30,30 +35,43 @@ def command_schematic(args):
     from . import schematic
     given = spec.load(args.spec)
     folder = Path(args.out or f"design/{given.name}")
+    command = " ".join(["incgm", *args.argv])
     try:
-        paths = schematic.write(given, folder, " ".join(["incgm", *args.argv]))
+        if args.bias:
+            paths = schematic.write_bias(args.bias, folder, command)
+        else:
+            paths = schematic.write(given, folder, command)
     except schematic.SchematicError as error:
         print(f"incgm schematic: {error}", file=sys.stderr)
         return 2
-    print(f"incgm schematic: {given.bits} bits, {given.codes} segments; wrote "
-          f"{', '.join(str(path) for path in paths)}")
+    what = (f"bias_cgm with the resistor bodies of {args.bias}" if args.bias
+            else f"{given.bits} bits, {given.codes} segments")
+    print(f"incgm schematic: {what}; wrote {', '.join(str(path) for path in paths)}")
     return 0
 
 
 def command_layout(args):
-    from .layout import caparray, ota as ota_layout
+    from .layout import bias as bias_layout, caparray, ota as ota_layout
     cells = args.cells or ["caparray", "ota_fc"]
-    unknown = sorted(set(cells) - {"caparray", "ota_fc"})
+    unknown = sorted(set(cells) - {"caparray", "ota_fc", "bias_cgm"})
     if unknown:
-        print(f"incgm layout: no cell {', '.join(unknown)}; the cells are caparray and ota_fc", file=sys.stderr)
+        print(f"incgm layout: no cell {', '.join(unknown)}; the cells are caparray, ota_fc and bias_cgm",
+              file=sys.stderr)
+        return 2
+    drawn = [cell for cell in cells if cell != "caparray"]
+    if args.netlist and len(drawn) > 1:
+        print(f"incgm layout: one --netlist cannot serve {' and '.join(drawn)}; draw them one at a time",
+              file=sys.stderr)
         return 2
     if "caparray" in cells:
         path = caparray.write(args.params, args.out)
         print(f"incgm layout: wrote {path}")
-    if "ota_fc" in cells:
+    for cell, module in (("ota_fc", ota_layout), ("bias_cgm", bias_layout)):
+        if cell not in cells:
+            continue
         try:
-            path, width, height = ota_layout.write(args.params, args.netlist, args.out)
-        except ota_layout.OtaLayoutError as error:
+            path, width, height = module.write(args.params, args.netlist or f"netlist/{cell}.spice", args.out)
+        except (ota_layout.OtaLayoutError, bias_layout.BiasLayoutError) as error:
             print(f"incgm layout: {error}", file=sys.stderr)
             return 2
         print(f"incgm layout: wrote {path}, {width:.2f} um wide, {height:.2f} um high, "
@@ -122,12 +140,16 @@ def main(argv=None):
     views = sub.add_parser("schematic", help="write the bit-dependent schematics and benches from templates/")
     views.add_argument("spec")
     views.add_argument("--out", help="output folder, which gets xschem/ and benches/ (default design/NAME)")
+    views.add_argument("--bias", metavar="PARAMS",
+                       help="write only the bias block's schematic and symbol, with the resistor bodies "
+                            "of this params.json")
     views.set_defaults(run=command_schematic)
 
-    layout = sub.add_parser("layout", help="draw the capacitor array and the OTA with klayout.db")
-    layout.add_argument("cells", nargs="*", metavar="CELL", help="caparray, ota_fc or both (default)")
+    layout = sub.add_parser("layout", help="draw the capacitor array, the OTA and the bias with klayout.db")
+    layout.add_argument("cells", nargs="*", metavar="CELL",
+                        help="caparray, ota_fc or bias_cgm (default caparray and ota_fc)")
     layout.add_argument("--params", default="design/pga1db/params.json")
-    layout.add_argument("--netlist", default="netlist/ota_fc.spice", help="the OTA's numeric netlist")
+    layout.add_argument("--netlist", help="the cell's numeric netlist (default netlist/CELL.spice)")
     layout.add_argument("--out", default="build/gds")
     layout.set_defaults(run=command_layout)
 

@@ -8,6 +8,8 @@ import re
 import tempfile
 from pathlib import Path
 
+from . import bias
+
 
 class EmitError(Exception):
     pass
@@ -53,6 +55,19 @@ def ota_params(design):
     lines.append("* Drain levels of the tail masters and the cascode gate levels at tt, 27 C\n")
     for name, value in design.replicas.items():
         lines.append(f".param ota_v{name} = {value:.4g}\n")
+    if design.bias is not None:
+        lines += bias_params(design.bias)
+    return lines
+
+
+def bias_params(block):
+    lines = ["* Bias block devices: total width, length and fingers\n"]
+    for name, part in block.parts.items():
+        lines.append(f".param bias_w_{name} = {part.w_um:.6g}u bias_l_{name} = {part.l_um:g}u "
+                     f"bias_ng_{name} = {part.ng}\n")
+    lines.append("* Bias resistors: rppd bodies in series, the length of each\n")
+    for name, resistor in block.resistors.items():
+        lines.append(f".param bias_w_{name} = {resistor.width_um:g}u bias_l_{name} = {resistor.length_um:.6g}u\n")
     return lines
 
 
@@ -86,12 +101,14 @@ def ota_table(design):
         "l1_um": design.l1,
         "gm_id1": design.gm_id1,
         "levels": {"vrefn": design.levels.vrefn, "vrefp_drop": design.levels.vrefp_drop,
-                   "vfoldn": design.levels.vfoldn, "vfoldp": design.levels.vfoldp},
+                   "vfoldn": design.levels.vfoldn, "vfoldp": design.levels.vfoldp,
+                   "mix": dict(design.levels.mix)},
         "offsets_mv": {name: 1e3 * value for name, value in design.offsets.items()},
         "devices": {name: {"kind": d.kind, "w_um": d.w_um, "l_um": d.l_um, "ng": d.ng,
                            "current_ua": 1e6 * d.current} for name, d in design.devices.items()},
         "cmfb": {name: {"w_um": width, "l_um": length} for name, (width, length) in design.cmfb.items()},
         "worst": design.worst.label if design.worst else None,
+        "bias": bias.table(design.bias) if design.bias is not None else None,
     }
 
 
@@ -189,6 +206,7 @@ def write_all(folder, files):
 
 def predicted_json(design, command):
     data = {"generated_by": command, "worst": design.worst.label, "shortfalls": design.shortfalls,
+            "floor_misses": design.floor_misses,
             "conditions": {label: {key: round(value, 6) for key, value in figures.items()}
                            for label, figures in design.predictions.items()}}
     return json.dumps(data, indent=1) + "\n"

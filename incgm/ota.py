@@ -53,6 +53,12 @@ RATIOED = ("tail", "input", "cas", "sink", "btail", "bfold")
 PAIR_FINGERS = 4            # the input pair's fingers per side: two rows of ABBA units, cross-coupled
 
 # Devices whose VDS a booster's input offset moves, by booster
+# Each level of the bias, and the devices below and above it
+LEVEL_PAIRS = {"vrefn": ("m6", "m5"), "vrefp_drop": ("m3", "m4"), "vfoldn": ("bn6", "bn5"),
+               "vfoldp": ("bp6", "bp5")}
+MIXED = ("vrefn", "vrefp_drop")
+LEVEL_ROUNDS = 4
+MIXES = tuple(step / 40 for step in range(1, 21))
 BOOSTED = {"m1": "n", "m5": "n", "m6": "n", "m3": "p", "m4": "p"}
 # Booster devices in matched pairs that refer to its input: input pair, folding devices, mirror load
 BOOSTER_PAIRS = {"n": ("bn1", "bn6", "bn3"), "p": ("bp1", "bp6", "bp3")}
@@ -78,7 +84,10 @@ WIRING_GATE_FF = 50.0       # wiring on each boosted cascode gate, from the OTA'
 CMFB_CC_FF = 60.0           # SC CMFB: fixed capacitor per output
 CMFB_CS_FF = 30.0           # SC CMFB: switched capacitor per output
 CMFB_CAP_WIDTH_UM = 4.0
-CURRENT_SHARE = 0.7         # the OTA's share of the supply-current limit; bias, switches and clocks take the rest
+SUPPLY_SHARE = 0.9          # the OTA's and the bias block's share of the supply-current limit; the
+                            # switches and clocks take the rest
+BIAS_SHARE = 0.12           # the bias block's, held while the OTA is sized before the block exists
+CURRENT_SHARE = SUPPLY_SHARE - BIAS_SHARE   # the OTA's
 AREA_SHARE = 0.6            # the two arrays' share of the area limit
 NOISE_C0_STEP = 1.05
 C0_STEP = 1.1               # the C0 ladder from the least C0, at most C0_STEPS long; without a
@@ -119,11 +128,12 @@ class Condition:
 
 @dataclass
 class Levels:
-    """Bias levels common to every condition."""
+    """Bias levels at tt, 27 C, and each mixed level's share of its diode's VGS."""
     vrefn: float            # NMOS cascode source
     vrefp_drop: float       # VDD minus the PMOS cascode source
     vfoldn: float           # booster_n folding nodes above VSS
     vfoldp: float           # booster_p folding nodes below VDD
+    mix: dict = field(default_factory=lambda: dict.fromkeys(MIXED, MIXES[0]))
 
 
 @dataclass
@@ -142,6 +152,9 @@ class Design:
     cmfb: dict = field(default_factory=dict)        # capacitor: (W, L) in um
     replicas: dict = field(default_factory=dict)    # master drain and cascode gate levels at tt, 27 C, V
     shortfalls: list = field(default_factory=list)  # margins claimed below their need, worst first
+    bias: object = None     # the bias block that gives every current and level
+    tails: tuple = ()       # the OTA's tail nodes at tt, 27 C, as bias.predict takes them
+    floor_misses: list = field(default_factory=list)  # margins below MARGIN_V at the block's levels
     worst: Condition = None
     predictions: dict = field(default_factory=dict)  # condition label: figures
 
@@ -160,13 +173,16 @@ class Design:
     @property
     def supply_current(self):
         """Current from VDD at tt, 27 C: the tail, two sources and four boosters."""
-        d = self.devices
-        booster_n = d["bn0"].current + 2 * d["bn3"].current
-        booster_p = 2 * d["bp6"].current
-        return d["m0"].current + 2 * d["m3"].current + 2 * (booster_n + booster_p)
+        return supply_of(self.devices)
+
+    def supply_at(self, condition):
+        return supply_of(scaled_devices(self.devices, self.core, condition))
 
     def scale(self, condition):
-        return self.core.scale(condition.corner, condition.temp, condition.res)
+        return self.core.scale(condition.corner, condition.temp, condition.res, condition.vdd)
+
+    def level_ratio(self, condition):
+        return self.core.level_ratio(condition.corner, condition.temp, condition.res, condition.vdd)
 
 
 def margin_need(offsets, name):
@@ -186,10 +202,77 @@ def margin_claim(offsets, name, predicted):
     return min(margin_need(offsets, name), predicted - allowance(name))
 
 
+def supply_of(devices):
+    d = devices
+    booster_n = d["bn0"].current + 2 * d["bn3"].current
+    booster_p = 2 * d["bp6"].current
+    return d["m0"].current + 2 * d["m3"].current + 2 * (booster_n + booster_p)
+
+
+# Devices a bias master repeats a finger of, so at least four fingers each
+MASTERED = ("m0", "m6", "m3", "bn6", "bp0", "bp6")
+# OTA devices whose current a gate line sets, and those that take the difference of two
+LINE_DEVICES = ("m0", "m6", "bn0", "bn6", "bp0", "bp6")
+HALVES = {"m1": "m0", "bn1": "bn0", "bp1": "bp0"}
+DIFFERENCES = {"m5": ("m6", "m1"), "m3": ("m6", "m1"), "m4": ("m6", "m1"),
+               "bn5": ("bn6", "bn1"), "bn3": ("bn6", "bn1"), "bp5": ("bp6", "bp1"), "bp3": ("bp6", "bp1")}
+
+
 def scaled_devices(devices, core, condition):
-    """The devices with the currents the constant-gm bias gives at this condition."""
-    factor = core.scale(condition.corner, condition.temp, condition.res)
-    return {name: replace(device, current=device.current * factor) for name, device in devices.items()}
+    """The devices with the currents the constant-gm bias gives at this condition. A core seen
+    through its bias block gives each gate line's own factor; the pair, the cascodes and the
+    booster branches then carry what their lines leave them."""
+    factor = core.scale(condition.corner, condition.temp, condition.res, condition.vdd)
+    if not hasattr(core, "line_factor"):
+        return {name: replace(device, current=device.current * factor) for name, device in devices.items()}
+    currents = {name: devices[name].current * factor * core.line_factor(name, condition) for name in LINE_DEVICES}
+    currents.update({name: currents[line] / 2 for name, line in HALVES.items()})
+    currents.update({name: currents[a] - currents[b] for name, (a, b) in DIFFERENCES.items()})
+    return {name: replace(device, current=currents.get(name, device.current * factor))
+            for name, device in devices.items()}
+
+
+class Biased:
+    """The constant-gm core seen through a sized bias block: each gate line's current and each
+    level's leg over what the core alone would give, from the block's predictions with the OTA's
+    tail nodes at tt, 27 C."""
+
+    LEVEL_LEGS = ("lnr", "lcr", "lnc", "lpc")
+
+    def __init__(self, core, block, devices, tails):
+        self.core, self.block, self.devices, self.tails = core, block, devices, tails
+        self.predicted = {}
+        self.typical = Condition(*bias.NOMINAL, core.vdd)
+
+    def __getattr__(self, name):
+        return getattr(self.core, name)
+
+    def _at(self, condition):
+        if condition.label not in self.predicted:
+            try:
+                self.predicted[condition.label] = bias.predict(self.block, self.devices, condition, *self.tails)
+            except bias.BiasError as error:
+                raise OtaError(str(error)) from None
+        return self.predicted[condition.label]
+
+    def _factor(self, key, condition):
+        core = self.core.scale(condition.corner, condition.temp, condition.res, condition.vdd)
+        return self._at(condition)[key] / self._at(self.typical)[key] / core
+
+    def line_factor(self, name, condition):
+        """The line's current over the device's design current times the core's scale: the
+        block's leg carries whole fingers, so this need not be one at tt, 27 C."""
+        core = self.core.scale(condition.corner, condition.temp, condition.res, condition.vdd)
+        return self._at(condition)[f"ota_{name}"] / (self.devices[name].current * core)
+
+    def level(self, name, condition):
+        """A level as the block gives it at this condition."""
+        return self._at(condition)["levels"][name]
+
+    def level_ratio(self, corner, temp, res="typ", vdd=None):
+        condition = Condition(corner, temp, vdd or self.core.vdd, res)
+        legs = [self._factor(f"i_{leg}", condition) for leg in self.LEVEL_LEGS]
+        return self.core.level_ratio(corner, temp, res, vdd) * sum(legs) / len(legs)
 
 
 def conditions(spec):
@@ -211,7 +294,10 @@ def rppd_crossings(spec):
 
 
 def predicted_conditions(spec):
-    return conditions(spec) + rppd_crossings(spec)
+    """Every condition, the rppd extremes at the least supply, and low rppd hot at the nominal
+    supply, where the supply current is largest."""
+    hot = [Condition(corner, 85, spec.vdd, "bcs") for corner in CORNERS]
+    return conditions(spec) + rppd_crossings(spec) + hot
 
 
 def fingers(width, whole=True, multiple=1):
@@ -258,7 +344,7 @@ class Lookup:
             if excess(1.2) < 0:
                 raise OtaError(f"{device.name} cannot carry {density * 1e6:.2f} uA/um at "
                                f"{condition.label} with VDS {vds:.3f} V")
-            vgs = brentq(excess, 0.15, 1.2, xtol=1e-5)
+            vgs = brentq(excess, 0.02, 1.2, xtol=1e-5)
             values = {q: table.lookup(q, device.l_um, vgs, vds, vsb) for q in gmid.QUANTITIES}
         except (ValueError, gmid.GmidError) as error:
             raise OtaError(f"{device.name} at {condition.label}: {error}") from None
@@ -285,6 +371,8 @@ def size_device(lookup, name, current, l_um=None, gm_id=None, vds=0.2, vsb=0.0):
         raise OtaError(f"{name}: {error}") from None
     ng, width = fingers(current / point.id_w, whole=PLAN[name][3] in RATIOED,
                         multiple=PAIR_FINGERS if name == "m1" else 1)
+    if name in MASTERED and ng < bias.MASTER_LEAST_RATIO:
+        ng, width = bias.MASTER_LEAST_RATIO, round(bias.MASTER_LEAST_RATIO * FINGER_UM, 4)
     return Device(name, kind, width, l_um, ng, current)
 
 
@@ -388,9 +476,9 @@ def booster_shifts(lookup, condition, devices, half):
 
 
 def half_circuit(design, lookup, spec, condition, d, offset, shifts):
-    vdd, levels = condition.vdd, design.levels
-    x = levels.vrefn + shifts["x"]
-    f = vdd - levels.vrefp_drop + shifts["f"]
+    vdd = condition.vdd
+    x = level_at(design, lookup, "vrefn", condition) + shifts["x"]
+    f = vdd - level_at(design, lookup, "vrefp_drop", condition) + shifts["f"]
     out = spec.vcm + offset
     result = {"x": x, "f": f, "out": out}
 
@@ -411,7 +499,7 @@ def half_circuit(design, lookup, spec, condition, d, offset, shifts):
     result.update(tail=tail, gate_n=gate_n, gate_p=gate_p)
 
     # NMOS-cascode booster: PMOS pair at X, folding nodes vfoldn above VSS
-    fold_n = levels.vfoldn + shifts["fold_n"]
+    fold_n = level_at(design, lookup, "vfoldn", condition) + shifts["fold_n"]
     p["bn1"] = lookup.point(d["bn1"], condition, 0.5)
     source_n = x + p["bn1"]["vgs"]
     p["bn1"] = lookup.point(d["bn1"], condition, source_n - fold_n)
@@ -420,7 +508,7 @@ def half_circuit(design, lookup, spec, condition, d, offset, shifts):
     p["bn5"] = lookup.point(d["bn5"], condition, gate_n - fold_n, vsb=fold_n)
     p["bn3"] = lookup.point(d["bn3"], condition, vdd - gate_n)
     # PMOS-cascode booster: NMOS pair at F, folding nodes vfoldp below VDD; its bulk is VSS
-    fold_p = levels.vfoldp + shifts["fold_p"]
+    fold_p = level_at(design, lookup, "vfoldp", condition) + shifts["fold_p"]
     source_p = f - lookup.vgs_for(d["bp1"], condition, 0.5, vsb=max(f - 0.6, 0.0))
     p["bp1"] = lookup.point(d["bp1"], condition, vdd - fold_p - source_p, vsb=source_p)
     p["bp0"] = lookup.point(d["bp0"], condition, source_p)
@@ -501,22 +589,96 @@ def budget(spec):
 
 
 def levels_for(lookup, spec, devices, core, offsets, shifts=None):
-    """Cascode levels that keep the sinks, sources and booster folds saturated at every crossing,
-    with the sinks and sources also clear of three booster offset sigma. shifts holds the
-    boosters' systematic moves of X, F and the folds by condition label."""
+    """Cascode levels at tt, 27 C that keep the sinks, sources and booster folds saturated at every
+    crossing, where each level moves as the bias's current times its rppd, with the sinks and
+    sources also clear of three booster offset sigma. shifts holds the boosters' systematic moves
+    of X, F and the folds by condition label."""
     worst = {}
     moved = {"m6": ("x", -1), "m3": ("f", 1), "bn6": ("fold_n", -1), "bp6": ("fold_p", -1)}
     for condition in crossings(spec, RESISTORS):
         scaled = scaled_devices(devices, core, condition)
         shift = (shifts or {}).get(condition.label, {})
+        ratio = core.level_ratio(condition.corner, condition.temp, condition.res, condition.vdd)
         for name, (node, sign) in moved.items():
             extra = margin_need(offsets, name) + allowance(name)
             vds = 0.2
             for _ in range(3):
                 vds = lookup.point(scaled[name], condition, vds)["vdsat"] + extra
-            worst[name] = max(worst.get(name, 0.0), vds + sign * shift.get(node, 0.0))
+            worst[name] = max(worst.get(name, 0.0), (vds + sign * shift.get(node, 0.0)) / ratio)
     return Levels(vrefn=level_up(worst["m6"]), vrefp_drop=level_up(worst["m3"]),
                   vfoldn=level_up(worst["bn6"]), vfoldp=level_up(worst["bp6"]))
+
+
+def level_diode(lookup, name, condition, scale):
+    """VGS of a mixed level's diode at its density at tt, 27 C times the bias's scale."""
+    kind = bias.MIX_DIODE[name]
+    key = ("density", kind)
+    if key not in lookup.cache:
+        try:
+            lookup.cache[key] = bias.mix_density(lookup.tables, kind)
+        except bias.BiasError as error:
+            raise TableError(str(error)) from None
+    diode = Device("level", kind, 1.0, bias.MIX_DIODE_L_UM, 1, lookup.cache[key] * scale)
+    vgs = 0.4
+    for _ in range(2):
+        vgs = lookup.vgs_for(diode, condition, vgs)
+    return vgs
+
+
+def level_at(design, lookup, name, condition, level0=None, mix=None):
+    """A level at this condition: mix times its diode's VGS, and the rest the bias's mirrored
+    current through an rppd, which moves with the current and the resistor."""
+    level0 = getattr(design.levels, name) if level0 is None else level0
+    mix = design.levels.mix.get(name, 0.0) if mix is None else mix
+    given = getattr(design.core, "level", None)
+    if given is not None and design.core.block.levels[name] == (level0, mix):
+        return given(name, condition)
+    ratio = design.level_ratio(condition)
+    if mix == 0.0:
+        return level0 * ratio
+    typical = Condition(*bias.NOMINAL, design.core.vdd)
+    diode = level_diode(lookup, name, condition, design.scale(condition))
+    return mix * diode + (level0 - mix * level_diode(lookup, name, typical, 1.0)) * ratio
+
+
+def remix(design, lookup, spec, margins):
+    """Each mixed level's share of its diode's VGS and its value at tt, 27 C that give its lower
+    and upper device the most slack on their needs at the worst crossing."""
+    levels = design.levels
+    for name in MIXED:
+        lower, upper = LEVEL_PAIRS[name]
+        slack = {}
+        for (device, condition, _), margin in margins.items():
+            if device in (lower, upper):
+                value = margin - margin_need(design.offsets, device) - allowance(device)
+                key = (device, condition)
+                slack[key] = min(slack.get(key, value), value)
+        conditions = sorted({condition for _, condition in slack}, key=lambda c: c.label)
+        old = {c: level_at(design, lookup, name, c) for c in conditions}
+        best = None
+        for mix in MIXES:
+            level0 = getattr(levels, name)
+            moved = {c: level_at(design, lookup, name, c, level0, mix) for c in conditions}
+
+            # Move the level at tt, 27 C until the lower and upper devices' least slacks meet
+            def worst(delta, side):
+                change = {c: moved[c] - old[c] + delta * design.level_ratio(c) for c in conditions}
+                if side == "lower":
+                    return min(slack[lower, c] + change[c] for c in conditions)
+                return min(slack[upper, c] - change[c] for c in conditions)
+            low, high = -0.1, 0.1
+            for _ in range(40):
+                middle = (low + high) / 2
+                if worst(middle, "lower") < worst(middle, "upper"):
+                    low = middle
+                else:
+                    high = middle
+            value = min(worst(low, "lower"), worst(low, "upper"))
+            if best is None or value > best[0] + 1e-4:
+                best = (value, mix, round(level0 + low, 4))
+        _, mix, level0 = best
+        levels = replace(levels, **{name: level0}, mix={**levels.mix, name: mix})
+    return replace(design, levels=levels)
 
 
 def level_up(level):
@@ -532,20 +694,27 @@ def relevel(design, lookup, spec):
     design = replace(design, levels=levels_for(lookup, spec, design.devices, design.core,
                                                design.offsets, shifts))
 
-    # Each move shifts the boosters' systematic offsets a little, so settle the levels in turn
+    # Mix the cascode levels, then settle every level in turn, because each move shifts the
+    # boosters' systematic offsets a little
+    design = remix(design, lookup, spec, check_margins(lookup, spec, design)[1])
     for _ in range(3):
-        _, margins, _ = check_margins(lookup, spec, design)
-        slack = {name: min(margin - margin_need(design.offsets, name) - allowance(name)
-                           for (device, _, _), margin in margins.items() if device == name)
-                 for name in ("m3", "m4", "m5", "m6") + FOLDS}
-        levels = design.levels
-        levels = replace(levels,
-                         vrefn=round(levels.vrefn + (slack["m5"] - slack["m6"]) / 2, 4),
-                         vrefp_drop=round(levels.vrefp_drop + (slack["m4"] - slack["m3"]) / 2, 4),
-                         vfoldn=level_up(levels.vfoldn - min(slack["bn6"], 0.0)),
-                         vfoldp=level_up(levels.vfoldp - min(slack["bp6"], 0.0)))
-        design = replace(design, levels=levels)
+        design = replace(design, levels=rebalanced(design, lookup, spec))
     return design
+
+
+def rebalanced(design, lookup, spec):
+    """The levels moved so that each stack's two devices keep equal slack on their needs, and
+    each fold clear of its sink's or source's."""
+    _, margins, _ = check_margins(lookup, spec, design)
+    slack = {name: min(margin - margin_need(design.offsets, name) - allowance(name)
+                       for (device, _, _), margin in margins.items() if device == name)
+             for name in ("m3", "m4", "m5", "m6") + FOLDS}
+    levels = design.levels
+    return replace(levels,
+                   vrefn=round(levels.vrefn + (slack["m5"] - slack["m6"]) / 2, 4),
+                   vrefp_drop=round(levels.vrefp_drop + (slack["m4"] - slack["m3"]) / 2, 4),
+                   vfoldn=level_up(levels.vfoldn - min(slack["bn6"], 0.0)),
+                   vfoldp=level_up(levels.vfoldp - min(slack["bp6"], 0.0)))
 
 
 def settle(design, lookup, spec, condition):
@@ -805,19 +974,66 @@ def most_current(design, spec):
     """Supply current at the nominal supply where the bias gives the most, and its condition."""
     candidates = [Condition(corner, temp, spec.vdd, res) for corner in CORNERS for temp in TEMPS
                   for res in ("typ", "bcs")]
-    worst, factor = compare.worst(candidates, design.scale, pick=max)
-    return design.supply_current * factor, worst
+    worst, drawn = compare.worst(candidates, design.supply_at, pick=max)
+    return drawn, worst
 
 
 def size(spec, kit, tables):
     """Capacitor array and OTA for the least current that settles at every condition."""
     lookup = Lookup(tables)
     try:
-        core = bias.design(tables, kit)
+        core = bias.design(tables, kit, spec.vdd)
     except bias.BiasError as error:
         raise OtaError(str(error)) from None
     except gmid.GmidError as error:
         raise TableError(str(error)) from None
+
+    # Size with the core's currents, then again with the lines' own currents as the bias block
+    # that the first design needs gives them
+    first = size_with(spec, kit, lookup, core)
+    biased = Biased(core, first.bias, first.devices, first.tails)
+    return through_bias(size_with(spec, kit, Lookup(tables), biased), lookup, spec, kit)
+
+
+def through_bias(design, lookup, spec, kit, settle=True):
+    """The design's predictions with its own bias block's currents and levels. With settle, the
+    levels are moved on the block's own levels at every crossing, and the block sized again, until
+    its stacks keep equal slack."""
+    core = getattr(design.core, "core", design.core)
+
+    def biased(design):
+        design = with_bias(replace(design, core=core), lookup, spec, kit)
+        return replace(design, core=Biased(core, design.bias, design.devices, design.tails))
+    design = biased(design)
+    for _ in range(LEVEL_ROUNDS if settle else 0):
+        levels = rebalanced(design, lookup, spec)
+        if levels == design.levels:
+            break
+        design = biased(replace(design, levels=levels))
+    # The sizing held its floor on its own model of the levels; where the block's own levels
+    # leave a margin below it, the design records that with its shortfalls
+    problems, _, design.shortfalls = check_margins(lookup, spec, design)
+    design.floor_misses = problems
+    design = with_predictions(design, lookup, spec, kit)
+    drawn, where = most_total(design, spec)
+    if drawn > SUPPLY_SHARE * spec.idd_max_ma * 1e-3 and settle:
+        raise OtaError(f"the OTA and its bias draw {drawn * 1e3:.3f} mA at {where}, more than "
+                       f"{SUPPLY_SHARE:g} of the {spec.idd_max_ma:g} mA limit")
+    return design
+
+
+def most_total(design, spec):
+    """The OTA's and the bias block's current at the nominal supply where it is largest."""
+    totals = {label: figures["total_ua"] * 1e-6 for label, figures in design.predictions.items()
+              if f" {spec.vdd:g} V" in label}
+    worst, drawn = compare.worst(list(totals), totals.get, pick=max)
+    return drawn, worst
+
+
+def size_with(spec, kit, lookup, core):
+    """The design for this core. With the core alone the swing must fit; seen through a bias
+    block, a margin below the floor is recorded with the design instead, because the block's
+    own spread is what moved it."""
     guard = guard_conditions(spec)
     width = spec.width_um or kit.rule("Mim_a")
     least = caps.least_c0(kit, spec.step_ratio, width)
@@ -852,8 +1068,9 @@ def size(spec, kit, tables):
         raise OtaError(f"the OTA needs {drawn * 1e3:.3f} mA at {where.label}, more than "
                        f"{CURRENT_SHARE:g} of the {spec.idd_max_ma:g} mA limit")
     problems, _, design.shortfalls = check_margins(lookup, spec, design)
-    if problems:
+    if problems and not hasattr(core, "line_factor"):
         raise OtaError("the swing does not fit: " + "; ".join(problems[:4]))
+    design.floor_misses = problems
 
     # Grow C0 toward the noise target while the current and area keep their margins
     if spec.noise_uv and not spec.c0_ff:
@@ -883,18 +1100,31 @@ def size(spec, kit, tables):
 
 
 def with_predictions(design, lookup, spec, kit):
-    """The CMFB capacitors, the worst settling condition and every prediction."""
+    """The CMFB capacitors, the bias block, the worst settling condition and every prediction."""
+    with_bias(design, lookup, spec, kit)
+    design.predictions = {condition.label: predict(design, lookup, spec, condition)
+                          for condition in predicted_conditions(spec)}
+    design.worst, _ = compare.worst(conditions(spec),
+                                    lambda condition: design.predictions[condition.label]["tau_ns"], pick=max)
+    return design
+
+
+def with_bias(design, lookup, spec, kit):
+    """The CMFB capacitors, the master levels and the bias block that the design needs."""
     design.cmfb = {name: cap_geometry(kit, target) for name, target in (("cc", CMFB_CC_FF), ("cs", CMFB_CS_FF))}
 
     # Hold the tail masters' drains where their devices sit at tt, 27 C
     typical = Condition("tt", 27, spec.vdd)
     half = evaluate(design, lookup, spec, typical)
+    levels = {name: (getattr(design.levels, name), design.levels.mix.get(name, 0.0)) for name in LEVEL_PAIRS}
+    design.tails = tails = (half["tail"], typical.vdd - half["source_p"], typical.vdd - half["source_n"])
+    try:
+        design.bias = bias.size(getattr(design.core, "core", design.core), design.devices, levels, kit,
+                                typical, tails)
+    except bias.BiasError as error:
+        raise OtaError(str(error)) from None
     design.replicas = {"tail": half["tail"], "btailp_drop": typical.vdd - half["source_p"],
                        "gaten": half["gate_n"], "gatep_drop": typical.vdd - half["gate_p"]}
-    design.predictions = {condition.label: predict(design, lookup, spec, condition)
-                          for condition in predicted_conditions(spec)}
-    design.worst, _ = compare.worst(conditions(spec),
-                                    lambda condition: design.predictions[condition.label]["tau_ns"], pick=max)
     return design
 
 
@@ -932,13 +1162,34 @@ def predict(design, lookup, spec, condition):
         "booster_ugf_mhz": 1e-6 * figures["booster_ugf"] / (2 * math.pi),
         "pole_x_mhz": 1e-6 * figures["pole_x"] / (2 * math.pi),
         "closed_loop_mhz": 1e-6 * figures["omega_c"] / (2 * math.pi),
-        "supply_ua": 1e6 * design.supply_current * factor,
+        "supply_ua": 1e6 * design.supply_at(condition),
+        **bias_figures(design, condition, half),
         "noise_uv": 1e6 * noise(design, spec, figures, half),
         "least_margin_mv": 1e3 * min(min(upper["margins"].values()), min(lower["margins"].values())),
     }
     for name in upper["margins"]:
         figures_out[f"margin_{name}_mv"] = 1e3 * min(upper["margins"][name], lower["margins"][name])
     return figures_out
+
+
+def bias_figures(design, condition, half):
+    """The bias block's currents and levels at this condition, its OTA devices' currents as it
+    biases them, and the total supply current."""
+    try:
+        block = bias.predict(design.bias, design.devices, condition, half["tail"],
+                             condition.vdd - half["source_p"], condition.vdd - half["source_n"])
+    except bias.BiasError as error:
+        raise OtaError(str(error)) from None
+    figures = {f"bias_{key[2:]}_ua": 1e6 * value for key, value in block.items() if key.startswith("i_")}
+    figures.update({f"{key}_ua": 1e6 * value for key, value in block.items() if key.startswith("ota_")})
+    figures.update({f"bias_{key}_mv": 1e3 * value for key, value in block.items()
+                    if key.startswith(("v_", "drain_"))})
+    figures.update({f"level_{name}_mv": 1e3 * value for name, value in block["levels"].items()})
+    figures["gm_ref_us"] = 1e6 * block["gm_ref"]
+    figures["startup_ns"] = 1e9 * block["startup"]
+    figures["bias_ua"] = 1e6 * block["supply"]
+    figures["total_ua"] = 1e6 * (design.supply_at(condition) + block["supply"])
+    return figures
 
 
 # The committed design, read back
@@ -964,12 +1215,11 @@ def load(params, spec, kit, tables):
                        f"({', '.join(sorted(set(devices) ^ expected))} differ)")
     lookup = Lookup(tables)
     try:
-        core = bias.design(tables, kit)
+        core = bias.design(tables, kit, spec.vdd)
     except bias.BiasError as error:
         raise OtaError(str(error)) from None
     array = caps.design(spec, kit, c0_ff=c0)
     id1, icas, ib, l1, gm_id1 = scalars
     design = Design(id1 * 1e-6, icas * 1e-6, ib * 1e-6, l1, gm_id1, devices, levels, array,
                     budget(spec), core, booster_offsets(lookup, kit, devices))
-    design.shortfalls = check_margins(lookup, spec, design)[2]
-    return with_predictions(design, lookup, spec, kit), lookup
+    return through_bias(design, lookup, spec, kit, settle=False), lookup

@@ -10,7 +10,7 @@ from pathlib import Path
 from . import caps, compare, kit, ota, spec, spice
 
 LIMIT = 0.25                # predicted against simulated gm, GBW and settling time
-BIAS_WINDOW = 0.10          # each branch current against its sized value,
+BIAS_WINDOW = 0.10          # each branch current against the bias block's prediction,
 BOOSTER_WINDOW = 0.20       # and the boosters' branches, whose currents are differences of two mirrors
 HOLD_TAUS = 40
 BENCHES = ("ac", "step")
@@ -192,7 +192,7 @@ def deck(bench, condition, targets, params):
         raise OtasimError(f"{bench}: cannot read the bench ({error.strerror})") from None
     needed = {name: path for name, path in targets.items() if re.search(
         rf"^\s*\.include\s+\S*{re.escape(name)}\s*$", text, re.MULTILINE | re.IGNORECASE)}
-    for name in ("ota_fc.spice", "params.spice", "ota_bias.spice"):
+    for name in ("ota_fc.spice", "params.spice", "bias_cgm.spice"):
         if name not in needed:
             raise OtasimError(f"{bench}: no .include of {name}")
     try:
@@ -201,6 +201,7 @@ def deck(bench, condition, targets, params):
         raise OtasimError(str(error)) from None
     text = replace_line(text, r"^\.lib\s+cornerMOSlv\.lib\s+mos_\w+\s*$",
                         f".lib cornerMOSlv.lib mos_{condition.corner}", bench)
+    text = replace_line(text, r"^\.lib\s+cornerRES\.lib\s+res_\w+\s*$", f".lib cornerRES.lib res_{condition.res}", bench)
     text = replace_line(text, r"^\.temp\s+\S+\s*$", f".temp {condition.temp:g}", bench)
     text = replace_line(text, r"^\.param\s+vsupply\s*=.*$", f".param vsupply = {condition.vdd:g}", bench)
     for name, value in params.items():
@@ -279,15 +280,29 @@ def sample_labels(given, predicted):
     return [typical] if slowest == typical else [typical, slowest]
 
 
+def expected_branches(figures, label):
+    """Each branch's current as the bias block gives it at this condition: the lines' own, and
+    the cascodes and booster branches as what their lines leave them."""
+    current = {name: number(figures, f"ota_{name}_ua", label) * 1e-6
+               for name in ("m0", "m6", "bn0", "bn6", "bp0", "bp6")}
+    return {"expect_tail": current["m0"], "expect_sink": current["m6"],
+            "expect_cas": current["m6"] - current["m0"] / 2,
+            "expect_btailn": current["bn0"], "expect_foldn": current["bn6"],
+            "expect_boostn": current["bn6"] - current["bn0"] / 2,
+            "expect_btailp": current["bp0"], "expect_foldp": current["bp6"],
+            "expect_boostp": current["bp6"] - current["bp0"] / 2}
+
+
 def check(labels=None, spec_path="specs/pga1db.toml", design="design/pga1db", select=None,
-          netlists="netlist", bias="benches/ota_bias.spice", folder="build/otasim", width=None,
+          netlists="netlist", bias=None, folder="build/otasim", width=None,
           sample=False, extracted=None, codes=None):
     given = spec.load(spec_path)
     design = Path(design)
     select = design / "select.spice" if select is None else Path(select)
     targets = {"ota_fc.spice": Path(extracted or Path(netlists) / "ota_fc.spice"),
                "caparray.spice": Path(netlists) / "caparray.spice",
-               "params.spice": design / "params.spice", "select.spice": select, "ota_bias.spice": Path(bias)}
+               "params.spice": design / "params.spice", "select.spice": select,
+               "bias_cgm.spice": Path(bias or Path(netlists) / "bias_cgm.spice")}
     variant = "_extracted" if extracted else ""
     benches = {bench: design / "benches" / f"ota_{bench}{variant}.spice" for bench in BENCHES}
     for name, path in list(targets.items()) + [(path.name, path) for path in benches.values()]:
@@ -314,9 +329,10 @@ def check(labels=None, spec_path="specs/pga1db.toml", design="design/pga1db", se
     for label in labels:
         condition = every[label]
         predictions[label] = figures = read_predicted(design / "predicted.json", label)
-        for key in ("tau_ns", "beta", "scale"):
+        for key in ("tau_ns", "beta"):
             number(figures, key, label)
-        common = {"bias_scale": figures["scale"], "bias_window": BIAS_WINDOW, "booster_window": BOOSTER_WINDOW}
+        common = {**expected_branches(figures, label), "bias_window": BIAS_WINDOW,
+                  "booster_window": BOOSTER_WINDOW}
         if extracted:
             common.update(supply_expected=number(figures, "supply_ua", label) * 1e-6, supply_window=SUPPLY_WINDOW)
         runs = [("ac", None, {"swing_vpp": given.swing_vpp, "beta_loop": figures["beta"], **common})]
@@ -375,7 +391,7 @@ def main(argv=None):
                         help="the sizing's folder: params.json, params.spice, predicted.json and benches/")
     parser.add_argument("--select", help="selection sources (default DESIGN/select.spice)")
     parser.add_argument("--netlists", default="netlist", help="folder of ota_fc.spice and caparray.spice")
-    parser.add_argument("--bias", default="benches/ota_bias.spice")
+    parser.add_argument("--bias", help="the bias block's netlist (default NETLISTS/bias_cgm.spice)")
     parser.add_argument("--folder", default="build/otasim")
     parser.add_argument("--extracted", metavar="NETLIST",
                         help="run the benches on this extracted ota_fc netlist, at the corners and crossings")

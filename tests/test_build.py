@@ -193,7 +193,7 @@ def settle(tree):
     for folder in ("design", "netlist"):
         for path in (tree / folder).rglob("*"):
             os.utime(path, (1_000_000_100, 1_000_000_100))
-    for cell in ("caparray", "ota_fc"):
+    for cell in ("caparray", "ota_fc", "bias_cgm"):
         gds = tree / f"build/gds/{cell}.gds"
         gds.parent.mkdir(parents=True, exist_ok=True)
         gds.write_bytes(b"")

@@ -185,10 +185,11 @@ def test_slewing_past_the_phase_names_the_binding_constraint(design, lookup, spe
 
 
 def test_top_current_against_a_hand_calculation(design, spec):
-    # 0.7 of 1.5 mA over 3 ID1 at the bias's greatest scale
+    # 0.78 of 1.5 mA (0.9 for the OTA and its bias, less 0.12 for the bias) over 3 ID1 at the
+    # bias's greatest scale
     factor = max(design.core.scale(corner, temp, res) for corner in ota.CORNERS for temp in ota.TEMPS
                  for res in ("typ", "bcs"))
-    assert ota.top_current(spec, design.core) == pytest.approx(1.05e-3 / 3 / factor)
+    assert ota.top_current(spec, design.core) == pytest.approx(1.17e-3 / 3 / factor)
     assert 1.3 < factor < 1.45
 
 
@@ -198,8 +199,12 @@ def test_bias_scales_the_currents(design, spec):
     low = ota.Condition("tt", 85, spec.vdd, "bcs")
     assert design.scale(typical) == pytest.approx(1.0, abs=1e-6)
     assert design.scale(low) > design.scale(hot) > 1.0 > design.scale(ota.Condition("tt", -40, spec.vdd))
+    # Each line carries what the bias block predicts for it; the pair halves the tail
     scaled = ota.scaled_devices(design.devices, design.core, hot)
-    assert scaled["m0"].current == pytest.approx(design.devices["m0"].current * design.scale(hot))
+    block = ota.bias.predict(design.bias, design.devices, hot, *design.tails)
+    assert scaled["m0"].current == pytest.approx(block["ota_m0"])
+    assert scaled["m1"].current == pytest.approx(block["ota_m0"] / 2)
+    assert scaled["m5"].current == pytest.approx(block["ota_m6"] - block["ota_m0"] / 2)
 
 
 def test_current_within_its_share(design, spec):
@@ -211,8 +216,9 @@ def test_current_within_its_share(design, spec):
 def test_current_limit_just_past_fails(design, spec, kit, tables, monkeypatch):
     narrow(monkeypatch, design)
     fixed = dataclasses.replace(spec, c0_ff=design.array.c0_ff, noise_uv=None)
-    needed = ota.most_current(ota.size(fixed, kit, tables), fixed)[0]
-    limit_ma = needed * 1e3 / ota.CURRENT_SHARE
+    sized = ota.size(fixed, kit, tables)
+    limit_ma = 1e3 * max(ota.most_current(sized, fixed)[0] / ota.CURRENT_SHARE,
+                         ota.most_total(sized, fixed)[0] / ota.SUPPLY_SHARE)
     ota.size(dataclasses.replace(fixed, idd_max_ma=limit_ma * 1.001), kit, tables)
     with pytest.raises(ota.OtaError, match="more than"):
         ota.size(dataclasses.replace(fixed, idd_max_ma=limit_ma * 0.999), kit, tables)

@@ -1,8 +1,8 @@
 # OTA benches against the sizing's claims and predictions
 
 import json
+import re
 import shutil
-import subprocess
 
 import pytest
 
@@ -191,7 +191,7 @@ def test_settling_codes(bits, codes):
 
 TARGETS = {"ota_fc.spice": "netlist/ota_fc.spice", "caparray.spice": "netlist/caparray.spice",
            "params.spice": "design/pga1db/params.spice", "select.spice": "design/pga1db/select.spice",
-           "ota_bias.spice": "benches/ota_bias.spice"}
+           "bias_cgm.spice": "netlist/bias_cgm.spice"}
 BENCHES = "design/pga1db/benches"
 
 
@@ -206,15 +206,29 @@ def copied_design(tmp_path, root, *leave_out):
 def test_deck_points_at_the_files_and_condition(tmp_path, spec):
     condition = ota.Condition("sf", -40, spec.vdd_min, "wcs")
     text = otasim.deck(f"{BENCHES}/ota_step.spice", condition, TARGETS,
-                       {"t_hold": 1.1e-7, "bias_scale": 0.69, "code_under_test": 15, "gain_code": 5.62})
+                       {"t_hold": 1.1e-7, "expect_tail": 3.3e-4, "code_under_test": 15, "gain_code": 5.62})
     assert ".lib cornerMOSlv.lib mos_sf\n" in text and ".temp -40\n" in text
-    assert ".param t_hold = 1.1e-07\n" in text and ".param bias_scale = 0.69\n" in text
+    assert ".lib cornerRES.lib res_wcs\n" in text
+    assert ".param t_hold = 1.1e-07\n" in text and ".param expect_tail = 0.00033\n" in text
     assert ".param code_under_test = 15\n" in text and ".param gain_code = 5.62\n" in text
-    assert "benches/ota_bias.spice\n" in text and "../" not in text
+    assert "netlist/bias_cgm.spice\n" in text and "../" not in text
     bench = tmp_path / "ota_ac.spice"
-    bench.write_text(open(f"{BENCHES}/ota_ac.spice").read().replace(".include ../../../benches/ota_bias.spice\n", ""))
-    with pytest.raises(otasim.OtasimError, match="no .include of ota_bias.spice"):
+    bench.write_text(open(f"{BENCHES}/ota_ac.spice").read().replace(".include ../../../netlist/bias_cgm.spice\n", ""))
+    with pytest.raises(otasim.OtasimError, match="no .include of bias_cgm.spice"):
         otasim.deck(bench, condition, TARGETS, {})
+
+
+def test_branches_expected_from_the_bias_prediction():
+    # The cascodes and booster branches carry what their lines leave them
+    figures = {"ota_m0_ua": 340.0, "ota_m6_ua": 250.0, "ota_bn0_ua": 34.0, "ota_bn6_ua": 31.0,
+               "ota_bp0_ua": 29.0, "ota_bp6_ua": 30.0}
+    expected = otasim.expected_branches(figures, "tt")
+    assert expected["expect_cas"] == pytest.approx(80e-6)
+    assert expected["expect_boostn"] == pytest.approx(14e-6)
+    assert expected["expect_boostp"] == pytest.approx(15.5e-6)
+    del figures["ota_bp6_ua"]
+    with pytest.raises(otasim.OtasimError, match="no ota_bp6_ua"):
+        otasim.expected_branches(figures, "tt")
 
 
 def test_gain_at_each_code_against_a_hand_calculation(spec):
@@ -276,13 +290,17 @@ def test_benches_hold_at_a_corner_and_two_crossings(tmp_path, kit):
     assert report.passed, report.problems + [f"{row.where} {row.figure}" for row in report.misses]
 
 
-def test_restored_stand_in_is_caught(tmp_path, root, kit):
-    # The planted patch restores the stand-in whose masters can sit in a false state
-    copy = tmp_path / "benches"
-    shutil.copytree(root / "benches", copy)
-    patch = root / "tests/faults/ota_bias_stand_in_restored.patch"
-    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, check=True, capture_output=True)
-    report = otasim.check(["tt 27 C 1.2 V"], bias=copy / "ota_bias.spice", folder=tmp_path / "run")
+def test_halved_tail_leg_is_caught(tmp_path, root, kit):
+    # A bias whose tail master gets half its leg must fail the branch currents, not pass slow
+    text = (root / "netlist/bias_cgm.spice").read_text()
+    line = re.search(r"^XLP .*$", text, re.MULTILINE).group(0)
+    count = int(re.search(r"ng=(\d+)", line).group(1))
+    width = float(re.search(r"w=(\S+)", line).group(1))
+    halved = line.replace(f"ng={count}", f"ng={count // 2}").replace(
+        re.search(r"w=(\S+)", line).group(0), f"w={width / count * (count // 2):.6g}")
+    copy = tmp_path / "bias_cgm.spice"
+    copy.write_text(text.replace(line, halved))
+    report = otasim.check(["tt 27 C 1.2 V"], bias=copy, folder=tmp_path / "run", codes=[0])
     print(report.problems)
     assert not report.passed
     assert any("the bias is off" in problem for problem in report.problems)

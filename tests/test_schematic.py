@@ -20,7 +20,7 @@ XSCHEM = "xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memor
 
 INCLUDE = re.compile(r"\.include (\S+)$")
 INCLUDES = {"../params.spice", "../select.spice", "../../../netlist/caparray.spice",
-            "../../../netlist/ota_fc.spice", "../../../benches/ota_bias.spice"}
+            "../../../netlist/ota_fc.spice", "../../../netlist/bias_cgm.spice"}
 
 @pytest.fixture
 def spec_with(tmp_path, root):

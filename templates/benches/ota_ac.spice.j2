@@ -9,32 +9,41 @@
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
 .include ../params.spice
 .include ../../../netlist/ota_fc.spice
 .include ../../../netlist/caparray.spice
-.include ../../../benches/ota_bias.spice
+.include ../../../netlist/bias_cgm.spice
 
 .temp 27
 .param vsupply = vdd_nominal
 .param k_cm = 1
 .param swing_vpp = {{ "%g" | format(spec.swing_vpp) }}
 .param beta_loop = 0.12
-.param bias_scale = 1
+.param expect_tail = {ota_i_tail}
+.param expect_sink = {ota_i_sink}
+.param expect_cas = {ota_i_cas}
+.param expect_btailn = {ota_i_btailn}
+.param expect_foldn = {ota_i_foldn}
+.param expect_boostn = {ota_i_boostn}
+.param expect_btailp = {ota_i_btailp}
+.param expect_foldp = {ota_i_foldp}
+.param expect_boostp = {ota_i_boostp}
 .param bias_window = 0.1
 .param booster_window = 0.2
 .csparam edge_target = {swing_vpp / 2}
 .csparam loop_gain_db = {-20 * log10(beta_loop)}
 .csparam bias_window = {bias_window}
 .csparam booster_window = {booster_window}
-.csparam i_tail = {bias_scale * ota_i_tail}
-.csparam i_sink = {bias_scale * ota_i_sink}
-.csparam i_cas = {bias_scale * ota_i_cas}
-.csparam i_btailn = {bias_scale * ota_i_btailn}
-.csparam i_foldn = {bias_scale * ota_i_foldn}
-.csparam i_boostn = {bias_scale * ota_i_boostn}
-.csparam i_btailp = {bias_scale * ota_i_btailp}
-.csparam i_foldp = {bias_scale * ota_i_foldp}
-.csparam i_boostp = {bias_scale * ota_i_boostp}
+.csparam i_tail = {expect_tail}
+.csparam i_sink = {expect_sink}
+.csparam i_cas = {expect_cas}
+.csparam i_btailn = {expect_btailn}
+.csparam i_foldn = {expect_foldn}
+.csparam i_boostn = {expect_boostn}
+.csparam i_btailp = {expect_btailp}
+.csparam i_foldp = {expect_foldp}
+.csparam i_boostp = {expect_boostp}
 {% if extracted %}
 .param supply_expected = 0.00066
 .param supply_window = 0.1
@@ -47,7 +56,7 @@ VDD VDD 0 {vsupply}
 VCM vcm 0 {vcm}
 VP1 p1 0 0
 VP2 p2 0 {vsupply}
-Xbias vbp vbn vbcm vrefn vrefp vcnb vcpb vbnf vbpt vbpf VDD 0 ota_bias
+Xbias vbp vbn vbcm vrefn vrefp vcnb vcpb vbnf vbpt vbpf VDD 0 bias_cgm
 
 * Inputs: vcmi +- (servo + ac) / 2
 VAC drive 0 dc 0 ac 1

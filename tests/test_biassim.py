@@ -1,0 +1,228 @@
+# Bias block benches
+
+import json
+import math
+
+import numpy
+import pytest
+
+from incgm import bias, biassim, ota
+
+TYPICAL = "tt 27 C 1.2 V"
+DEVICES = {name: kind for name, (kind, *_) in bias.TOPOLOGY.items()}
+
+
+def predicted(**changed):
+    figures = {f"bias_{name}_ua": 5.0 for name in biassim.judged_devices()}
+    figures.update({f"level_{name}_mv": 150.0 for name in biassim.LEVELS})
+    figures.update({f"bias_{name}_mv": 300.0 for name in biassim.voltages()})
+    figures.update(gm_ref_us=160.0, bias_ua=120.0)
+    figures.update(changed)
+    return figures
+
+
+def op_output(figures, **scaled):
+    """An op bench's printout carrying the predictions, some currents scaled."""
+    values = {f"i_{name}": 1e-6 * figures.get(f"bias_{name}_ua", 1.0) * scaled.get(name, 1.0)
+              for name in DEVICES}
+    values.update({name: 1e-3 * figures[f"level_{name}_mv"] for name in biassim.LEVELS})
+    values.update({name: 1e-3 * figures[f"bias_{name}_mv"] for name in biassim.voltages()})
+    values.update(gm_ref=1e-6 * figures["gm_ref_us"], supply=1e-6 * figures["bias_ua"])
+    return "".join(f"{name} = {value:.7e}\n" for name, value in values.items())
+
+
+def write_raw(path, columns):
+    """An ngspice binary raw file of these columns, time first."""
+    names = list(columns)
+    header = ["Title: synthetic", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(columns['time'])}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'current'}" for index, name in enumerate(names)]
+    data = numpy.column_stack([numpy.asarray(columns[name], float) for name in names])
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + data.astype(numpy.float64).tobytes())
+    return path
+
+
+def settling(time, final, start, tau, kick=0.5):
+    """A current that steps away from its final value at start and returns with tau."""
+    return numpy.where(time < start, final * (1 + kick), final * (1 + kick * numpy.exp(-(time - start) / tau)))
+
+
+@pytest.fixture(autouse=True)
+def at_root(root, monkeypatch):
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+    monkeypatch.chdir(root)
+
+
+# Printed figures
+
+def test_printed_figure_is_read():
+    figures = biassim.read_figures("i_p1 = 6.2331016e-06\nsupply = 1.165190e-04\n", ["i_p1", "supply"], "op")
+    assert figures == {"i_p1": 6.2331016e-06, "supply": 1.16519e-04}
+
+
+@pytest.mark.parametrize("output, message", [
+    ("supply = 1e-4\n", "no value for i_p1"),
+    ("i_p1 = 6.2e-0x\nsupply = 1e-4\n", "'6.2e-0x' is not a number"),
+    ("i_p1 = nan\nsupply = 1e-4\n", "'nan' is not a number"),
+    ("Error: no such vector @n.xbias.xp1.nsg13_lv_pmos[ids]\ni_p1 = 1e-6\nsupply = 1e-4\n", "ngspice reports"),
+])
+def test_missing_or_garbled_figure_fails(output, message):
+    with pytest.raises(biassim.BiassimError, match=message):
+        biassim.read_figures(output, ["i_p1", "supply"], "op")
+
+
+# Files under test
+
+def test_missing_netlist_fails(tmp_path, capsys):
+    status = biassim.main(["--netlist", str(tmp_path / "absent.spice"), "--folder", str(tmp_path / "run"),
+                           "--bench", "op", "--conditions", TYPICAL])
+    out = capsys.readouterr()
+    assert status == 1 and out.out.splitlines()[-1] == "biassim bias_cgm: FAIL"
+    assert "absent.spice: missing" in out.err
+
+
+def test_missing_prediction_fails(tmp_path):
+    design = tmp_path / "design"
+    design.mkdir()
+    netlist = tmp_path / "bias_cgm.spice"
+    netlist.write_text(f".subckt bias_cgm {' '.join(bias.PORTS)}\n.ends\n")
+    with pytest.raises(biassim.BiassimError, match="predicted.json: missing"):
+        biassim.check([TYPICAL], design=design, netlist=netlist, folder=tmp_path / "run", benches=("op",))
+    (design / "predicted.json").write_text(json.dumps({"conditions": {"ss 27 C 1.2 V": predicted()}}))
+    with pytest.raises(biassim.BiassimError, match=f"no prediction for {TYPICAL}"):
+        biassim.check([TYPICAL], design=design, netlist=netlist, folder=tmp_path / "run", benches=("op",))
+
+
+def test_predicted_figure_missing_fails():
+    figures = predicted()
+    del figures["bias_m6_ua"]
+    with pytest.raises(biassim.BiassimError, match="the prediction has no bias_m6_ua"):
+        biassim.judge_op(op_output(predicted()), figures, TYPICAL, DEVICES)
+
+
+def test_netlist_without_a_judged_device_fails():
+    devices = dict(DEVICES)
+    del devices["lnr"]
+    with pytest.raises(biassim.BiassimError, match="the netlist has no XLNR"):
+        biassim.judge_op(op_output(predicted()), predicted(), TYPICAL, devices)
+
+
+def test_netlist_ports_and_devices(tmp_path):
+    path = tmp_path / "bias_cgm.spice"
+    path.write_text(f".subckt bias_cgm {' '.join(bias.PORTS)}\nXP1 pg pg VDD VDD sg13_lv_pmos\n+ w=1u l=1u\n"
+                    "XR_1 VDD rs VSS rppd w=0.5u l=20u\n.ends\n")
+    ports, devices = biassim.read_netlist(path)
+    assert ports == list(bias.PORTS) and devices == {"p1": "sg13_lv_pmos"}
+    path.write_text(".subckt bias_cgm vbp vbn VDD VSS\n.ends\n")
+    with pytest.raises(biassim.BiassimError, match="has ports vbp vbn VDD VSS"):
+        biassim.read_netlist(path)
+
+
+# Judged by the branch currents
+
+@pytest.mark.parametrize("device", ["p1", "lnr", "dg", "m6", "p6"])
+@pytest.mark.parametrize("scale, holds", [(1.099, True), (0.901, True), (1.101, False), (0.899, False)])
+def test_current_window_edges(device, scale, holds):
+    rows = biassim.judge_op(op_output(predicted(), **{device: scale}), predicted(), TYPICAL, DEVICES)
+    row = next(row for row in rows if row.figure == f"i_{device}_ua")
+    assert row.limit == biassim.BIAS_WINDOW and row.holds() == holds
+    others = [other for other in rows if other is not row and other.judged]
+    assert all(other.holds() for other in others)
+
+
+@pytest.mark.parametrize("shift, holds", [(0.99, True), (-0.99, True), (1.01, False), (-1.01, False)])
+def test_level_tolerance_edges(shift, holds):
+    figures = predicted()
+    measured = dict(figures, level_vrefn_mv=figures["level_vrefn_mv"] + shift * biassim.LEVEL_TOLERANCE_MV)
+    rows = biassim.judge_op(op_output(measured), figures, TYPICAL, DEVICES)
+    assert next(row for row in rows if row.figure == "vrefn_mv").holds() == holds
+
+
+def test_gates_are_taken_from_their_rails():
+    figures = biassim.voltages()
+    assert figures["v_vbn"] == ("vbn", bias.NMOS) and figures["v_vbcm"] == ("vbcm", bias.PMOS)
+    assert figures["v_cp"] == ("cp", bias.PMOS) and figures["v_vcnb"] == ("vcnb", bias.NMOS)
+    assert figures["drain_m6"] == ("xn", bias.NMOS) and figures["drain_p6"] == ("xq", bias.PMOS)
+    assert biassim.measured("vbp", bias.PMOS) == "v(vdd) - v(vbp)"
+    assert biassim.measured("gn", bias.NMOS) == "v(xbias.gn)"
+
+
+def test_port_loads_from_the_ota_devices(root):
+    loads = biassim.loads(root / "design/pga1db/params.json")
+    devices = json.loads((root / "design/pga1db/params.json").read_text())["ota"]["devices"]
+    m6 = devices["m6"]
+    assert loads["vbn"][0] == pytest.approx(2 * m6["w_um"] * m6["l_um"] * 15.4e-15)
+    assert loads["vbn"][1] == "0" and loads["vbcm"][1] == "vdd"
+    assert set(loads) == set(bias.PORTS) - {"VDD", "VSS"}
+
+
+# Start-up time
+
+@pytest.mark.parametrize("taus, last", [((0.3e-6, 0.6e-6), "m6"), ((0.6e-6, 0.3e-6), "p1")])
+def test_startup_time_takes_the_last_current(taus, last):
+    time = numpy.linspace(0, 20e-6, 20001)
+    supply = numpy.clip(time / 1e-6, 0, 1) * 1.2
+    start = 1e-6
+    currents = {"p1": settling(time, 5e-6, start, taus[0]), "m6": settling(time, 8e-6, start, taus[1])}
+    elapsed, found = biassim.startup_time(time, supply, currents)
+    expected = start + max(taus) * math.log(0.5 / 0.01) - 0.9e-6
+    print(f"taus {taus}: {elapsed * 1e6:.4f} us, {found} last, expected {expected * 1e6:.4f} us")
+    assert found == last and elapsed == pytest.approx(expected, abs=2e-9)
+
+
+def test_supply_that_never_rises_fails():
+    time = numpy.linspace(0, 1e-6, 11)
+    with pytest.raises(biassim.BiassimError, match="never reaches 90 %"):
+        biassim.startup_time(time, numpy.zeros(11), {"p1": numpy.ones(11)})
+
+
+def startup_run(tmp_path, scale, ends=None):
+    time = numpy.linspace(0, biassim.STOP, 4001)
+    columns = {"time": time, "v(vdd)": numpy.clip(time / 10e-9, 0, 1) * 1.2}
+    figures = predicted()
+    output = ""
+    for name in biassim.startup_devices():
+        final = 1e-6 * figures[f"bias_{name}_ua"] * scale
+        columns[f"i(i_{name})"] = settling(time, final, 0.0, 0.5e-6)
+        output += f"op_i_{name} = {(ends or final):.7e}\n"
+    return write_raw(tmp_path / "startup.raw", columns), output, figures
+
+
+def test_live_startup_passes(tmp_path):
+    raw, output, figures = startup_run(tmp_path, 1.0)
+    rows = biassim.judge_startup(output, raw, figures, f"{TYPICAL} fast")
+    assert {(row.where, row.figure) for row in rows} == set(biassim.startup_rows(f"{TYPICAL} fast"))
+    assert all(row.holds() for row in rows)
+
+
+def test_dead_run_fails(tmp_path):
+    raw, output, figures = startup_run(tmp_path, 1e-4, ends=1e-10)
+    with pytest.raises(biassim.BiassimError, match="the bias stays dead, p1 carries 0.0005 uA"):
+        biassim.judge_startup(output, raw, figures, f"{TYPICAL} slow")
+
+
+def test_end_away_from_its_op_misses(tmp_path):
+    raw, output, figures = startup_run(tmp_path, 1.0)
+    output = output.replace(f"op_i_m3 = {5e-6:.7e}", f"op_i_m3 = {5e-6 / 1.011:.7e}")
+    rows = biassim.judge_startup(output, raw, figures, f"{TYPICAL} fast")
+    assert [row.figure for row in rows if not row.holds()] == ["i_m3_end_ua"]
+
+
+def test_startup_conditions(spec):
+    labels = [condition.label for condition in biassim.startup_conditions(spec)]
+    assert len(labels) == 20 and "ss -40 C 1.08 V" in labels and "ff 85 C 1.32 V" in labels
+    assert len(biassim.op_conditions(spec)) == 25
+
+
+# The bench in ngspice
+
+def test_op_at_tt_against_the_predictions(tmp_path, root, spec, kit, tables):
+    # Take the netlist from the same sizing as the predictions
+    design, _ = ota.load(root / "design/pga1db/params.json", spec, kit, tables)
+    netlist = tmp_path / "bias_cgm.spice"
+    netlist.write_text(bias.subckt(design.bias))
+    print(f"running the op bench at {TYPICAL} on the block of design/pga1db/params.json")
+    report = biassim.check([TYPICAL], netlist=netlist, folder=tmp_path / "run", benches=("op",))
+    for line in report.lines():
+        print(line)
+    assert report.passed, report.problems + [f"{row.where} {row.figure}" for row in report.misses]
