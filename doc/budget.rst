@@ -287,9 +287,35 @@ again first (about 15 CPU-s).
      - 518.7 (ngspice), 537.2 (user, whole command)
      - 88 s wall on 8 cores, so about 4.5 minutes on 2
 
-A bench whose bias is off stops after its operating point, so the planted fault
-``ota_bias_stand_in_restored`` costs a few CPU-s per run. The sign-off runs the command twice
-for that fault, once on a clean copy and once on the patched one.
+The OTA benches run on the bias block's netlist, and a bench whose bias is off stops after its
+operating point.
+
+``make check-bias`` (``build/venv/bin/python -m incgm.biassim``) runs the bias block's operating
+point at 25 conditions and its start-up from 0 V at 40 (20 conditions, two supply ramps), 65
+runs. The figures are the ngspice CPU time of each run from that command on this machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - testbench
+     - CPU-s per run
+     - what it runs
+   * - operating point
+     - 0.3 to 0.5
+     - the block alone on its supply, every device current and node
+   * - start-up
+     - 1.3 to 2.5
+     - an operating point, then a 40 us transient from 0 V with the ports loaded by the OTA's
+       gates, at most 20 ns a step
+   * - the 65 runs
+     - 85.5 (ngspice)
+     - well under a minute on 2 cores
+
+The start-up's steps and tolerances (20 ns, reltol 1e-4) were held against a run with 2 ns and
+reltol 1e-5 (``--tight``, 11.7 CPU-s a run): the end currents moved by at most 0.001 % and the
+start-up times by at most 7.3 ns. The planted fault ``bias_no_startup`` runs ``make check-bias``
+twice, once on a clean copy and once on the patched one.
 
 ``make check-caps`` (``build/venv/bin/python -m incgm.capsim``) runs one AC deck of 48 points in
 0.12 CPU-s.
@@ -303,6 +329,17 @@ resistors and 3472 capacitors on 1200 nodes, against 67 transistors in the schem
 On it, ``make check-ota-extracted`` takes 45 to 50 CPU-s for an AC run and about 345 CPU-s for
 a step run, 40 times the schematic's 7 to 9 CPU-s, so it runs the step at code 0 only and
 stays out of CI. ``make check-parasitics`` takes 1.2 s and runs in CI.
+
+The extracted bias block
+------------------------
+
+``signoff extract signoff/pga1db.toml bias_cgm`` writes the bias block's extraction with wire
+resistance and capacitance: 591 transistor fingers (8 of them dummies) and 37 rppd bodies, 2429
+resistors and 2549 capacitors on 1077 nodes, against 80 devices in the schematic netlist. On it,
+``make check-bias-extracted`` runs the start-up bench at its 40 runs in 2258 CPU-s, 46 to 64
+CPU-s a run against the schematic's 1.3 to 2.5, so it stays out of CI and writes
+``doc/bias_extracted.txt``. Every run starts and ends within 1 % of its operating point, in 0.77
+to 1.15 us after the supply reaches 90 % (the schematic: 0.69 to 1.06 us).
 
 Other stages
 ------------

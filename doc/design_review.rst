@@ -194,12 +194,15 @@ Findings of the review of the change
        cascodes, sources and every booster branch) against their sized values times the bias's
        scale at that condition, within 10 % for the main branches and 20 % for the boosters'
        (their currents are differences of two mirrors), and prints no figure when one is off.
-       The stand-in's masters hold their drains at their devices' levels, and a diode clamps each
-       gate within a diode drop of its rail. The bias block itself must be judged the same way and
-       proved by a transient from 0 V.
+       The bias block replaced the stand-in (finding 20). Its own benches judge every core, leg
+       and master current against the sizing's prediction within 10 %, and a transient from
+       0 V with 10 ns and 10 us supply ramps at every corner at -40 and 85 C and 1.08 and 1.32 V
+       must end within 1 % of the operating point. Without its start-up device the loop stays
+       dead at ss, -40 C with both supplies and both ramps.
      - ``tests/test_otasim.py`` (each window just past, a dead branch, the worst branch in both
-       orders, the restored stand-in caught); fault ``ota_bias_stand_in_restored``;
-       ``make check-ota``; ``incgm:cell:bias_cgm``; ``incgm:bench:bias_startup``.
+       orders, a halved tail leg caught); ``tests/test_biassim.py``; fault
+       ``bias_no_startup``; ``make check-ota``; ``make check-bias``;
+       ``make check-bias-extracted``.
    * - 14
      - Under a layout fault only the top cell's labelled nets can be probed, so a stage bench
        that reads an inner bias net errors out and the fault is not caught.
@@ -236,12 +239,13 @@ Findings of the review of the change
      - One master held at m6's VDS gave bp0 (at 0.6 V) 41 % more current and the booster_p
        branch 32 % less.
      - The boosters' folding devices and booster_p's tail have lines of their own (vbnf, vbpt,
-       vbpf), each with a master at its device's VDS in the bench stand-in; only booster_n's
-       tail shares vbp with m0 (1 to 2 % apart). In ngspice (``make check-ota``) every main branch
-       lies within 6.1 % and every booster branch within 11.1 % of its sized value at the 21
-       bench conditions.
-     - ``tests/test_netlist.py`` (the OTA's ports and connections); ``make check-ota``;
-       ``incgm:cell:bias_cgm``.
+       vbpf); only booster_n's tail shares vbp with m0. In the bias block the sinks', sources'
+       and folds' masters sit under cascodes at their devices' levels; the tail's and booster_p's
+       tail's masters are diodes, with no room for a cascode, and the sizing predicts their
+       devices' currents at their own VDS. The OTA benches judge every branch against the
+       block's prediction (``make check-ota``).
+     - ``tests/test_netlist.py`` (the OTA's ports and connections); ``tests/test_bias.py``;
+       ``make check-ota``; ``incgm:check:bias_diode_masters``.
    * - 18
      - Tried with spec files written for other stages, the tool wrote a 3-bit, 1/8 dB stage at
        20 MS/s as a success although slewing outlasted the amplify phase; stopped its C0 search
@@ -288,3 +292,31 @@ Findings of the review of the change
        at tt, just past the bound.
      - ``make check-ota-extracted`` (doc/ota_extracted.txt); ``make check-parasitics``;
        ``incgm:check:ota_parasitics``; ``incgm:check:ota_extracted``; ``tests/test_ota_layout.py``.
+   * - 20
+     - Sized against ideal levels that hold over every condition, the OTA met its 24 mV floor
+       (20 mV and the 4 mV model allowance) at 85 C with 1 to 4 mV to spare. A bias block makes
+       each level from a mirrored current through an rppd, and that product rises by 49 % from
+       -40 to 85 C where the cascodes' window allows 37 % (m6 needs 130 mV at -40 C and 178 mV
+       at 85 C at 1.08 V). With such levels the sizing found m6 at 18.2 mV at ss, -40 C, 1.08 V.
+       A master diode-connected through its cascode ran out of room at ff, 85 C, where an lv
+       NMOS master's gate lies 0.2 V above its drain, and mirrors whose fingers differed carried
+       55 % apart at one VGS (14.4 against 9.3 uA for 16.9 um of lv NMOS as one finger and as four).
+     - Each booster reference mixes a share of a diode's VGS into its level, chosen per level by
+       the sizing (0.15 for vrefn and vrefp in the committed design); the core runs at gm/ID 26, deep
+       enough that I R follows the rppd corner within 1 %; the NMOS masters close their loop
+       through a source follower behind a 40 kOhm rppd; every mirror shares a 2.5 um finger;
+       the sizing runs a second time with each line's current as the sized block gives it, and
+       then moves the levels on the block's own levels until each stack keeps equal slack.
+       Recorded attempts at the floor, each at 85 C, 1.08 V: pure I R levels left 18.2 to
+       19.9 mV (at -40 C); a density ratio between diode and cascode changes nothing, because
+       their thresholds cancel; the VGS share with the core at gm/ID 15 and 20 left 23.1 to
+       23.8 mV at ff and fs with the rppd extremes; wider sinks and cascodes (m6 at gm/ID 26,
+       m5 at 24) moved the miss to the boosters' cascode bn5 (17 to 20 mV) and took the OTA to
+       1.09 mA; legs calibrated at 1.08 V instead of 1.2 V left m5 and m6 at 23.7 mV. With the
+       block's own levels the committed design predicts m5, m6 and the booster cascode bn5 at
+       22.7 to 23.8 mV at ff and fs, 85 C, 1.08 V with the rppd extremes, against the 24 mV
+       floor, and booster_p's fold source bp6 at 27.96 mV against its 28 mV at ss, -40 C,
+       1.08 V, low rppd (``make size``); in ngspice every margin meets its claim at the 21 bench conditions
+       (``make check-ota``).
+     - ``tests/test_bias.py``; ``make check-bias``; ``make check-ota``;
+       ``incgm:check:ota_bias_floor``; ``incgm:check:ota_offset_headroom``.

@@ -15,7 +15,7 @@ MIRROR_LENGTH_UM = 4.0      # core NMOS mirror and every NMOS leg
 GM_ID = 26.0                # of the diode at tt, 27 C: deep enough in weak inversion that I R barely
                             # follows the rppd corner
 MIRROR_GM_ID = 20.0
-CURRENT = 5e-6             # loop current at tt, 27 C with typical rppd
+CURRENT = 5e-6              # loop current at tt, 27 C with typical rppd
 LEVEL_CURRENT = 8e-6        # each level's leg at tt, 27 C
 MOST_DROP = 0.9             # largest I R the tables reach as VSB
 NOMINAL = ("tt", 27)
@@ -25,11 +25,10 @@ MIRROR_FINGER_UM = 2.5      # finger of the core and every leg: narrow, so that 
 MASTER_LEAST_RATIO = 4      # each master at most a quarter of its OTA device
 MASTER_CURRENT = 8e-6       # a master's current is kept near this, in whole OTA fingers
 
-# Start-up: a one-shot MOS capacitor that S2 charges once the loop conducts
+# Start-up: s1 feeds ng until s2, a mirror of the loop, has charged the MOS capacitor cs
 STARTUP_W_UM, STARTUP_L_UM = 1.0, 0.5
 STARTUP_SHARE = 0.25        # S2's width over the core diode's
 STARTUP_CAP_UM = 4.0        # side of the MOS capacitor
-STARTUP_CAP_FF_UM2 = 9.0    # its gate capacitance in inversion, per um2
 
 
 class BiasError(Exception):
@@ -167,10 +166,6 @@ def whole(width_um, finger_um=FINGER_UM):
     """A width of whole fingers, because the kit's lv devices carry a current per um that
     depends on the finger's width, so mirrored devices must share it."""
     return finger_um * max(1, round(width_um / finger_um))
-
-
-def fingers(width_um, finger_um=FINGER_UM):
-    return max(1, math.ceil(round(width_um / finger_um, 6)))
 
 
 # The block's devices: name: (kind, drain, gate, source, bulk). Legs from ng feed the PMOS

@@ -26,6 +26,7 @@ STARTUP_MISS = ("the prediction slews each diode line's load at its final leg cu
 STARTUP_BAND = 0.01         # the end of a start-up run against its .op, and the settling band
 DEAD_SHARE = 0.1            # a current under this share of its prediction at the end never started
 BENCHES = ("op", "startup")
+EVERY_BENCH = BENCHES + ("crossings",)
 RAMPS = {"fast": 10e-9, "slow": 10e-6}
 STOP = 40e-6                # the slow ramp, its settling and a settled stretch
 HOLD = 10e-6                # the currents must stay within their band for this long before STOP
@@ -63,8 +64,20 @@ def printed_devices():
     return tuple(mixing[1] for *_, mixing in bias.LEVELS.values() if mixing)
 
 
-def startup_devices():
+def startup_devices(extracted=False):
+    """The currents a start-up run follows; an extracted netlist has no device names, so there
+    the block's supply current stands for them."""
+    if extracted:
+        return ("supply",)
     return ("p1", "p2") + tuple(line.master for line in bias.LINES)
+
+
+def current(name, devices):
+    return "-i(vdd)" if name == "supply" else f"{probe(name, devices[name])}[ids]"
+
+
+def saved(name, devices):
+    return "vdd#branch" if name == "supply" else f"{probe(name, devices[name])}[ids]"
 
 
 def voltages():
@@ -279,10 +292,10 @@ def op_deck(condition, netlist, ports, devices):
     return "\n".join(lines)
 
 
-def startup_deck(condition, netlist, ports, devices, ramp, port_loads, steps=FAST):
+def startup_deck(condition, netlist, ports, devices, ramp, port_loads, steps=FAST, extracted=False):
     """Every node from 0 V with the supply ramped up: the .op first, then the transient to STOP,
     its currents and supply written to startup.raw."""
-    names = startup_devices()
+    names = startup_devices(extracted)
     lines = header(f"{CELL} start-up, a {ramp * 1e9:g} ns supply ramp,", condition, netlist)
     lines += [f"VDD vdd 0 DC {condition.vdd:g} PWL(0 0 {ramp:g} {condition.vdd:g})", instance(ports)]
 
@@ -292,13 +305,13 @@ def startup_deck(condition, netlist, ports, devices, ramp, port_loads, steps=FAS
     lines += [f".options reltol={steps.reltol:g} vntol={steps.vntol:g} abstol={steps.abstol:g}", "",
               ".control", "set noaskquit", "set numdgt = 7", "set filetype = binary",
               "save v(vdd) " + " ".join(f"v({port})" for port in port_loads) + " "
-              + " ".join(f"{probe(name, devices[name])}[ids]" for name in names), "op"]
+              + " ".join(saved(name, devices) for name in names), "op"]
 
     # Print the .op's currents, then start from 0 V on every node
     for name in names:
-        lines += [f"let op_i_{name} = {probe(name, devices[name])}[ids]", f"print op_i_{name}"]
+        lines += [f"let op_i_{name} = {current(name, devices)}", f"print op_i_{name}"]
     lines += [f"tran {steps.step:g} {STOP:g} 0 {steps.step:g} uic"]
-    lines += [f"let i_{name} = {probe(name, devices[name])}[ids]" for name in names]
+    lines += [f"let i_{name} = {current(name, devices)}" for name in names]
     lines += ["write startup.raw v(vdd) " + " ".join(f"v({port})" for port in port_loads) + " "
               + " ".join(f"i_{name}" for name in names), ".endc", ".end", ""]
     return "\n".join(lines)
@@ -336,10 +349,10 @@ def judge_op(output, predicted, label, devices):
     return rows
 
 
-def judge_startup(output, raw_path, predicted, where):
+def judge_startup(output, raw_path, predicted, where, extracted=False):
     """Rows of one start-up run: each current at the end within STARTUP_BAND of the .op's, and
     the start-up time, which must leave the currents HOLD settled before STOP."""
-    names = startup_devices()
+    names = startup_devices(extracted)
     op = read_figures(output, [f"op_i_{name}" for name in names], where)
     try:
         raw = spice.read_raw(raw_path)
@@ -353,7 +366,8 @@ def judge_startup(output, raw_path, predicted, where):
 
     # Judge the end against the .op once the loop has started
     ends = {name: float(values[-1]) for name, values in currents.items()}
-    expected = {name: 1e-6 * number(predicted, f"bias_{name}_ua", where) for name in names}
+    expected = {name: 1e-6 * number(predicted, "bias_ua" if name == "supply" else f"bias_{name}_ua", where)
+                for name in names}
     check_alive(ends, expected, where)
     rows = [compare.Row(where, f"i_{name}_end_ua", 1e6 * ends[name], predicted=1e6 * op[f"op_i_{name}"],
                         limit=STARTUP_BAND) for name in names]
@@ -364,17 +378,20 @@ def judge_startup(output, raw_path, predicted, where):
     print(f"biassim: {where}: settled {elapsed * 1e6:.3f} us after the supply reached 90 %, {last} last")
     rows.append(compare.Row(where, "t_start_us", 1e6 * elapsed, most=1e6 * (STOP - HOLD - start)))
     if where.endswith("fast"):
-        row = compare.Row(where, "t_start_predicted_us", 1e6 * elapsed,
-                          predicted=1e-3 * number(predicted, "startup_ns", where), limit=PREDICTION_LIMIT)
-        if abs(row.error) > PREDICTION_LIMIT:
-            row = dataclasses.replace(row, listed=STARTUP_MISS)
-        rows.append(row)
+        rows.append(startup_prediction(where, elapsed, 1e-9 * number(predicted, "startup_ns", where)))
     return rows
 
 
-def startup_rows(where):
-    rows = [(where, f"i_{name}_end_ua") for name in startup_devices()] + [(where, "t_start_us")]
-    return rows + ([(where, "t_start_predicted_us")] if where.endswith("fast") else [])
+def startup_prediction(where, elapsed, predicted):
+    """The start-up time against its prediction, within PREDICTION_LIMIT or a listed miss."""
+    row = compare.Row(where, "t_start_predicted_us", 1e6 * elapsed, predicted=1e6 * predicted,
+                      limit=PREDICTION_LIMIT)
+    return dataclasses.replace(row, listed=STARTUP_MISS) if abs(row.error) > PREDICTION_LIMIT else row
+
+
+def startup_rows(where, extracted=False):
+    """The rows a start-up run must judge; the time against its prediction may be listed."""
+    return [(where, f"i_{name}_end_ua") for name in startup_devices(extracted)] + [(where, "t_start_us")]
 
 
 # Runs
@@ -384,6 +401,13 @@ def op_conditions(given):
     and greatest supply."""
     return ([ota.Condition(corner, 27, given.vdd) for corner in ota.CORNERS]
             + startup_conditions(given))
+
+
+def crossing_conditions(given):
+    """The crossings the corners leave out, for the operating point: slow and cold, fast and hot
+    at the least supply, and the rppd extremes against the MOS corners."""
+    return ([ota.Condition("ss", -40, given.vdd_min), ota.Condition("ff", 85, given.vdd_min)]
+            + ota.rppd_crossings(given))
 
 
 def startup_conditions(given):
@@ -396,8 +420,12 @@ def folder_name(label):
 
 
 def check(labels=None, spec_path="specs/pga1db.toml", design="design/pga1db", netlist="netlist/bias_cgm.spice",
-          folder="build/biassim", benches=BENCHES, width=None, steps=FAST):
+          folder="build/biassim", benches=BENCHES, width=None, steps=FAST, extracted=False):
+    """The benches on the block's netlist. An extracted netlist runs the start-up only, judged by
+    the block's supply current, because its devices have lost their names."""
     given = spec.load(spec_path)
+    if extracted and set(benches) - {"startup"}:
+        raise BiassimError("an extracted netlist runs the start-up bench only")
     design = Path(design)
     needed = [netlist, design / "predicted.json"] + ([design / "params.json"] if "startup" in benches else [])
     for path in needed:
@@ -405,8 +433,9 @@ def check(labels=None, spec_path="specs/pga1db.toml", design="design/pga1db", ne
             raise BiassimError(f"{path}: missing")
     ports, devices = read_netlist(netlist)
     conditions = {"op": {condition.label: condition for condition in op_conditions(given)},
-                  "startup": {condition.label: condition for condition in startup_conditions(given)}}
-    every = {**conditions["op"], **conditions["startup"]}
+                  "startup": {condition.label: condition for condition in startup_conditions(given)},
+                  "crossings": {condition.label: condition for condition in crossing_conditions(given)}}
+    every = {**conditions["op"], **conditions["startup"], **conditions["crossings"]}
     unknown = [label for label in labels or () if label not in every]
     if unknown:
         raise BiassimError(f"no bench condition {', '.join(unknown)}; the conditions are {', '.join(every)}")
@@ -414,24 +443,25 @@ def check(labels=None, spec_path="specs/pga1db.toml", design="design/pga1db", ne
     if not any(runs.values()):
         raise BiassimError(f"no condition of {', '.join(benches)} among {', '.join(labels)}")
     predicted = read_predicted(design / "predicted.json", sorted({label for found in runs.values() for label in found}))
-    missing = [name for name in startup_devices() if name not in devices]
+    missing = [name for name in startup_devices(extracted) if name not in devices and name != "supply"]
     if runs.get("startup") and missing:
         raise BiassimError(f"{netlist}: no {', '.join('X' + name.upper() for name in missing)} to probe")
     port_loads = loads(design / "params.json") if runs.get("startup") else {}
 
     # Write one deck per condition, and per ramp for the start-up
     jobs, names, report = [], [], compare.Report([])
-    for label in runs.get("op", ()):
-        jobs.append((op_deck(every[label], netlist, ports, devices), Path(folder) / "op" / folder_name(label)))
-        names.append((label, "op", None))
-        report.expected |= {(label, f"i_{name}_ua") for name in judged_devices()}
-        report.expected |= {(label, f"{name}_mv") for name in LEVELS}
+    for bench in ("op", "crossings"):
+        for label in runs.get(bench, ()):
+            jobs.append((op_deck(every[label], netlist, ports, devices), Path(folder) / bench / folder_name(label)))
+            names.append((label, "op", None))
+            report.expected |= {(label, f"i_{name}_ua") for name in judged_devices()}
+            report.expected |= {(label, f"{name}_mv") for name in LEVELS}
     for label in runs.get("startup", ()):
         for ramp, seconds in RAMPS.items():
-            deck = startup_deck(every[label], netlist, ports, devices, seconds, port_loads, steps)
+            deck = startup_deck(every[label], netlist, ports, devices, seconds, port_loads, steps, extracted)
             jobs.append((deck, Path(folder) / "startup" / f"{folder_name(label)}_{ramp}"))
             names.append((label, "startup", ramp))
-            report.expected |= set(startup_rows(f"{label} {ramp}"))
+            report.expected |= set(startup_rows(f"{label} {ramp}", extracted))
     for port, (capacitance, rail) in port_loads.items():
         print(f"biassim: {port} loaded by {capacitance * 1e12:.3f} pF to {'VDD' if rail == 'vdd' else 'VSS'}")
     print(f"biassim: {len(jobs)} runs", flush=True)
@@ -450,7 +480,7 @@ def check(labels=None, spec_path="specs/pga1db.toml", design="design/pga1db", ne
                 report.rows += judge_op(result.output, predicted[label], label, devices)
             else:
                 report.rows += judge_startup(result.output, Path(run_folder) / "startup.raw",
-                                             predicted[label], where)
+                                             predicted[label], where, extracted)
         except BiassimError as error:
             report.problems.append(str(error))
     return report
@@ -464,19 +494,22 @@ def main(argv=None):
     parser.add_argument("--design", default="design/pga1db", help="the sizing's folder: params.json and predicted.json")
     parser.add_argument("--netlist", default="netlist/bias_cgm.spice")
     parser.add_argument("--folder", default="build/biassim")
-    parser.add_argument("--bench", choices=BENCHES, action="append",
-                        help="op or startup, again for both (default both)")
+    parser.add_argument("--bench", choices=EVERY_BENCH, action="append",
+                        help="op, startup or crossings (the operating point at the crossings the corners "
+                             "leave out), again for more (default op and startup)")
     parser.add_argument("--conditions", nargs="+", metavar="LABEL",
                         help="condition labels as predicted.json names them (default: every condition of the bench)")
     parser.add_argument("--width", type=int, help="ngspice runs at once (default: one a core)")
+    parser.add_argument("--extracted", action="store_true",
+                        help="the netlist is an extraction: run the start-up only, judged by the supply current")
     parser.add_argument("--tight", action="store_true",
                         help="run the start-up with the tight steps and tolerances the fast ones are held against")
     args = parser.parse_args(argv)
-    benches = tuple(args.bench or BENCHES)
+    benches = tuple(args.bench or (("startup",) if args.extracted else BENCHES))
     print(f"biassim: {' and '.join(benches)} benches of {args.netlist}")
     try:
         report = check(args.conditions, args.spec, args.design, args.netlist, args.folder, benches,
-                       width=args.width, steps=TIGHT if args.tight else FAST)
+                       width=args.width, steps=TIGHT if args.tight else FAST, extracted=args.extracted)
     except (BiassimError, spec.SpecError, kit.KitError) as error:
         print(f"biassim: {error}", file=sys.stderr)
         print(f"biassim {CELL}: FAIL")

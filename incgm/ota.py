@@ -332,8 +332,10 @@ class Lookup:
     def _per_width(self, device, density, condition, vds, vsb):
         vds = min(max(vds, 0.0), 1.2)
         vsb = min(max(vsb, 0.0), 1.0)
-        key = (device.kind, device.l_um, float(f"{density:.4g}"), condition.corner, condition.temp,
-               round(vds, 4), round(vsb, 4))
+        # Work at the rounded point the cache keys on, so that a figure does not hang on which
+        # caller came first
+        density, vds, vsb = float(f"{density:.4g}"), round(vds, 4), round(vsb, 4)
+        key = (device.kind, device.l_um, density, condition.corner, condition.temp, vds, vsb)
         if key in self.cache:
             return self.cache[key]
         table = self.table(device.kind, condition)
@@ -1100,8 +1102,10 @@ def size_with(spec, kit, lookup, core):
 
 
 def with_predictions(design, lookup, spec, kit):
-    """The CMFB capacitors, the bias block, the worst settling condition and every prediction."""
-    with_bias(design, lookup, spec, kit)
+    """The CMFB capacitors, the bias block if the design has none yet, the worst settling
+    condition and every prediction."""
+    if design.bias is None:
+        with_bias(design, lookup, spec, kit)
     design.predictions = {condition.label: predict(design, lookup, spec, condition)
                           for condition in predicted_conditions(spec)}
     design.worst, _ = compare.worst(conditions(spec),

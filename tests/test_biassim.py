@@ -16,7 +16,7 @@ def predicted(**changed):
     figures = {f"bias_{name}_ua": 5.0 for name in biassim.judged_devices()}
     figures.update({f"level_{name}_mv": 150.0 for name in biassim.LEVELS})
     figures.update({f"bias_{name}_mv": 300.0 for name in biassim.voltages()})
-    figures.update(gm_ref_us=160.0, bias_ua=120.0)
+    figures.update(gm_ref_us=160.0, bias_ua=120.0, startup_ns=1900.0)
     figures.update(changed)
     return figures
 
@@ -120,7 +120,7 @@ def test_netlist_ports_and_devices(tmp_path):
 
 # Judged by the branch currents
 
-@pytest.mark.parametrize("device", ["p1", "lnr", "dg", "m6", "p6"])
+@pytest.mark.parametrize("device", ["p1", "lnr", "lng", "m6", "p6"])
 @pytest.mark.parametrize("scale, holds", [(1.099, True), (0.901, True), (1.101, False), (0.899, False)])
 def test_current_window_edges(device, scale, holds):
     rows = biassim.judge_op(op_output(predicted(), **{device: scale}), predicted(), TYPICAL, DEVICES)
@@ -128,6 +128,13 @@ def test_current_window_edges(device, scale, holds):
     assert row.limit == biassim.BIAS_WINDOW and row.holds() == holds
     others = [other for other in rows if other is not row and other.judged]
     assert all(other.holds() for other in others)
+
+
+def test_level_diodes_are_printed_not_judged():
+    # dg carries its leg less what rg takes, a difference that magnifies every error
+    rows = biassim.judge_op(op_output(predicted(), dg=1.5), predicted(), TYPICAL, DEVICES)
+    row = next(row for row in rows if row.figure == "i_dg_ua")
+    assert not row.judged and all(other.holds() for other in rows if other.judged)
 
 
 @pytest.mark.parametrize("shift, holds", [(0.99, True), (-0.99, True), (1.01, False), (-1.01, False)])
@@ -191,8 +198,9 @@ def startup_run(tmp_path, scale, ends=None):
 def test_live_startup_passes(tmp_path):
     raw, output, figures = startup_run(tmp_path, 1.0)
     rows = biassim.judge_startup(output, raw, figures, f"{TYPICAL} fast")
-    assert {(row.where, row.figure) for row in rows} == set(biassim.startup_rows(f"{TYPICAL} fast"))
-    assert all(row.holds() for row in rows)
+    judged = set(biassim.startup_rows(f"{TYPICAL} fast"))
+    assert {(row.where, row.figure) for row in rows} == judged | {(f"{TYPICAL} fast", "t_start_predicted_us")}
+    assert all(row.holds() for row in rows if (row.where, row.figure) in judged)
 
 
 def test_dead_run_fails(tmp_path):
@@ -226,3 +234,20 @@ def test_op_at_tt_against_the_predictions(tmp_path, root, spec, kit, tables):
     for line in report.lines():
         print(line)
     assert report.passed, report.problems + [f"{row.where} {row.figure}" for row in report.misses]
+
+
+
+@pytest.mark.parametrize("elapsed_us, listed", [(1.9 * 1.249, False), (1.9 * 0.751, False),
+                                                (1.9 * 1.251, True), (1.9 * 0.749, True)])
+def test_startup_prediction_past_its_bound_is_listed(elapsed_us, listed):
+    # Past 25 % either way the row is a listed miss, which never passes as judged
+    row = biassim.startup_prediction("tt fast", elapsed_us * 1e-6, 1.9e-6)
+    assert bool(row.listed) == listed
+    assert row.judged != listed and (listed or row.holds())
+
+
+def test_crossing_conditions(spec):
+    # Slow and cold, fast and hot at the least supply, and the four rppd extremes of each kind
+    labels = [condition.label for condition in biassim.crossing_conditions(spec)]
+    assert labels[:2] == ["ss -40 C 1.08 V", "ff 85 C 1.08 V"]
+    assert sum("bcs rppd" in label for label in labels) == 4 and sum("wcs rppd" in label for label in labels) == 4

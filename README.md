@@ -21,8 +21,8 @@ file:
 
     make
 
-and then the tests, which are pytest, the checks of the other stages in `tests/cases/` and the
-whole sign-off:
+and then the tests, which are pytest, the bias block's benches, the checks of the other stages in
+`tests/cases/` and the whole sign-off:
 
     make test
 
@@ -31,10 +31,12 @@ whole sign-off:
 `make` first installs the pinned Python packages of `pyproject.toml` into a venv in
 `build/venv`, and installs them again whenever `pyproject.toml` changes. It then runs
 `incgm tables` (gm/ID tables of the kit's devices at every process corner and temperature, in
-`build/gmid/`), `incgm size` (the capacitor array and the OTA, written to `design/pga1db/`),
+`build/gmid/`), `incgm size` (the capacitor array, the OTA and its bias block, written to
+`design/pga1db/`),
 `incgm select` (the selection sources `select.spice` from the selection words `words.txt`),
 `incgm schematic` (the schematics and testbenches whose shape follows the bit count, written
-from `templates/` to `design/pga1db/xschem/` and `design/pga1db/benches/`), `make netlist`
+from `templates/` to `design/pga1db/xschem/` and `design/pga1db/benches/`, and the bias block's
+schematic, whose resistors take as many rppd bodies as the sizing gives them), `make netlist`
 (xschem netlists in `netlist/`), `incgm layout` (writes `build/gds/`) and `incgm check-layout`
 (the dummy-ring check of the array, and the guard-ring and common-centroid check of the OTA's
 input pair). CI runs `.ci/run`, which does all of the above from a clean clone.
@@ -49,17 +51,59 @@ A few more targets check the design against ngspice outside the chain: `make che
 compares the array's netlist with the sizing at every code, and `make check-ota` runs the OTA's
 AC bench, and its step bench at code 0, the middle code and the top code, at the five process
 corners, at the four other corners at -40 and 85 C and 1.08 V, and at the rppd extremes against
-those corners. Each bench first judges its bias by every branch
-current against its sized value and reads no figure when one is off. `make check-ota` then
+those corners, with the OTA on the bias block's netlist. Each bench first judges the bias by
+every branch current against the bias block's prediction at that condition and reads no figure
+when one is off. `make check-ota` then
 judges the DC gain (70 dB at mid-swing, 60 dB at the swing edges), the loop's phase margin
 (60 deg), every VDS - VDsat margin the sizing claims, and gm, GBW and settling time against the
 sizing's predictions (25 %). It exits 1 on any miss. The unity-gain crossing is printed as a
 listed miss, which `signoff/pending` holds.
 
+## Bias
+
+The bias block `bias_cgm` is a PMOS constant-gm loop (a diode and a device four times as wide
+whose source sits on an rppd resistor, held by an NMOS mirror) with a one-shot start-up, and the
+legs, masters and level generators that give the OTA its ten bias lines. `incgm/bias.py` sizes it
+from the gm/ID tables and predicts every branch current, level and node at every condition.
+
+- The loop's current is solved from the tables, VGS1(I) = VGS2(I, VSB = I R) + I R, with each
+  device at the drain voltage it has, so the prediction follows the supply as well.
+- Each gate line has a master of whole fingers of its OTA device, at least four times smaller.
+  The masters of the sinks, the CMFB sources and the booster folds sit under a cascode whose
+  gate a level generator sets, so each master's drain sits where its OTA device's does. The NMOS
+  masters close their loop through a source follower, because an lv NMOS master's gate lies
+  only 0.2 V above its drain at 85 C, and an rppd of 40 kOhm keeps the OTA's gate line off the
+  loop.
+- Each level is a leg's current through an rppd with a diode on top whose VGS, less its
+  cascode's, holds the master's drain at the level. The booster references mix a share of a
+  diode's VGS into the level, because the current times the resistor alone rises by 49 % from
+  -40 to 85 C while the cascodes' window allows 37 %. The sizing picks that share and the level.
+- The core, the start-up and every leg have fingers of 2.5 um: the kit's lv devices carry a
+  current per um that depends on the finger's width (a 16.9 um NMOS carries 14.4 uA as one
+  finger and 9.3 uA as four at the same VGS), so mirrored devices share it.
+- The block is predicted to draw 124 uA at tt, 27 C, 1.2 V (ngspice: 119.6 uA, `make check-bias`).
+  With it the OTA is predicted to draw 1.092 mA at ss, 85 C, 1.2 V with low rppd, where row 5
+  is budgeted, and 1.207 mA at the worst, ff, 85 C with low rppd, 0.293 mA below the 1.5 mA
+  limit before the switches and clocks (`incgm size`, `design/pga1db/predicted.json`).
+- The sizing runs twice: first with every OTA current scaled by the core's current, then with
+  each line's current as the sized block gives it. Where the block's own levels leave an OTA
+  margin below the 20 mV floor, `incgm size` prints it and `predicted.json` records it.
+
+| target | what it does |
+|---|---|
+| `make check-bias` | the operating point at the five corners and at -40 and 85 C with 1.08 and 1.32 V (every core, leg and master current within 10 % of its prediction, the booster references within 6 mV, gm of the core's diode within 25 %), and the start-up from 0 V with 10 ns and 10 us supply ramps at every corner at -40 and 85 C with 1.08 and 1.32 V, the ports loaded by the OTA's gates (the currents 1 % from the operating point at the end, the start-up time against its prediction) |
+| `make check-bias-crossings` | the operating point at the crossings the corners leave out (ss, -40 C and ff, 85 C at 1.08 V, and the rppd extremes against the MOS corners), judged like `check-bias`; it writes `doc/bias_crossings.txt` and stays out of CI |
+| `make check-bias-extracted` | the start-up on the block that `signoff extract` writes, judged by the block's supply current; a run takes about a CPU-minute there, so it writes `doc/bias_extracted.txt` and stays out of CI |
+
+`make check-bias` is part of `make test`, and the planted fault `bias_no_startup`, which leaves
+the start-up device out of the schematic, must make its start-up bench find the loop dead.
+`benches/ibias.spice` is the sign-off's bench of the stretch row `bias_vs_supply`: the block's
+current at 1.08 and 1.32 V against 1.2 V.
+
 ## Layout
 
-`incgm layout` draws both cells with klayout.db from the project's own primitives, and places no
-kit cell. The capacitor array comes from `params.json`. The OTA takes its devices and
+`incgm layout` draws the three cells with klayout.db from the project's own primitives, and
+places no kit cell. The capacitor array comes from `params.json`. The OTA takes its devices and
 connections from `netlist/ota_fc.spice` and checks their sizes against `params.json`, so layout
 and schematic cannot drift apart. Its devices are rows of shared-diffusion fingers
 (`incgm/layout/mos.py`), grouped by bulk into guard rings (`incgm/layout/ring.py`). The NMOS
@@ -69,7 +113,13 @@ ABBA pattern with a shorted dummy finger at each end. Every net's Metal2 straps 
 line of its own on the right, where the ports are labelled, and the CMFB capacitors are MIMs
 beside them. `incgm layout` prints the OTA's width, height and area.
 
-`signoff run` checks both cells in DRC, LVS and extraction. Two more targets use the OTA's
+The bias block takes its devices from `netlist/bias_cgm.spice` in the same way. The core pair sits
+in one n-well ring, common-centroid, and the core mirror in one p+ ring, interleaved with a
+shorted dummy at each row end; the legs sit beside their references with the same finger, and
+each resistor is a meander of its rppd bodies (`incgm/layout/rppd.py`: body, salicide block and
+contacts from the kit's Rppd rules) in a p+ ring.
+
+`signoff run` checks the three cells in DRC, LVS and extraction. Two more targets use the OTA's
 extraction, which `signoff extract` writes to `build/extracted/ota_fc.spice`:
 
 | target | what it does |
@@ -112,7 +162,7 @@ key or table, or a missing required key is an error.
 | `[stage] swing_vpp` | V | 0.05 to 2.4 | the differential output swing: half of it is the step the OTA slews and the step bench's target, and each output's swing edge (a quarter of it) sets the margins and the gain at the edges |
 | `[stage] load_pf` | pF | 0.01 to 20 | the load on each output in the sizing and the OTA benches |
 | `[stage] noise_uv` | uV | 1 to 1e5, optional | output noise target at code 0: C0 grows toward it while the current and area limits allow |
-| `[stage] idd_max_ma` | mA | 0.01 to 100 | supply-current limit: the OTA takes at most 0.7 of it where the bias gives the most current, which also caps ID1 in the search |
+| `[stage] idd_max_ma` | mA | 0.01 to 100 | supply-current limit: the OTA and its bias block take at most 0.9 of it where the bias gives the most current (the OTA 0.78 while it is sized, which also caps ID1 in the search) |
 | `[stage] area_max_um2` | um2 | 100 to 1e7 | area limit: the two arrays take at most 0.6 of it, which ends the C0 search |
 | `[clock] nonoverlap_ns` | ns | 0 to 100, less than half a phase | the gap between p1 and p2 |
 | `[clock] early_ns` | ns | 0 to 100, well inside a phase | how much earlier p1e falls than p1 |
@@ -133,7 +183,7 @@ key or table, or a missing required key is an error.
 | `templates/` | the jinja2 templates `incgm schematic` writes them from |
 | `xschem/` | the drawn schematics and symbols (OTA and boosters) |
 | `netlist/` | numeric netlists, generated by `make netlist` and committed |
-| `benches/` | the drawn ngspice decks (the OTA's bias stand-in and the budget probe) |
+| `benches/` | the drawn ngspice decks (the sign-off's bias bench and the budget probe) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest, its input cases (other stages' spec files among them) and the planted faults |
 | `doc/` | budget and design review |
