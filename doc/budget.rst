@@ -336,7 +336,7 @@ The extracted bias block
 ``signoff extract signoff/pga1db.toml bias_cgm`` writes the bias block's extraction with wire
 resistance and capacitance: 591 transistor fingers (8 of them dummies) and 37 rppd bodies, 2429
 resistors and 2549 capacitors on 1077 nodes, against 80 devices in the schematic netlist. On it,
-``make check-bias-extracted`` runs the start-up bench at its 40 runs in 2258 CPU-s, 46 to 64
+``make check-bias-extracted`` runs the start-up bench at its 40 runs in 2258 CPU-s, 46 to 72
 CPU-s a run against the schematic's 1.3 to 2.5, so it stays out of CI and writes
 ``doc/bias_extracted.txt``. Every run starts and ends within 1 % of its operating point, in 0.77
 to 1.15 us after the supply reaches 90 % (the schematic: 0.69 to 1.06 us).
