@@ -364,15 +364,18 @@ cost the following, each from ``/usr/bin/time -v`` on this machine.
        the condition of the longest predicted settling: 45 ngspice runs in all, 295.9 CPU-s,
        the step runs 6.7 to 12.6 CPU-s each
 
-On 2 cores the two take about 4 minutes.
+On 2 cores the two took about 4 minutes. These figures were measured before the bias block,
+which runs each sizing twice and adds the block's layout to each stage; they were not measured
+again, and the whole CI run below holds them.
 
 Whole CI run
 ------------
 
 ``.ci/run`` on a clean clone with an empty HOME, timed by ``/usr/bin/time -v bash .ci/run``,
-took 368 s of wall time on the 8 cores of this machine. It spent 1700.6 CPU-s of user time and
-51.2 CPU-s of system time in all its processes. Run one after another on one core, that work
-would take 29 minutes, so on 2 cores CI ends in about 15 minutes, inside the hour until the
-stage benches arrive. The run took 300 s before the OTA was drawn. Since then it also draws and
-extracts the OTA, runs its two guard-ring faults in the sign-off, and draws the other stages'
-OTAs in ``make cases``. The extracted OTA's benches stay out of CI.
+took 572 s of wall time on the 8 cores of this machine. It spent 1942.2 CPU-s of user time and
+67.2 CPU-s of system time in all its processes. Run one after another on one core, that work
+would take 34 minutes, so on 2 cores CI ends in about 17 minutes, inside the hour until the
+stage benches arrive. The run took 368 s before the bias block was built. Since then it also
+sizes twice, draws and extracts the bias block, runs ``make check-bias``, its two faults and the
+sign-off's ``ibias`` bench, and draws the other stages' bias blocks in ``make cases``. The
+extracted OTA's and the extracted bias block's benches stay out of CI.

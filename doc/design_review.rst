@@ -294,21 +294,24 @@ Findings of the review of the change
        ``incgm:check:ota_parasitics``; ``incgm:check:ota_extracted``; ``tests/test_ota_layout.py``.
    * - 20
      - Sized against ideal levels that hold over every condition, the OTA met its 24 mV floor
-       (20 mV and the 4 mV model allowance) at 85 C with 1 to 4 mV to spare. A bias block makes
-       each level from a mirrored current through an rppd, and that product rises by 49 % from
-       -40 to 85 C where the cascodes' window allows 37 % (m6 needs 130 mV at -40 C and 178 mV
-       at 85 C at 1.08 V). With such levels the sizing found m6 at 18.2 mV at ss, -40 C, 1.08 V.
+       (20 mV and the 4 mV model allowance) at 85 C with 1 to 4 mV to spare (its committed
+       predictions). A bias block makes each level from a mirrored current through an rppd, and
+       that product rises by 49 % from -40 to 85 C where the cascodes' window allows 37 % (m6
+       needs 130 mV at -40 C and 178 mV at 85 C at 1.08 V, from the tables). With such levels
+       ``incgm size`` found m6 at 18.2 mV at ss, -40 C, 1.08 V.
        A master diode-connected through its cascode ran out of room at ff, 85 C, where an lv
        NMOS master's gate lies 0.2 V above its drain, and mirrors whose fingers differed carried
-       55 % apart at one VGS (14.4 against 9.3 uA for 16.9 um of lv NMOS as one finger and as four).
+       55 % apart at one VGS (14.4 against 9.3 uA in ngspice for 16.9 um of lv NMOS as one
+       finger and as four).
      - Each booster reference mixes a share of a diode's VGS into its level, chosen per level by
-       the sizing (0.15 for vrefn and vrefp in the committed design); the core runs at gm/ID 26, deep
-       enough that I R follows the rppd corner within 1 %; the NMOS masters close their loop
+       the sizing (0.15 for vrefn and vrefp in the committed design); the core runs at gm/ID
+       26, deep enough that I R follows the rppd corner within 1 %; the NMOS masters close their loop
        through a source follower behind a 40 kOhm rppd; every mirror shares a 2.5 um finger;
        the sizing runs a second time with each line's current as the sized block gives it, and
        then moves the levels on the block's own levels until each stack keeps equal slack.
-       Recorded attempts at the floor, each at 85 C, 1.08 V: pure I R levels left 18.2 to
-       19.9 mV (at -40 C); a density ratio between diode and cascode changes nothing, because
+       Recorded attempts at the floor, all at 1.08 V and each an ``incgm size`` run of the
+       variant: pure I R levels left m6 and m3 at 18.2 to 19.9 mV at ss, -40 C; a density ratio
+       between diode and cascode changes nothing, because
        their thresholds cancel; the VGS share with the core at gm/ID 15 and 20 left 23.1 to
        23.8 mV at ff and fs with the rppd extremes; wider sinks and cascodes (m6 at gm/ID 26,
        m5 at 24) moved the miss to the boosters' cascode bn5 (17 to 20 mV) and took the OTA to
@@ -316,7 +319,7 @@ Findings of the review of the change
        block's own levels the committed design predicts m5, m6 and the booster cascode bn5 at
        22.7 to 23.8 mV at ff and fs, 85 C, 1.08 V with the rppd extremes, against the 24 mV
        floor, and booster_p's fold source bp6 at 27.96 mV against its 28 mV at ss, -40 C,
-       1.08 V, low rppd (``make size``); in ngspice every margin meets its claim at the 21 bench conditions
-       (``make check-ota``).
+       1.08 V, low rppd (``make size``); in ngspice every margin meets its claim at the 21
+       bench conditions (``make check-ota``).
      - ``tests/test_bias.py``; ``make check-bias``; ``make check-ota``;
        ``incgm:check:ota_bias_floor``; ``incgm:check:ota_offset_headroom``.

@@ -77,17 +77,19 @@ from the gm/ID tables and predicts every branch current, level and node at every
 - Each level is a leg's current through an rppd with a diode on top whose VGS, less its
   cascode's, holds the master's drain at the level. The booster references mix a share of a
   diode's VGS into the level, because the current times the resistor alone rises by 49 % from
-  -40 to 85 C while the cascodes' window allows 37 %. The sizing picks that share and the level.
-- The core, the start-up and every leg have fingers of 2.5 um: the kit's lv devices carry a
-  current per um that depends on the finger's width (a 16.9 um NMOS carries 14.4 uA as one
-  finger and 9.3 uA as four at the same VGS), so mirrored devices share it.
+  -40 to 85 C while the cascodes' window allows 37 % (the design review, finding 20). The sizing
+  picks that share and the level.
+- The core, the start-up's mirror s2 and every leg have fingers of 2.5 um: the kit's lv devices carry a
+  current per um that depends on the finger's width (in ngspice a 16.9 um NMOS carries 14.4 uA
+  as one finger and 9.3 uA as four at the same VGS), so mirrored devices share it.
 - The block is predicted to draw 124 uA at tt, 27 C, 1.2 V (ngspice: 119.6 uA, `make check-bias`).
   With it the OTA is predicted to draw 1.092 mA at ss, 85 C, 1.2 V with low rppd, where row 5
   is budgeted, and 1.207 mA at the worst, ff, 85 C with low rppd, 0.293 mA below the 1.5 mA
   limit before the switches and clocks (`incgm size`, `design/pga1db/predicted.json`).
 - The sizing runs twice: first with every OTA current scaled by the core's current, then with
   each line's current as the sized block gives it. Where the block's own levels leave an OTA
-  margin below the 20 mV floor, `incgm size` prints it and `predicted.json` records it.
+  margin below its floor (20 mV and the 4 mV model allowance), `incgm size` prints it and
+  `predicted.json` records it.
 
 | target | what it does |
 |---|---|
