@@ -18,7 +18,7 @@ REFUSED  := $(basename $(notdir $(wildcard tests/cases/refused/*.toml)))
 
 # Sources behind each step
 COMMAND_SOURCES := $(addprefix incgm/,__init__.py __main__.py cli.py)
-SIZING_SOURCES  := $(COMMAND_SOURCES) $(addprefix incgm/,spec.py kit.py caps.py gmid.py spice.py bias.py compare.py ota.py emit.py \
+SIZING_SOURCES  := $(COMMAND_SOURCES) $(addprefix incgm/,spec.py kit.py caps.py gmid.py spice.py bias.py compare.py ota.py emit.py switches.py \
                    layout/__init__.py layout/floorplan.py layout/rppd.py layout/mos.py)
 DRAWING_SOURCES := $(COMMAND_SOURCES) incgm/kit.py incgm/netlist.py $(wildcard incgm/layout/*.py)
 TABLE_SOURCES   := $(COMMAND_SOURCES) incgm/kit.py incgm/gmid.py incgm/spice.py

@@ -107,7 +107,7 @@ Findings of the first review
      - medium
      - The output noise was taken as 2kT/C0, low by the factor 1/beta.
      - ``ota.py`` predicts the noise as 2kT/(beta Cf) plus the OTA's thermal noise, and grows
-       C0 toward the spec file's target only while the current stays within 0.7 of row 5's
+       C0 toward the spec file's target only while the current stays within its share of row 5's
        limit and the two arrays within 0.6 of row 6's. The arrays reach that area first, so
        the predicted noise stays above the 400 uV target.
      - ``design/pga1db/predicted.json``; ``incgm:stretch:noise``.

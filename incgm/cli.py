@@ -5,17 +5,19 @@ import sys
 from pathlib import Path
 from types import SimpleNamespace
 
-from . import caps, emit, gmid, kit, netlist, ota, spec
+from . import caps, emit, gmid, kit, netlist, ota, spec, switches
 
 
 def command_size(args):
 
     given = spec.load(args.spec)
     chip = kit.Kit()
-    design = ota.size(given, chip, gmid.Tables(args.tables))
+    tables = gmid.Tables(args.tables)
+    design = ota.size(given, chip, tables)
+    gates = switches.plan(given, tables, design.array)
     command = f"incgm size {args.spec}"
     folder = Path(args.out or f"design/{given.name}")
-    emit.write_all(folder, emit.size_outputs(design.array, given, command, design))
+    emit.write_all(folder, emit.size_outputs(design.array, given, command, design, gates))
     drawn, where = ota.most_current(design, given)
     total, hottest = ota.most_total(design, given)
     print(f"incgm size: C0 = {design.array.c0_ff:.2f} fF, W = {design.array.width_um} um, "
@@ -198,7 +200,7 @@ def main(argv=None):
     try:
         return args.run(args)
     except (spec.SpecError, kit.KitError, caps.CapsError, emit.EmitError, ota.OtaError,
-            netlist.NetlistError, gmid.GmidError) as error:
+            switches.SwitchError, netlist.NetlistError, gmid.GmidError) as error:
         print(f"incgm {args.command}: {error}", file=sys.stderr)
         return 2
 

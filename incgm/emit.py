@@ -112,7 +112,7 @@ def ota_table(design):
     }
 
 
-def params_json(array, spec, command, ota=None):
+def params_json(array, spec, command, ota=None, gates=None):
     data = {
         "generated_by": command,
         "spec": {key: getattr(spec, key) for key in (
@@ -122,6 +122,10 @@ def params_json(array, spec, command, ota=None):
         "caps": caps_table(array),
         "ota": ota_table(ota) if ota is not None else None,
     }
+    if gates is not None:
+        data["switches"] = [{"role": g.role, "segment": g.segment, "w_n_um": g.w_n_um, "ng_n": g.ng_n,
+                             "w_p_um": g.w_p_um, "ng_p": g.ng_p, "target_ohm": g.target_ohm,
+                             "worst_ohm": g.worst_ohm} for g in gates]
     return json.dumps(data, indent=1) + "\n"
 
 
@@ -212,10 +216,10 @@ def predicted_json(design, command):
     return json.dumps(data, indent=1) + "\n"
 
 
-def size_outputs(array, spec, command, ota=None):
+def size_outputs(array, spec, command, ota=None, gates=None):
     files = {
         "params.spice": params_spice(array, spec, command, ota),
-        "params.json": params_json(array, spec, command, ota),
+        "params.json": params_json(array, spec, command, ota, gates),
         "segments.csv": segments_csv(array, command),
         "words.txt": words_txt(array, command),
     }

@@ -141,14 +141,6 @@ SVN{{ k }} bn{{ k }} vcm cv{{ k }} 0 switch
 Xota inp inn outp outn cmfb vcm p1 p2 vbp vbn vbcm vrefn vrefp vcnb vcpb vbnf vbpt vbpf vdd_ota 0 ota_fc
 VOTA VDD vdd_ota 0
 
-* Clamp each bias master's gate toward its other rail too: with the extracted OTA the operating
-* point at ss, 85 C found a false point with the sink masters' gates kilovolts above VDD
-DCLAMPN vbn VDD clamp
-DCLAMPNF vbnf VDD clamp
-DCLAMPPT vbpt VDD clamp
-DCLAMPP 0 vbp clamp
-DCLAMPC 0 vbcm clamp
-DCLAMPPF 0 vbpf clamp
 {% else %}
 Xota inp inn outp outn cmfb vcm p1 p2 vbp vbn vbcm vrefn vrefp vcnb vcpb vbnf vbpt vbpf VDD 0 ota_fc
 {% endif %}

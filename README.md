@@ -102,6 +102,18 @@ the start-up device out of the schematic, must make its start-up bench find the 
 `benches/ibias.spice` is the sign-off's bench of the stretch row `bias_vs_supply`: the block's
 current at 1.08 and 1.32 V against 1.2 V.
 
+## Switches
+
+`incgm size` also sizes the stage's transmission gates (`incgm/switches.py`) and records them in
+`params.json`. Each is sized at ss, -40 C and the least supply, where a gate pair conducts least,
+over the voltages it passes: the vcm switches of the bottom plates take the share of the
+amplify phase's time constant that the OTA's sizing holds for them (0.2), the input switches
+and the summing node's reset switch to vcmi share the sampling time constant, and the output's
+reset switch clears the load and Cf. The resistance comes from the tables' conductance at
+VDS = 0 (a 10/10 um pair at 0.54 V: 7.34 kOhm predicted, 7.96 kOhm in ngspice). The summing
+node's reset is an NMOS alone, because at vcmi a PMOS hardly conducts. The switches enter no
+schematic yet, and their capacitance is not yet in the OTA's feedback factor and load.
+
 ## Layout
 
 `incgm layout` draws the three cells with klayout.db from the project's own primitives, and
