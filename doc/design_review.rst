@@ -277,8 +277,9 @@ Findings of the review of the change
        The straps of the fast nets keep an empty place on each side. The supply, tail and
        folding-node straps and lines are widened. The boosters, cascodes and switches sit next
        to the input pair's and boosters' wells, with the large arrays at the far ends. Each
-       strap starts at the first row that has it. The extracted benches clamp each bias
-       master's gate toward both rails. The extracted OTA then settles in 17.4 ns at tt, 27 C,
+       strap starts at the first row that has it. The extracted benches clamped each bias
+       master's gate toward both rails until the bias block replaced the stand-in; they now run
+       on the block without clamps. The extracted OTA then settles in 17.4 ns at tt, 27 C,
        draws 0.985 to 0.989 of its predicted current, and keeps 70 and 60 dB and 60 deg.
        Its wiring is still 2 to 5 times what the sizing assumes on the summing nodes and
        outputs. The boosters are now sized with 50 fF of wiring on each cascode gate (the

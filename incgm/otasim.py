@@ -293,6 +293,23 @@ def expected_branches(figures, label):
             "expect_boostp": current["bp6"] - current["bp0"] / 2}
 
 
+# The bias lines and levels the extracted benches start from: name, predicted key, from VDD
+BIAS_NODES = (("vbp", "bias_v_vbp_mv", True), ("vbn", "bias_v_vbn_mv", False),
+              ("vbcm", "bias_v_vbcm_mv", True), ("vbnf", "bias_v_vbnf_mv", False),
+              ("vbpt", "bias_v_vbpt_mv", False), ("vbpf", "bias_v_vbpf_mv", True),
+              ("vrefn", "level_vrefn_mv", False), ("vrefp", "level_vrefp_drop_mv", True),
+              ("vcnb", "bias_v_vcnb_mv", False), ("vcpb", "bias_v_vcpb_mv", True))
+
+
+def bias_nodes(figures, vdd, label):
+    """Each bias line's voltage from VSS as the bias block's prediction gives it."""
+    nodes = {}
+    for name, key, from_vdd in BIAS_NODES:
+        value = number(figures, key, label) * 1e-3
+        nodes[f"node_{name}"] = vdd - value if from_vdd else value
+    return nodes
+
+
 def check(labels=None, spec_path="specs/pga1db.toml", design="design/pga1db", select=None,
           netlists="netlist", bias=None, folder="build/otasim", width=None,
           sample=False, extracted=None, codes=None):
@@ -334,7 +351,8 @@ def check(labels=None, spec_path="specs/pga1db.toml", design="design/pga1db", se
         common = {**expected_branches(figures, label), "bias_window": BIAS_WINDOW,
                   "booster_window": BOOSTER_WINDOW}
         if extracted:
-            common.update(supply_expected=number(figures, "supply_ua", label) * 1e-6, supply_window=SUPPLY_WINDOW)
+            common.update(supply_expected=number(figures, "supply_ua", label) * 1e-6, supply_window=SUPPLY_WINDOW,
+                          **bias_nodes(figures, condition.vdd, label))
         runs = [("ac", None, {"swing_vpp": given.swing_vpp, "beta_loop": figures["beta"], **common})]
         runs += [("step", code, {"t_hold": hold_time(given, figures), "v_target": given.swing_vpp / 2,
                                  "settle_band": given.settling_pct / 100, "code_under_test": code,

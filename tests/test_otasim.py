@@ -343,3 +343,14 @@ def test_extracted_conditions_are_the_corners_and_crossings(spec):
 def test_unknown_code_fails(tmp_path):
     with pytest.raises(otasim.OtasimError, match="the settling codes are 0, 7, 15"):
         otasim.check(["tt 27 C 1.2 V"], codes=[3], folder=tmp_path / "run")
+
+
+def test_bias_nodes_from_their_rails():
+    # PMOS lines and vrefp are predicted as drops from VDD, the rest from VSS
+    figures = {key: 300.0 for _, key, _ in otasim.BIAS_NODES}
+    nodes = otasim.bias_nodes(figures, 1.08, "tt")
+    assert nodes["node_vbp"] == pytest.approx(0.78) and nodes["node_vbn"] == pytest.approx(0.3)
+    assert nodes["node_vrefp"] == pytest.approx(0.78) and nodes["node_vrefn"] == pytest.approx(0.3)
+    del figures["bias_v_vcpb_mv"]
+    with pytest.raises(otasim.OtasimError, match="no bias_v_vcpb_mv"):
+        otasim.bias_nodes(figures, 1.08, "tt")

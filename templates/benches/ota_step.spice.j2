@@ -56,6 +56,16 @@
 {% if extracted %}
 .param supply_expected = 0.00066
 .param supply_window = 0.1
+.param node_vbp = 0.6
+.param node_vbn = 0.6
+.param node_vbcm = 0.6
+.param node_vbnf = 0.6
+.param node_vbpt = 0.6
+.param node_vbpf = 0.6
+.param node_vrefn = 0.6
+.param node_vrefp = 0.6
+.param node_vcnb = 0.6
+.param node_vcpb = 0.6
 .csparam i_supply = {supply_expected}
 .csparam supply_window = {supply_window}
 {% endif %}
@@ -140,6 +150,11 @@ SVN{{ k }} bn{{ k }} vcm cv{{ k }} 0 switch
 {% if extracted %}
 Xota inp inn outp outn cmfb vcm p1 p2 vbp vbn vbcm vrefn vrefp vcnb vcpb vbnf vbpt vbpf vdd_ota 0 ota_fc
 VOTA VDD vdd_ota 0
+
+* Start the bias lines where the bias block's prediction puts them: without it the operating
+* point of the extracted OTA on the bias block fails to converge at most corners
+.nodeset v(vbp)={node_vbp} v(vbn)={node_vbn} v(vbcm)={node_vbcm} v(vbnf)={node_vbnf} v(vbpt)={node_vbpt}
++ v(vbpf)={node_vbpf} v(vrefn)={node_vrefn} v(vrefp)={node_vrefp} v(vcnb)={node_vcnb} v(vcpb)={node_vcpb}
 
 {% else %}
 Xota inp inn outp outn cmfb vcm p1 p2 vbp vbn vbcm vrefn vrefp vcnb vcpb vbnf vbpt vbpf VDD 0 ota_fc
