@@ -2,7 +2,6 @@
 
 import argparse
 import dataclasses
-import json
 import math
 import re
 import sys
@@ -30,7 +29,6 @@ EVERY_BENCH = BENCHES + ("crossings",)
 RAMPS = {"fast": 10e-9, "slow": 10e-6}
 STOP = 40e-6                # the slow ramp, its settling and a settled stretch
 HOLD = 10e-6                # the currents must stay within their band for this long before STOP
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 @dataclass(frozen=True)
 class Steps:
@@ -48,6 +46,18 @@ TIGHT = Steps("tight", 2e-9, 1e-5, 1e-7, 1e-13)
 
 class BiassimError(Exception):
     pass
+
+
+def read_figures(output, names, where):
+    return compare.read_figures(output, names, where, BiassimError)
+
+
+def read_json(path, what):
+    return compare.read_json(path, what, BiassimError)
+
+
+def number(predicted, key, where):
+    return compare.number(predicted, key, where, BiassimError)
 
 
 # The block's figures
@@ -127,15 +137,6 @@ def read_netlist(path, cell=CELL):
     return ports, devices
 
 
-def read_json(path, what):
-    try:
-        return json.loads(Path(path).read_text())
-    except OSError as error:
-        raise BiassimError(f"{path}: cannot read the {what} ({error.strerror})") from None
-    except ValueError as error:
-        raise BiassimError(f"{path}: not JSON ({error})") from None
-
-
 def read_predicted(path, labels):
     data = read_json(path, "predictions")
     out = {}
@@ -145,15 +146,6 @@ def read_predicted(path, labels):
         except (KeyError, TypeError):
             raise BiassimError(f"{path}: no prediction for {label}") from None
     return out
-
-
-def number(predicted, key, where):
-    if key not in predicted:
-        raise BiassimError(f"{where}: the prediction has no {key}")
-    value = predicted[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise BiassimError(f"{where}: predicted {key} = {value!r} cannot be compared")
-    return float(value)
 
 
 def loads(params_path):
@@ -173,29 +165,6 @@ def loads(params_path):
 
 
 # Bench output
-
-def read_figures(output, names, where):
-    """The named figures printed by a bench; an error, a missing or an unparsed value raises."""
-    for pattern in spice.FAILURES:
-        match = pattern.search(output)
-        if match:
-            line = output[match.start():].splitlines()[0].strip()
-            raise BiassimError(f"{where}: ngspice reports {line!r}")
-    figures, problems = {}, []
-    for name in names:
-        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", output, re.MULTILINE | re.IGNORECASE)
-        if not found:
-            problems.append(f"no value for {name}")
-            continue
-        text = found[-1]
-        if not NUMBER.fullmatch(text) or not math.isfinite(float(text)):
-            problems.append(f"{name} = {text!r} is not a number")
-            continue
-        figures[name] = float(text)
-    if problems:
-        raise BiassimError(f"{where}: " + "; ".join(problems))
-    return figures
-
 
 def startup_time(time, supply, currents, band=STARTUP_BAND):
     """From the supply reaching 90 % of its final value to the last moment any current lies

@@ -1,12 +1,63 @@
 # Simulated figures against predictions and limits
 
+import json
 import math
+import re
 from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import spice
+
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 
 class CompareError(Exception):
     pass
 
+
+
+# Bench output and predictions, each failure raised as the caller's error
+
+def read_figures(output, names, where, error=CompareError):
+    """The named figures printed by a bench; an error, a missing or an unparsed value raises."""
+    for pattern in spice.FAILURES:
+        match = pattern.search(output)
+        if match:
+            line = output[match.start():].splitlines()[0].strip()
+            raise error(f"{where}: ngspice reports {line!r}")
+    figures, problems = {}, []
+    for name in names:
+        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", output, re.MULTILINE | re.IGNORECASE)
+        if not found:
+            problems.append(f"no value for {name}")
+            continue
+        text = found[-1]
+        if not NUMBER.fullmatch(text) or not math.isfinite(float(text)):
+            problems.append(f"{name} = {text!r} is not a number")
+            continue
+        figures[name] = float(text)
+    if problems:
+        raise error(f"{where}: " + "; ".join(problems))
+    return figures
+
+
+def read_json(path, what, error=CompareError):
+    try:
+        return json.loads(Path(path).read_text())
+    except OSError as failure:
+        raise error(f"{path}: cannot read the {what} ({failure.strerror})") from None
+    except ValueError as failure:
+        raise error(f"{path}: not JSON ({failure})") from None
+
+
+def number(predicted, key, where, error=CompareError):
+    """A predicted figure that can be compared: present, a number and finite."""
+    if key not in predicted:
+        raise error(f"{where}: the prediction has no {key}")
+    value = predicted[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise error(f"{where}: predicted {key} = {value!r} cannot be compared")
+    return float(value)
 
 def worst(items, figure, pick=max):
     """The item whose figure is greatest (pick=max) or least (pick=min), and that figure; the

@@ -1,7 +1,6 @@
 # OTA benches against the sizing's claims and predictions
 
 import argparse
-import json
 import math
 import re
 import sys
@@ -17,7 +16,6 @@ BENCHES = ("ac", "step")
 PHASES = (1, 2, 3, 4)
 NORMAL_PHASES = (1, 2)
 EDGE_TOLERANCE = 0.01
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 # Predictions: figure, predicted key, bench figure, scale to the predicted unit. GBW is the
 # gain-bandwidth product, |A| f at 10 MHz where the gain falls as one pole.
@@ -54,30 +52,19 @@ class OtasimError(Exception):
     pass
 
 
-# Bench output
-
 def read_figures(output, names, where):
-    """The named figures printed by a bench; an error, a missing or an unparsed value raises."""
-    for pattern in spice.FAILURES:
-        match = pattern.search(output)
-        if match:
-            line = output[match.start():].splitlines()[0].strip()
-            raise OtasimError(f"{where}: ngspice reports {line!r}")
-    figures, problems = {}, []
-    for name in names:
-        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", output, re.MULTILINE | re.IGNORECASE)
-        if not found:
-            problems.append(f"no value for {name}")
-            continue
-        text = found[-1]
-        if not NUMBER.fullmatch(text) or not math.isfinite(float(text)):
-            problems.append(f"{name} = {text!r} is not a number")
-            continue
-        figures[name] = float(text)
-    if problems:
-        raise OtasimError(f"{where}: " + "; ".join(problems))
-    return figures
+    return compare.read_figures(output, names, where, OtasimError)
 
+
+def read_json(path, what):
+    return compare.read_json(path, what, OtasimError)
+
+
+def number(predicted, key, where):
+    return compare.number(predicted, key, where, OtasimError)
+
+
+# Bench output
 
 def check_bias(output, where, windows=(BIAS_WINDOW, BOOSTER_WINDOW)):
     """Every branch current within its window of its sized value; else no figure of the run counts."""
@@ -116,15 +103,6 @@ def step_figures(raw, where):
                           f"within its band of its final value by the end of its window")
     return {"t_settle_ns": max(raw[f"t_settle_ns_{phase}"] for phase in PHASES),
             "err_pct": max(raw[f"err_pct_{phase}"] for phase in NORMAL_PHASES)}
-
-
-def number(predicted, key, where):
-    if key not in predicted:
-        raise OtasimError(f"{where}: the prediction has no {key}")
-    value = predicted[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise OtasimError(f"{where}: predicted {key} = {value!r} cannot be compared")
-    return float(value)
 
 
 def settling_codes(bits):
@@ -207,15 +185,6 @@ def deck(bench, condition, targets, params):
     for name, value in params.items():
         text = replace_line(text, rf"^\.param\s+{name}\s*=.*$", f".param {name} = {value:.6g}", bench)
     return text
-
-
-def read_json(path, what):
-    try:
-        return json.loads(Path(path).read_text())
-    except OSError as error:
-        raise OtasimError(f"{path}: cannot read the {what} ({error.strerror})") from None
-    except ValueError as error:
-        raise OtasimError(f"{path}: not JSON ({error})") from None
 
 
 def read_predicted(path, label):
