@@ -40,9 +40,7 @@ def params_spice(array, spec, command, ota=None):
 
 def ota_params(design):
     lines = ["* OTA devices: total width, length and fingers\n"]
-    for name, device in design.devices.items():
-        lines.append(f".param ota_w_{name} = {device.w_um:.6g}u ota_l_{name} = {device.l_um:g}u "
-                     f"ota_ng_{name} = {device.ng}\n")
+    lines += device_params("ota", design.devices)
     lines.append("* SC CMFB capacitors\n")
     for name, (width, length) in design.cmfb.items():
         lines.append(f".param ota_w_{name} = {width:g}u ota_l_{name} = {length:g}u\n")
@@ -60,11 +58,15 @@ def ota_params(design):
     return lines
 
 
+def device_params(prefix, devices):
+    """Total width, length and fingers of each device, as the schematics name them."""
+    return [f".param {prefix}_w_{name} = {device.w_um:.6g}u {prefix}_l_{name} = {device.l_um:g}u "
+            f"{prefix}_ng_{name} = {device.ng}\n" for name, device in devices.items()]
+
+
 def bias_params(block):
     lines = ["* Bias block devices: total width, length and fingers\n"]
-    for name, part in block.parts.items():
-        lines.append(f".param bias_w_{name} = {part.w_um:.6g}u bias_l_{name} = {part.l_um:g}u "
-                     f"bias_ng_{name} = {part.ng}\n")
+    lines += device_params("bias", block.parts)
     lines.append("* Bias resistors: rppd bodies in series, the length of each\n")
     for name, resistor in block.resistors.items():
         lines.append(f".param bias_w_{name} = {resistor.width_um:g}u bias_l_{name} = {resistor.length_um:.6g}u\n")

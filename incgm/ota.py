@@ -992,9 +992,9 @@ def size(spec, kit, tables):
 
     # Size with the core's currents, then again with the lines' own currents as the bias block
     # that the first design needs gives them
-    first = size_with(spec, kit, lookup, core)
+    first = size_with(spec, kit, lookup, core, strict=True)
     biased = Biased(core, first.bias, first.devices, first.tails)
-    return through_bias(size_with(spec, kit, Lookup(tables), biased), lookup, spec, kit)
+    return through_bias(size_with(spec, kit, Lookup(tables), biased, strict=False), lookup, spec, kit)
 
 
 def through_bias(design, lookup, spec, kit, settle=True):
@@ -1032,10 +1032,10 @@ def most_total(design, spec):
     return drawn, worst
 
 
-def size_with(spec, kit, lookup, core):
-    """The design for this core. With the core alone the swing must fit; seen through a bias
-    block, a margin below the floor is recorded with the design instead, because the block's
-    own spread is what moved it."""
+def size_with(spec, kit, lookup, core, strict):
+    """The design for this core, with its bias block and without predictions. Strict, the swing
+    must fit; otherwise, seen through a bias block, a margin below the floor is recorded with the
+    design, because the block's own spread is what moved it."""
     guard = guard_conditions(spec)
     width = spec.width_um or kit.rule("Mim_a")
     least = caps.least_c0(kit, spec.step_ratio, width)
@@ -1070,7 +1070,7 @@ def size_with(spec, kit, lookup, core):
         raise OtaError(f"the OTA needs {drawn * 1e3:.3f} mA at {where.label}, more than "
                        f"{CURRENT_SHARE:g} of the {spec.idd_max_ma:g} mA limit")
     problems, _, design.shortfalls = check_margins(lookup, spec, design)
-    if problems and not hasattr(core, "line_factor"):
+    if problems and strict:
         raise OtaError("the swing does not fit: " + "; ".join(problems[:4]))
     design.floor_misses = problems
 
@@ -1098,7 +1098,7 @@ def size_with(spec, kit, lookup, core):
             if problems:
                 break
             design = grown
-    return with_predictions(design, lookup, spec, kit)
+    return with_bias(design, lookup, spec, kit)
 
 
 def with_predictions(design, lookup, spec, kit):
