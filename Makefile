@@ -9,7 +9,8 @@ VENV     := build/venv
 INSTALL  := $(VENV)/.installed
 PYTHON   := $(VENV)/bin/python
 INCGM    := $(PYTHON) -m incgm
-XSCHEM   := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
+XSCHEM   := xschem --rcfile xschem/xschemrc -n -s -q -x \
+            --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(DESIGN)/xschem'
 CELLS    := caparray ota_fc
 VIEWS    := $(addprefix $(DESIGN)/,xschem/caparray.sch xschem/caparray.sym \
             $(addprefix benches/,caparray_cap.spice ota_ac.spice ota_step.spice))
@@ -19,11 +20,12 @@ REFUSED  := $(basename $(notdir $(wildcard tests/cases/refused/*.toml)))
 # Sources behind each step
 COMMAND_SOURCES := $(addprefix incgm/,__init__.py __main__.py cli.py)
 SIZING_SOURCES  := $(COMMAND_SOURCES) $(addprefix incgm/,spec.py kit.py caps.py gmid.py spice.py bias.py compare.py ota.py emit.py switches.py \
-                   layout/__init__.py layout/floorplan.py layout/rppd.py layout/mos.py)
+                   stage.py layout/__init__.py layout/floorplan.py layout/rppd.py layout/mos.py)
 DRAWING_SOURCES := $(COMMAND_SOURCES) incgm/kit.py incgm/netlist.py $(wildcard incgm/layout/*.py)
 TABLE_SOURCES   := $(COMMAND_SOURCES) incgm/kit.py incgm/gmid.py incgm/spice.py
 VIEW_SOURCES    := $(COMMAND_SOURCES) $(addprefix incgm/,spec.py emit.py schematic.py bias.py gmid.py kit.py spice.py \
-                   layout/__init__.py layout/rppd.py layout/mos.py) $(wildcard templates/*/*.j2)
+                   stage.py switches.py ota.py caps.py compare.py stagebench.py layout/__init__.py layout/floorplan.py \
+                   layout/rppd.py layout/mos.py) $(wildcard templates/*/*.j2)
 
 export PDK := ihp-sg13g2
 
@@ -31,11 +33,11 @@ ifndef PDK_ROOT
 $(error PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2)
 endif
 
-.PHONY: all venv size select schematic netlist layout check-layout tables check-caps check-ota cases \
+.PHONY: all venv size select schematic bench check-invariant check-stage-corners check-stage-crossings netlist layout check-layout tables check-caps check-ota cases \
         check-cases check-parasitics check-ota-extracted check-bias check-bias-crossings check-bias-extracted test pytest \
         signoff clean
 
-all: size select schematic netlist layout check-layout
+all: size select schematic bench netlist layout check-layout
 
 # Install the pinned Python packages in the project's venv. Each Python step takes the venv
 # as an order-only prerequisite, so that a new install rebuilds nothing. CI's make -B all
@@ -58,13 +60,25 @@ $(DESIGN)/select.spice: $(DESIGN)/words.txt $(COMMAND_SOURCES) incgm/emit.py | $
 
 # Write the bit-dependent schematics and benches from the templates
 BIAS_VIEWS := $(DESIGN)/xschem/bias_cgm.sch $(DESIGN)/xschem/bias_cgm.sym
-schematic: $(VIEWS) $(BIAS_VIEWS)
+STAGE_VIEWS := $(foreach cell,pga1db swbank clkgen,$(DESIGN)/xschem/$(cell).sch $(DESIGN)/xschem/$(cell).sym)
+schematic: $(VIEWS) $(BIAS_VIEWS) $(STAGE_VIEWS)
 $(VIEWS) &: $(SPEC) $(VIEW_SOURCES) | $(INSTALL)
 	$(INCGM) schematic $(SPEC) --out $(DESIGN)
 
 # The bias block's resistors take as many rppd bodies as the sizing gives them
 $(BIAS_VIEWS) &: $(SPEC) $(DESIGN)/params.json $(VIEW_SOURCES) | $(INSTALL)
 	$(INCGM) schematic $(SPEC) --out $(DESIGN) --bias $(DESIGN)/params.json
+
+# The stage top, its switch bank and its clock generator take the sizing's devices
+$(STAGE_VIEWS) &: $(SPEC) $(DESIGN)/params.json $(VIEW_SOURCES) incgm/stage.py | $(INSTALL)
+	$(INCGM) schematic $(SPEC) --out $(DESIGN) --stage $(DESIGN)/params.json
+
+# The stage testbench: its cycles follow the spec, its inputs the drawn gains and its holds the
+# slowest predicted time constant
+STAGE_BENCH := $(DESIGN)/benches/stage.spice
+bench: $(STAGE_BENCH)
+$(STAGE_BENCH): $(SPEC) $(DESIGN)/params.json $(DESIGN)/predicted.json $(VIEW_SOURCES) | $(INSTALL)
+	$(INCGM) bench $(SPEC) --design $(DESIGN)
 
 # Netlist the schematics with the sizes in numbers
 define netlist-recipe
@@ -76,10 +90,16 @@ define netlist-recipe
 endef
 NETLIST_SOURCES := $(DESIGN)/params.spice $(COMMAND_SOURCES) incgm/netlist.py | $(INSTALL)
 
-netlist: $(CELLS:%=$(NETLISTS)/%.spice) $(NETLISTS)/bias_cgm.spice
+netlist: $(CELLS:%=$(NETLISTS)/%.spice) $(NETLISTS)/bias_cgm.spice $(NETLISTS)/pga1db.spice
 $(NETLISTS)/caparray.spice: $(DESIGN)/xschem/caparray.sch $(DESIGN)/xschem/caparray.sym $(NETLIST_SOURCES)
 	$(netlist-recipe)
 $(NETLISTS)/bias_cgm.spice: $(DESIGN)/xschem/bias_cgm.sch $(DESIGN)/xschem/bias_cgm.sym $(NETLIST_SOURCES)
+	$(netlist-recipe)
+
+# The stage's netlist holds every cell below it
+$(NETLISTS)/pga1db.spice: $(DESIGN)/xschem/pga1db.sch $(STAGE_VIEWS) $(DESIGN)/xschem/caparray.sch $(DESIGN)/xschem/caparray.sym \
+                          $(BIAS_VIEWS) xschem/ota_fc.sch xschem/ota_fc.sym xschem/booster_n.sch xschem/booster_n.sym \
+                          xschem/booster_p.sch xschem/booster_p.sym $(NETLIST_SOURCES)
 	$(netlist-recipe)
 
 # The OTA's netlist holds its boosters too
@@ -103,6 +123,11 @@ $(WORK)/gds/bias_cgm.gds: $(DESIGN)/params.json $(NETLISTS)/bias_cgm.spice $(DRA
 check-layout: $(WORK)/gds/caparray.gds $(WORK)/gds/ota_fc.gds | $(INSTALL)
 	$(INCGM) check-layout --gds $(WORK)/gds/caparray.gds --params $(DESIGN)/params.json
 	$(INCGM) check-layout --cell ota_fc --gds $(WORK)/gds/ota_fc.gds --params $(DESIGN)/params.json
+
+# The stage's netlist against the sizing at every code: the summing node, Cf and the sampled capacitance
+check-invariant: $(NETLISTS)/pga1db.spice $(DESIGN)/words.txt $(DESIGN)/params.json | $(INSTALL)
+	$(PYTHON) -m incgm.invariant --netlist $(NETLISTS)/pga1db.spice --words $(DESIGN)/words.txt \
+	    --params $(DESIGN)/params.json --cell pga1db
 
 # gm/ID tables of the kit's devices, every corner and temperature
 tables: build/gmid/tables.json
@@ -130,6 +155,27 @@ check-bias-crossings: $(NETLISTS)/bias_cgm.spice $(DESIGN)/predicted.json | $(IN
 	    cat $(WORK)/bias_crossings.txt; \
 	    { echo "# Generated by \`make check-bias-crossings\`: the bias block's operating point at the crossings"; \
 	      grep -v '^ngspice CPU time' $(WORK)/bias_crossings.txt; } > doc/bias_crossings.txt; exit $$status
+
+SPEC_VALUE = $(PYTHON) -c "import sys; from incgm import spec; print(getattr(spec.load(sys.argv[1]), sys.argv[2]))" $(SPEC)
+STAGE_INPUTS := $(STAGE_BENCH) $(NETLISTS)/pga1db.spice $(NETLISTS)/ota_fc.spice $(NETLISTS)/bias_cgm.spice \
+                $(NETLISTS)/caparray.spice $(DESIGN)/select.spice
+
+# The stage bench at the five process corners at 27 C, every figure against the locked limits:
+# the planted faults of the stage bench are caught here (signoff/pending says why not by signoff)
+check-stage-corners: $(STAGE_INPUTS) | $(INSTALL)
+	$(PYTHON) -m incgm.stagesim --conditions corners --bench $(STAGE_BENCH) --predicted $(DESIGN)/predicted.json \
+	    --vdd $$($(SPEC_VALUE) vdd) --folder $(WORK)/stagesim_corners
+
+# The stage bench at the crossings the locked conditions leave out (every MOS corner at -40 and
+# 85 C, and the rppd and MIM extremes against them, all at the least supply), once per design
+# outside CI; it writes its report to doc/stage_crossings.txt
+check-stage-crossings: $(STAGE_INPUTS) | $(INSTALL)
+	@mkdir -p $(WORK)
+	$(PYTHON) -m incgm.stagesim --bench $(STAGE_BENCH) --predicted $(DESIGN)/predicted.json \
+	    --vdd $$($(SPEC_VALUE) vdd_min) --folder $(WORK)/stagesim > $(WORK)/stage_crossings.txt 2>&1; status=$$?; \
+	    cat $(WORK)/stage_crossings.txt; \
+	    { echo "# Generated by \`make check-stage-crossings\`: the stage bench at the crossings, on the schematic netlist"; \
+	      cat $(WORK)/stage_crossings.txt; } > doc/stage_crossings.txt; exit $$status
 
 # The start-up from 0 V on the bias block as the sign-off tool extracts it (parasitics rc), judged by
 # the block's supply current at every corner and extreme. A run takes about a CPU-minute on the
@@ -176,6 +222,14 @@ check-ota-extracted: $(EXTRACTED) $(NETLISTS)/ota_fc.spice $(NETLISTS)/bias_cgm.
 	      grep -v '^ngspice CPU time' $(WORK)/ota_schematic.txt; echo; \
 	      grep -v '^ngspice CPU time' $(WORK)/ota_extracted.txt; } > doc/ota_extracted.txt; exit $$status
 
+# Remake a target without sizing again, whatever the file times say: the sizing's outputs count as
+# just written, so a planted fault on one of them reaches the netlists and benches as it is
+# (make unsized-netlist)
+KEEP_SIZING := -o build/gmid/tables.json $(foreach file,$(addprefix $(DESIGN)/,params.json params.spice words.txt \
+               segments.csv predicted.json),-W $(file))
+unsized-%:
+	$(MAKE) --no-print-directory $(KEEP_SIZING) $*
+
 # Run a check; its failure passes only where signoff/pending lists its key as a miss
 define listed
 	@if $(1); then echo "== $(2) passes"; \
@@ -189,9 +243,9 @@ CASE_MAKE = $(MAKE) --no-print-directory
 case-variables = SPEC=tests/cases/stages/$(1).toml NAME=$(1) DESIGN=build/cases/$(1)/design \
                  NETLISTS=build/cases/$(1)/netlist WORK=build/cases/$(1)
 cases: $(CASES:%=build/cases/%/built) $(REFUSED:%=build/cases/%/refused)
-build/cases/%/built: tests/cases/stages/%.toml $(SIZING_SOURCES) $(VIEW_SOURCES) $(DRAWING_SOURCES) incgm/netlist.py \
+build/cases/%/built: tests/cases/stages/%.toml $(SIZING_SOURCES) $(VIEW_SOURCES) $(DRAWING_SOURCES) incgm/netlist.py incgm/stage.py \
                      build/gmid/tables.json | $(INSTALL)
-	$(CASE_MAKE) $(call case-variables,$*) size select schematic netlist layout check-layout
+	$(CASE_MAKE) $(call case-variables,$*) size select schematic bench netlist check-invariant layout check-layout
 	touch $@
 
 # A case that cannot be met must end with its stated error and write nothing
@@ -225,7 +279,7 @@ check-cases: cases
 	done; done; exit $$status
 
 # Tests and sign-off
-test: pytest check-bias check-cases check-parasitics signoff
+test: pytest check-bias check-invariant check-cases check-parasitics signoff
 
 pytest: tables netlist layout select schematic cases | $(INSTALL)
 	$(PYTHON) -m pytest -q

@@ -320,6 +320,72 @@ twice, once on a clean copy and once on the patched one.
 ``make check-caps`` (``build/venv/bin/python -m incgm.capsim``) runs one AC deck of 48 points in
 0.12 CPU-s.
 
+Stage testbench
+---------------
+
+The stage testbench (``design/pga1db/benches/stage.spice``, written by ``make bench``) runs 29
+clock cycles in one transient of 1747 ns: the offset cycle, 16 gain cycles, two small-signal
+cycles, six held settling cycles and four held swing rungs, each held phase 27.3 ns longer than
+a normal one. Before it, a DC sweep of 300 points finds the SC CMFB node's level. The schematic
+netlist it runs on (``netlist/pga1db.spice``) holds 316 MOS devices (82 in each switch bank, 42
+in the clock generator, 67 in the OTA with its boosters, 43 in the bias block), 142 MIM
+capacitors (69 in each array, the CMFB's four) and 36 rppd bodies.
+
+The largest time step (2 ns) and the clock, input and code edges (0.3 ns) were chosen against a
+run with tight tolerances (reltol 1e-4, 0.05 ns largest step). Each figure of the chosen run
+moved by less than a tenth of its row's tolerance at both conditions compared.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - figure (row tolerance)
+     - largest difference, tt, 27 C, 1.2 V
+     - largest difference, ss, -40 C, 1.08 V
+     - chosen run at ss, -40 C, 1.08 V
+   * - step_db, 15 values (0.1 dB)
+     - 0.0005 dB
+     - 0.0011 dB
+     - 0.9932 to 1.0011 dB
+   * - code0_db (0.15 dB)
+     - 0.0027 dB
+     - 0.0008 dB
+     - -0.0174 dB
+   * - err_pct, 6 values (0.1 %)
+     - 0.0007 %
+     - 0.0085 %
+     - 0.0062 to 0.0158 % (tight: 0.0148 to 0.0212 %)
+   * - vpp (0.8 V floor)
+     - 0
+     - 0
+     - 0.95 V
+   * - idd_ma (1.5 mA ceiling)
+     - 0.0014 mA
+     - 0.0004 mA
+     - 0.677 mA
+
+The tight runs took 327 and 317 CPU-s, the chosen ones 46 to 67 CPU-s. The figures come from
+the stage bench on the committed netlists, run through ``incgm.stagebench.standalone`` with
+``tight`` set, one thread each (the chosen run at ss, -40 C, 1.08 V is the one in
+``make check-stage-crossings``).
+
+The issue asked for at most 30 CPU-s a run. On this machine a run took 45 to 65 CPU-s alone on
+one thread and 68 CPU-s on average in the sign-off's spec check, which runs eight at once:
+``signoff run signoff/pga1db.toml --only spec`` took 772 s of wall time and 96 CPU-minutes for
+its 85 runs. The machine's speed moved by about 40 % over the day (the same deck took 29.4 and
+40.8 CPU-s at two times), so the figures are ranges. Three changes brought a run down from the
+first prototype's 90 CPU-s:
+
+- the time step and edges above, instead of the first 0.5 ns largest step (3830 time points for
+  19 cycles, against 2627 with 5 ns and 3080 with 2 ns and 0.3 ns edges);
+- 29 cycles instead of 39: the settling codes are read inside their held phases, which step
+  from the same reset as a normal phase, and the swing ladder has four rungs above 0.8 Vpp;
+- a switch topology of 82 devices a side and 42 in the clock generator, against 268 switch and
+  gating devices for per-segment gating, which cost about 20 % more time a run.
+
+A bench run is therefore still above its budget, and ``signoff/pending`` lists it
+(``incgm:budget:stage_bench``). Its cost in CI is in the whole run below.
+
 The extracted OTA
 -----------------
 

@@ -37,13 +37,16 @@ Findings of the first review
      - high
      - A 1/0.13 um transmission gate sized at tt reaches 184 kOhm at ss, -40 C, 1.08 V, so
        sampling leaves 1.3 % and the vcm switches add a 5.3 ns pole.
-     - Not built. ``switches.py`` must size every switch at ss, -40 C, 1.08 V over vcm +- 0.2 V,
-       budget its time constant inside the settling error and count its capacitance in beta and
-       CL,eff, bootstrapping where the width costs too much beta. The project's gm/ID tables
-       give 6.7 kOhm at tt, 27 C, 1.2 V and 89 kOhm at ss, -40 C, 1.08 V with the signal at
-       0.55 V for a 1/0.13 um pair, about half of the review's figures, so the switches are sized
-       from the tables.
-     - ``incgm:cell:pga1db``; rows ``gain_code0*`` and ``settling*``.
+     - ``switches.py`` sizes every switch at ss, -40 C, 1.08 V over the voltages it passes (vcm
+       +- 0.2 V for the input's, the plate's return from its sampled input for the vcm switches),
+       each within its share of the sampling or amplify phase's time constant. The two resets'
+       open capacitance counts in beta and CL,eff, so the OTA is sized with it. No switch needed
+       bootstrapping: the widest, the bus switch, is 45/45 um. The project's gm/ID tables give
+       6.7 kOhm at tt, 27 C, 1.2 V and 89 kOhm at ss, -40 C, 1.08 V with the signal at 0.55 V for
+       a 1/0.13 um pair, about half of the review's figures.
+     - ``tests/test_switches.py`` (every target by hand, a gate pair against ngspice at one point,
+       the open capacitance against the tables); the stage bench at ss, -40 C, 1.08 V
+       (``doc/stage_crossings.txt``: 0.0158 % and -0.0174 dB) and in ``signoff run`` (schematic).
    * - 3
      - high
      - One common mode cannot serve an NMOS input pair (vcm >= 0.65 V at ss, -40 C) and the
@@ -74,9 +77,12 @@ Findings of the first review
    * - 5
      - high
      - A 0.8 mV linearity bound on the swing figure failed row 4 at tt where rows 2 and 3 passed.
-     - Not built. The swing figure is measured as the specification words it: err_pct within
-       row 3 and the settled output within 0.1 dB of G_small v_in.
-     - ``pga1db:spec:swing`` and its ``_tv``, ``_tx``, ``_mc`` rows.
+     - The stage bench measures the swing as the specification words it: at each rung err_pct
+       within row 3 and the settled output within 0.1 dB of G_small v_in, with G_small from the
+       same run at 0.1 Vpp. Each sign has its own ladder and the lesser one is the figure.
+     - ``tests/test_stagebench.py`` (each rung just inside and past the band and the compression
+       limit, both signs in either order); rows ``swing*`` on the schematic (0.95 V everywhere,
+       the ladder's top).
    * - 6
      - high
      - The CI compute budget was scaled from an inverter chain and did not close.
@@ -89,9 +95,12 @@ Findings of the first review
      - medium
      - With Cf reset every p1 no amplify phase steps from -0.4 to +0.4 V, and one hold for three
        codes leaves two codes without a final value.
-     - Not built. Each of codes 0, 7 and 15 gets its own hold, and the step is measured from
-       reset with targets of +0.4 and -0.4 V.
-     - ``pga1db:spec:settling`` and its ``_tv``, ``_tx``, ``_mc`` rows.
+     - Each of codes 0, 7 and 15 gets two held amplify phases, +0.4 V and then -0.4 V, each
+       measured from its own reset against its own held output. A planted slow OTA
+       (``ota_tail_quarter``, a quarter of the tail current) must make err_pct fail.
+     - ``tests/test_stagebench.py`` (the plan of cycles and holds); ``tests/test_stage_sim.py``
+       (err_pct within 1.7 of a single pole fitted to the held output); fault
+       ``ota_tail_quarter``; rows ``settling*`` on the schematic.
    * - 8
      - medium
      - C0 chosen from geometry alone (37.5 fF) leaves beta at 0.044 and needs 570 uA per input
@@ -115,9 +124,10 @@ Findings of the first review
      - medium
      - Shorting Cf on p1 lets the input switches open against a driven summing node, a 2.1 %
        gain error at code 0.
-     - Not built. Every switch on the summing node opens on p1e, and Cf is reset by tying the
-       output to vcm on p1.
-     - ``incgm:cell:pga1db``; rows ``gain_code0*``.
+     - The summing node's only switch, its reset to vcmi, opens on p1e, half a nanosecond before
+       the input's bus switch, and Cf is reset by tying the output to vcm on p1.
+     - ``make check-invariant`` (each output on vcm in p1 only, the summing node on vcmi in p1
+       only, at every code); rows ``gain_code0*`` on the schematic (worst -0.041 dB).
    * - 11
      - medium
      - The bias draws 18 % more at 85 C than at 27 C, and the closed-form constant-gm current
@@ -206,9 +216,11 @@ Findings of the review of the change
    * - 14
      - Under a layout fault only the top cell's labelled nets can be probed, so a stage bench
        that reads an inner bias net errors out and the fault is not caught.
-     - Not built. ``benches/stage.spice`` must judge the bias from ports only (the supply
-       current against its predicted window, the output common mode) and print every other
-       figure whether or not the bias holds.
+     - The stage bench reads ports only, besides holding the SC CMFB node at its level for the
+       operating point, and ``incgm.biaswindow`` judges the bias after each run by the supply
+       current against the sizing's prediction at the same condition (row ``bias_window``). Every
+       other figure is printed whether or not the bias holds. The CMFB node must be labelled in
+       the top cell's layout so that the hold reaches it under a layout fault.
      - ``incgm:cell:pga1db``; ``pga1db:spec:*``; ``incgm:fault:c7_length_cut``;
        ``incgm:fault:bias_resistor_short``.
    * - 15
@@ -324,3 +336,61 @@ Findings of the review of the change
        bench conditions (``make check-ota``).
      - ``tests/test_bias.py``; ``make check-bias``; ``make check-ota``;
        ``incgm:check:ota_bias_floor``; ``incgm:check:ota_offset_headroom``.
+
+Findings of the stage's first simulation
+----------------------------------------
+
+These came from running the stage bench on the stage's schematic netlist at the corners and
+crossings while the stage was built. Each was mended in the design, and the run that shows it
+mended is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 26 30 32
+
+   * - #
+     - severity
+     - failing case
+     - fix, or reason for none
+     - covered by
+   * - 27
+     - high
+     - At ss, -40 C, 1.08 V code 0 came out 1.35 % low and step 0-1 at 0.894 dB. The outputs
+       were not back at vcm at the end of p1: from the previous sample's 0.69 and 0.39 V they
+       still sat 3.4 mV apart. In p1 the OTA holds its output against the output's reset
+       through Cf, as far as the summing node's reset (2 um, 1.1 kOhm) lets the summing node
+       move, which adds gm1 R_sum Cf, about 0.4 pF, to the reset's load and gave it a 5 ns time
+       constant.
+     - The summing node's reset is sized to keep that load below a quarter of the load and Cf
+       (10 um, 235 Ohm), and the output's reset is sized for the load, Cf, the OTA's own output
+       and that hold (25/25 um). Code 0 is now -0.017 dB and the least step 0.993 dB there.
+     - ``tests/test_switches.py`` (both targets by hand); ``doc/stage_crossings.txt``.
+   * - 28
+     - high
+     - With the resets mended, err_pct reached 0.186 % at code 0 at ss, -40 C, 1.08 V. The vcm
+       switches were NMOS alone, sized at VDS = 0 at vcm, but C0's plate returns from 0.74 V,
+       where the NMOS has vcm on its source side and 0.54 V of VGS, near its threshold when cold.
+     - Each vcm switch is sized over its plate's whole return, vcm +- 0.2 V over the gain of the
+       lowest code that selects it, which gives the wide ones a PMOS. err_pct is now 0.016 %
+       there.
+     - ``tests/test_switches.py`` (each vcm switch's range); ``doc/stage_crossings.txt``.
+   * - 29
+     - medium
+     - From an operating point with the SC CMFB node at the bias's vbcm, a mismatch sample's
+       output common mode started 100 mV low and moved 15 mV a cycle. The node has no DC path,
+       and its two 60 fF capacitors against about 4 pF of source gates let the common mode move
+       about 40 times a level error before the loop corrects it, over some 40 cycles.
+     - The stage bench holds the node at the level where the output resets carry no current,
+       found by a DC sweep of the holding source, and lets it go after 1 ps; the level matches
+       what the SC CMFB settles to within 0.1 mV. The OTA's CMFB is unchanged in this release.
+     - ``design/pga1db/benches/stage.spice``; ``incgm:check:ota_cmfb_start``.
+   * - 30
+     - medium
+     - Gating each segment's input and vcm switches with p1 and p2 took 10 transistors a
+       segment, 268 in the stage besides the OTA and bias, and the stage bench about 20 % more
+       CPU time than the chosen topology. A bus switched by its own vcm switch instead needed a
+       370 um NMOS to return 1.35 pF of bus to vcm at ss, -40 C, with 347 fF on the bus.
+     - Each segment reaches the input through a select switch held by its select and the bus
+       switch on p1, a vcm switch on p2, and an idle switch held by the select's complement, so
+       the clocks reach every segment through shared lines and each select needs one inverter.
+     - ``make check-invariant`` (every code, both phases).

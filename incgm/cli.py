@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 from types import SimpleNamespace
 
-from . import caps, emit, gmid, kit, netlist, ota, spec, switches
+from . import caps, emit, gmid, kit, netlist, ota, spec, stage, switches
 
 
 def command_size(args):
@@ -14,7 +14,7 @@ def command_size(args):
     chip = kit.Kit()
     tables = gmid.Tables(args.tables)
     design = ota.size(given, chip, tables)
-    gates = switches.plan(given, tables, design.array)
+    gates = switches.plan(given, tables, design.array, ota.design_gm1(design.id1, design.gm_id1))
     command = f"incgm size {args.spec}"
     folder = Path(args.out or f"design/{given.name}")
     emit.write_all(folder, emit.size_outputs(design.array, given, command, design, gates))
@@ -38,17 +38,41 @@ def command_schematic(args):
     given = spec.load(args.spec)
     folder = Path(args.out or f"design/{given.name}")
     command = " ".join(["incgm", *args.argv])
+    if args.bias and args.stage:
+        print("incgm schematic: --bias and --stage write different cells; give one of them", file=sys.stderr)
+        return 2
     try:
         if args.bias:
             paths = schematic.write_bias(args.bias, folder, command)
+        elif args.stage:
+            paths = schematic.write_stage(given, args.stage, folder, command)
         else:
             paths = schematic.write(given, folder, command)
     except schematic.SchematicError as error:
         print(f"incgm schematic: {error}", file=sys.stderr)
         return 2
-    what = (f"bias_cgm with the resistor bodies of {args.bias}" if args.bias
-            else f"{given.bits} bits, {given.codes} segments")
+    if args.bias:
+        what = f"bias_cgm with the resistor bodies of {args.bias}"
+    elif args.stage:
+        what = f"pga1db, swbank and clkgen for {given.codes} segments with the devices of {args.stage}"
+    else:
+        what = f"{given.bits} bits, {given.codes} segments"
     print(f"incgm schematic: {what}; wrote {', '.join(str(path) for path in paths)}")
+    return 0
+
+
+def command_bench(args):
+    from . import stagebench
+    given = spec.load(args.spec)
+    design = Path(args.design or f"design/{given.name}")
+    command = " ".join(["incgm", *args.argv])
+    try:
+        out = stagebench.write(given, design / "params.json", design / "predicted.json", design.as_posix(),
+                               design / "benches/stage.spice", command)
+    except stagebench.BenchError as error:
+        print(f"incgm bench: {error}", file=sys.stderr)
+        return 2
+    print(f"incgm bench: wrote {out}")
     return 0
 
 
@@ -145,7 +169,15 @@ def main(argv=None):
     views.add_argument("--bias", metavar="PARAMS",
                        help="write only the bias block's schematic and symbol, with the resistor bodies "
                             "of this params.json")
+    views.add_argument("--stage", metavar="PARAMS",
+                       help="write only the stage top, its switch bank and its clock generator, with the "
+                            "devices of this params.json")
     views.set_defaults(run=command_schematic)
+
+    bench = sub.add_parser("bench", help="write the stage testbench from the sizing")
+    bench.add_argument("spec")
+    bench.add_argument("--design", help="the sized design's folder, where benches/stage.spice goes (default design/NAME)")
+    bench.set_defaults(run=command_bench)
 
     layout = sub.add_parser("layout", help="draw the capacitor array, the OTA and the bias with klayout.db")
     layout.add_argument("cells", nargs="*", metavar="CELL",
@@ -200,7 +232,7 @@ def main(argv=None):
     try:
         return args.run(args)
     except (spec.SpecError, kit.KitError, caps.CapsError, emit.EmitError, ota.OtaError,
-            switches.SwitchError, netlist.NetlistError, gmid.GmidError) as error:
+            switches.SwitchError, stage.StageError, netlist.NetlistError, gmid.GmidError) as error:
         print(f"incgm {args.command}: {error}", file=sys.stderr)
         return 2
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from scipy.optimize import brentq
 
-from . import bias, caps, compare, emit, gmid
+from . import bias, caps, compare, emit, gmid, switches
 from .kit import snap
 from .layout import floorplan
 
@@ -84,8 +84,9 @@ WIRING_GATE_FF = 50.0       # wiring on each boosted cascode gate, from the OTA'
 CMFB_CC_FF = 60.0           # SC CMFB: fixed capacitor per output
 CMFB_CS_FF = 30.0           # SC CMFB: switched capacitor per output
 CMFB_CAP_WIDTH_UM = 4.0
-SUPPLY_SHARE = 0.9          # the OTA's and the bias block's share of the supply-current limit; the
-                            # switches and clocks take the rest
+SUPPLY_SHARE = 0.97         # the OTA's and the bias block's share of the supply-current limit; the
+                            # switches and clocks take the rest, which is ten times what they draw (the
+                            # stage bench at tt, 27 C: 1.0019 mA against 0.9975 mA for the OTA and bias)
 BIAS_SHARE = 0.12           # the bias block's, held while the OTA is sized before the block exists
 CURRENT_SHARE = SUPPLY_SHARE - BIAS_SHARE   # the OTA's
 AREA_SHARE = 0.6            # the two arrays' share of the area limit
@@ -93,6 +94,7 @@ NOISE_C0_STEP = 1.05
 C0_STEP = 1.1               # the C0 ladder from the least C0, at most C0_STEPS long; without a
 C0_STEPS = 80               # settling design it stops C0_WORSE_STEPS past its closest miss
 C0_WORSE_STEPS = 3
+ALTERNATIVES = 6             # pairs tried after the least-current one does not fit
 
 
 class OtaError(Exception):
@@ -157,6 +159,7 @@ class Design:
     floor_misses: list = field(default_factory=list)  # margins below MARGIN_V at the block's levels
     worst: Condition = None
     predictions: dict = field(default_factory=dict)  # condition label: figures
+    switch_ff: tuple = (0.0, 0.0)   # the open switches' capacitance on each summing node and output
 
     @property
     def c_sum_ff(self):
@@ -551,9 +554,10 @@ def half_circuit(design, lookup, spec, condition, d, offset, shifts):
 def loop(design, spec, half):
     """Feedback factor, load, time constant, GBW and phase margin from one half circuit."""
     cf = design.array.feedback.drawn_ff * 1e-15
-    c_sum = design.c_sum_ff * 1e-15 + half["cin"] + WIRING_SUM_FF * 1e-15
+    switch_sum, switch_out = (value * 1e-15 for value in design.switch_ff)
+    c_sum = design.c_sum_ff * 1e-15 + half["cin"] + WIRING_SUM_FF * 1e-15 + switch_sum
     beta = cf / c_sum
-    cl_eff = spec.load_pf * 1e-12 + cf * (1 - beta) + half["c_out"]
+    cl_eff = spec.load_pf * 1e-12 + cf * (1 - beta) + half["c_out"] + switch_out
     gm1 = half["gm1"]
     omega_c = beta * gm1 / cl_eff
     pole_x = half["gm5"] / half["c_x"]
@@ -732,7 +736,26 @@ def assemble(lookup, spec, kit, core, array, id1, ib, l1, gm_id1):
     devices = build_devices(lookup, id1, icas, ib, l1, gm_id1)
     offsets = booster_offsets(lookup, kit, devices)
     levels = levels_for(lookup, spec, devices, core, offsets)
-    return Design(id1, icas, ib, l1, gm_id1, devices, levels, array, budget(spec), core, offsets)
+    return Design(id1, icas, ib, l1, gm_id1, devices, levels, array, budget(spec), core, offsets,
+                  switch_ff=switch_load(lookup, spec, array, design_gm1(id1, gm_id1)))
+
+
+def design_gm1(id1, gm_id1):
+    """The input pair's gm at its design point, which the switches' resets are sized against."""
+    return gm_id1 * id1
+
+
+def switch_load(lookup, spec, array, gm1):
+    """The switches' capacitance on each summing node and output, fF, for this array and gm1."""
+    key = ("switches", array.c0_ff, round(gm1, 9))
+    if key not in lookup.cache:
+        try:
+            lookup.cache[key] = tuple(1e15 * value for value in switches.loads(spec, lookup.tables, array, gm1))
+        except gmid.GmidError as error:
+            raise TableError(str(error)) from None
+        except switches.SwitchError as error:
+            raise OtaError(str(error)) from None
+    return lookup.cache[key]
 
 
 def settling_overrun(lookup, spec, design, guard, stop=math.inf):
@@ -1064,14 +1087,7 @@ def size_with(spec, kit, lookup, core, strict):
                      f"{1e6 * top_current(spec, core):.1f} uA, the most the {spec.idd_max_ma:g} mA "
                      f"limit allows, is {closest[1].text}")
         raise OtaError(text)
-    design = relevel(settled_design(lookup, spec, kit, core, *chosen, guard), lookup, spec)
-    drawn, where = most_current(design, spec)
-    if drawn > limit:
-        raise OtaError(f"the OTA needs {drawn * 1e3:.3f} mA at {where.label}, more than "
-                       f"{CURRENT_SHARE:g} of the {spec.idd_max_ma:g} mA limit")
-    problems, _, design.shortfalls = check_margins(lookup, spec, design)
-    if problems and strict:
-        raise OtaError("the swing does not fit: " + "; ".join(problems[:4]))
+    design, problems = fitting_design(lookup, spec, kit, core, chosen, guard, everything, limit, strict)
     design.floor_misses = problems
 
     # Grow C0 toward the noise target while the current and area keep their margins
@@ -1099,6 +1115,35 @@ def size_with(spec, kit, lookup, core, strict):
                 break
             design = grown
     return with_bias(design, lookup, spec, kit)
+
+
+def fitting_design(lookup, spec, kit, core, chosen, guard, everything, limit, strict):
+    """The chosen pair's design, or where its current or, strict, its swing does not fit, the
+    next pairs in order of their settling current at the same C0, ALTERNATIVES of them at most.
+    The first pair's refusal is the one given when none fits."""
+    array, best = chosen
+    tried, first = 0, None
+    ranked = None
+    while True:
+        design = relevel(settled_design(lookup, spec, kit, core, array, best, guard), lookup, spec)
+        drawn, where = most_current(design, spec)
+        problems, _, design.shortfalls = check_margins(lookup, spec, design)
+        if drawn > limit:
+            refusal = (f"the OTA needs {drawn * 1e3:.3f} mA at {where.label}, more than "
+                       f"{CURRENT_SHARE:g} of the {spec.idd_max_ma:g} mA limit")
+        elif problems and strict:
+            refusal = "the swing does not fit: " + "; ".join(problems[:4])
+        else:
+            return design, problems
+        first = first or refusal
+        tried += 1
+        if ranked is None:
+            settling = [(solve_current(lookup, spec, kit, core, array, l1, gm_id1, guard)[0], l1, gm_id1)
+                        for l1, gm_id1 in everything]
+            ranked = sorted(pair for pair in settling if pair[0] is not None and pair[1:] != best[1:])
+        if tried > ALTERNATIVES or not ranked:
+            raise OtaError(first)
+        best = ranked.pop(0)
 
 
 def with_predictions(design, lookup, spec, kit):
@@ -1225,5 +1270,6 @@ def load(params, spec, kit, tables):
     array = caps.design(spec, kit, c0_ff=c0)
     id1, icas, ib, l1, gm_id1 = scalars
     design = Design(id1 * 1e-6, icas * 1e-6, ib * 1e-6, l1, gm_id1, devices, levels, array,
-                    budget(spec), core, booster_offsets(lookup, kit, devices))
+                    budget(spec), core, booster_offsets(lookup, kit, devices),
+                    switch_ff=switch_load(lookup, spec, array, design_gm1(id1 * 1e-6, gm_id1)))
     return through_bias(design, lookup, spec, kit, settle=False), lookup

@@ -13,8 +13,17 @@ LEAST_WIDTH_UM = 0.5
 RATIOS = (0.0, 1.0, 1.5, 2.0, 2.5, 3.0)     # PMOS width over NMOS width, the one with the least
                                             # total width wins; 0 is an NMOS switch alone
 POINTS = 9                  # voltages across each switch's range where its resistance is judged
-SAMPLE_SHARE = 0.5          # of the sampling time constant for the input switches, the rest for the
-                            # summing node's reset switch, which all segments share
+# Shares of the sampling time constant: the bus switch carries every selected segment, and each
+# segment's select switch sits in series with it; the summing node's reset takes the rest
+BUS_SHARE = 0.45
+SELECT_SHARE = 0.3
+SUM_SHARE = 0.25
+BUS_ROUNDS = 4
+# In p1 the OTA holds its output against the output's reset through Cf, as far as the summing
+# node's reset lets the summing node move: a load of gm1 R_sum Cf, which the summing node's reset
+# keeps below this share of the load and Cf, with gm1 taken GM1_SPREAD above its design value
+MILLER_SHARE = 0.25
+GM1_SPREAD = 1.2
 WORST = ("ss", -40)         # the corner and temperature where a gate pair conducts least
 
 
@@ -89,14 +98,18 @@ def size(tables, vdd, role, segment, low_v, high_v, target_ohm):
     return Switch(role, segment, w_n, w_p, ng_n, ng_p, low_v, high_v, target_ohm, worst)
 
 
-def plan(spec, tables, array):
+def plan(spec, tables, array, gm1):
     """Every switch of one side, each sized for its time constant.
 
-    In p2 each segment's bottom plate goes to vcm through its vcm switch, inside the OTA's
-    feedback, so that switch's time constant takes the share of the settling time that the OTA's
-    sizing holds for the switches. In p1 each input switch and the summing node's reset switch
-    to vcmi charge the segments in series; the input switch takes SAMPLE_SHARE of the sampling
-    time constant. The output's reset switch to vcm clears the load and Cf in p1."""
+    C0's bottom plate is the side's bus, which the bus switch ties to the input in p1. Each other
+    segment's select switch, held by its select for the whole sample, ties its bottom plate to the
+    bus, so a selected segment samples the input through two switches in series. In p2 each
+    segment's vcm switch ties its bottom plate to vcm, inside the OTA's feedback, where the
+    switches share the part of the settling time that the OTA's sizing holds for them. An idle
+    switch, held by the select's complement, keeps an unselected segment on vcm in p1, where it
+    carries only what the summing node's reset moves, and is given the selected path's time
+    constant.
+    """
     from . import ota
     budget = ota.budget(spec)
     settle = math.log(1 / budget["eps"])
@@ -105,15 +118,69 @@ def plan(spec, tables, array):
     edge = spec.swing_vpp / 4
     vdd = spec.vdd_min
     signal = (spec.vcm - edge, spec.vcm + edge)
-    switches = []
-    for segment in array.columns:
+    selects, vcms, idles = [], [], []
+    for code, segment in enumerate(array.segments):
         capacitance = segment.drawn_ff * 1e-15
-        if segment.name != "cf":
-            switches.append(size(tables, vdd, "input", segment.name, *signal, SAMPLE_SHARE * sampling / capacitance))
-            switches.append(size(tables, vdd, "vcm", segment.name, spec.vcm, spec.vcm, held / capacitance))
-    summing = array.summing_ff() * 1e-15
-    switches.append(size(tables, vdd, "sum", "vcmi", spec.vcmi, spec.vcmi,
-                         (1 - SAMPLE_SHARE) * sampling / summing))
-    load = (spec.load_pf * 1e-12 + array.feedback.drawn_ff * 1e-15)
-    switches.append(size(tables, vdd, "out", "vcm", *signal, sampling / load))
+
+        # A vcm switch brings its plate back from the input it sampled, largest at the lowest code
+        # that selects it
+        travel = edge * array.feedback.drawn_ff / array.sampled_ff(code)
+        vcms.append(size(tables, vdd, "vcm", segment.name, spec.vcm - travel, spec.vcm + travel,
+                         held / capacitance))
+        if segment.name != "c0":
+            selects.append(size(tables, vdd, "select", segment.name, *signal, SELECT_SHARE * sampling / capacitance))
+            idles.append(size(tables, vdd, "idle", segment.name, spec.vcm, spec.vcm,
+                              (BUS_SHARE + SELECT_SHARE) * sampling / capacitance))
+
+    # The bus carries every selected segment and the open switches on it: size its switch again
+    # on its own capacitance until it settles
+    top = array.sampled_ff(len(array.words) - 1) * 1e-15
+    on_bus = (sum(off_capacitance(tables, switch, spec.vcm) for switch in selects)
+              + off_capacitance(tables, vcms[0], spec.vcm))
+    bus = None
+    for _ in range(BUS_ROUNDS):
+        load = top + on_bus + (off_capacitance(tables, bus, spec.vcm) if bus else 0.0)
+        bus = size(tables, vdd, "bus", "c0", *signal, BUS_SHARE * sampling / load)
+    switches = [bus, vcms[0]] + [switch for group in zip(selects, vcms[1:], idles) for switch in group]
+    switches += resets(spec, tables, array, gm1)
     return switches
+
+
+def resets(spec, tables, array, gm1):
+    """The summing node's reset to vcmi and the output's to vcm."""
+    from . import ota
+    budget = ota.budget(spec)
+    sampling = (budget["t_amp"] - spec.early_ns * 1e-9) / math.log(1 / budget["eps"])
+    edge = spec.swing_vpp / 4
+    summing = array.summing_ff() * 1e-15
+    cf = array.feedback.drawn_ff * 1e-15
+    load = spec.load_pf * 1e-12 + cf
+    held_off = MILLER_SHARE * load / (GM1_SPREAD * gm1 * cf)
+    summing_reset = size(tables, spec.vdd_min, "sum", "vcmi", spec.vcmi, spec.vcmi,
+                         min(SUM_SHARE * sampling / summing, held_off))
+
+    # The output's reset clears the load, Cf, the OTA's own output and the OTA's hold on it
+    own = (ota.CMFB_CC_FF + ota.CMFB_CS_FF + ota.WIRING_OUT_FF) * 1e-15
+    hold = GM1_SPREAD * gm1 * summing_reset.worst_ohm * cf
+    output_reset = size(tables, spec.vdd_min, "out", "vcm", spec.vcm - edge, spec.vcm + edge,
+                        sampling / (load + own + hold))
+    return [summing_reset, output_reset]
+
+
+def off_capacitance(tables, switch, volts, l_um=LENGTH_UM):
+    """Capacitance an open gate pair puts on one of its nodes at volts, from the tables' drain
+    capacitance (junction and overlap) at VGS = 0 and tt, 27 C."""
+    total = 0.0
+    for kind, width in ((NMOS, switch.w_n_um), (PMOS, switch.w_p_um)):
+        if width > 0:
+            table = tables.get(kind, "tt", 27)
+            bulk = volts if kind == NMOS else 1.2 - volts
+            total += width * table.lookup("cdd", l_um, 0.0, 0.0, min(max(bulk, 0.0), 1.0))
+    return total
+
+
+def loads(spec, tables, array, gm1):
+    """The switches' capacitance on each summing node and each output, F."""
+    gates = {switch.role: switch for switch in resets(spec, tables, array, gm1)}
+    return (off_capacitance(tables, gates["sum"], spec.vcmi),
+            off_capacitance(tables, gates["out"], spec.vcm))

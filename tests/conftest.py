@@ -1,6 +1,7 @@
 # Shared test set-up
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -37,3 +38,16 @@ def tables():
     if not (folder / "tables.json").is_file():
         pytest.fail("build/gmid has no tables: run `make tables` first")
     return gmid.Tables(folder)
+
+
+@pytest.fixture
+def spec_with(tmp_path, root):
+    """The committed spec with its bit count replaced, read through the spec reader."""
+    from incgm import spec as spec_module
+
+    def load(bits):
+        path = tmp_path / f"bits_{bits}.toml"
+        text = (root / "specs/pga1db.toml").read_text()
+        path.write_text(re.sub(r"(?m)^bits = \d+", f"bits = {bits}", text))
+        return spec_module.load(path)
+    return load

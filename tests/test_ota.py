@@ -68,14 +68,15 @@ def test_slewing_past_the_phase_is_an_infinite_overrun(design, lookup, spec):
     assert overrun == math.inf and where.corner == "tt"
 
 
-def test_feedback_factor_against_a_hand_calculation(design, spec):
+def test_feedback_factor_against_a_hand_calculation(design, spec, root):
     # Cf and every segment sit on the summing node: (1 + a^15) C0 with a = 10^(1/20), so
-    # 6.6234 C0, plus the input pair's gate and 10 fF of wiring
+    # 6.6234 C0, plus the input pair's gate, 10 fF of wiring and the open reset switch
     condition = ota.Condition("tt", 27, spec.vdd)
     figures = design.predictions[condition.label]
     c0 = design.array.c0_ff
     summing = 6.6234 * c0
-    beta = design.array.feedback.drawn_ff / (summing + figures["cin_ff"] + 10.0)
+    reset = json.loads((root / "design/pga1db/params.json").read_text())["stage"]["switch_ff"]["sum"]
+    beta = design.array.feedback.drawn_ff / (summing + figures["cin_ff"] + 10.0 + reset)
     print(f"beta {figures['beta']:.5f} against {beta:.5f} from the hand calculation")
     assert figures["beta"] == pytest.approx(beta, rel=2e-3)
     assert 0.05 < beta < 0.15
@@ -196,11 +197,11 @@ def test_slewing_past_the_phase_names_the_binding_constraint(design, lookup, spe
 
 
 def test_top_current_against_a_hand_calculation(design, spec):
-    # 0.78 of 1.5 mA (0.9 for the OTA and its bias, less 0.12 for the bias) over 3 ID1 at the
+    #    
     # bias's greatest scale
     factor = max(design.core.scale(corner, temp, res) for corner in ota.CORNERS for temp in ota.TEMPS
                  for res in ("typ", "bcs"))
-    assert ota.top_current(spec, design.core) == pytest.approx(1.17e-3 / 3 / factor)
+    assert ota.top_current(spec, design.core) == pytest.approx(1.275e-3 / 3 / factor)
     assert 1.3 < factor < 1.45
 
 
@@ -228,8 +229,10 @@ def test_current_limit_just_past_fails(design, spec, kit, tables, monkeypatch):
     narrow(monkeypatch, design)
     fixed = dataclasses.replace(spec, c0_ff=design.array.c0_ff, noise_uv=None)
     sized = ota.size(fixed, kit, tables)
-    limit_ma = 1e3 * max(ota.most_current(sized, fixed)[0] / ota.CURRENT_SHARE,
-                         ota.most_total(sized, fixed)[0] / ota.SUPPLY_SHARE)
+    # The OTA and its bias at their share of the limit bind here, a hair before the OTA's own
+    # share on the first pass's currents
+    limit_ma = 1e3 * ota.most_total(sized, fixed)[0] / ota.SUPPLY_SHARE
+    print(f"limit {limit_ma:.4f} mA; the OTA alone needs {1e3 * ota.most_current(sized, fixed)[0]:.4f} mA")
     ota.size(dataclasses.replace(fixed, idd_max_ma=limit_ma * 1.001), kit, tables)
     with pytest.raises(ota.OtaError, match="more than"):
         ota.size(dataclasses.replace(fixed, idd_max_ma=limit_ma * 0.999), kit, tables)

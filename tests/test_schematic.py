@@ -10,7 +10,6 @@ import subprocess
 import pytest
 
 from incgm import schematic
-from incgm import spec as spec_module
 from incgm.schematic import SchematicError
 
 COMMAND = "incgm schematic specs/pga1db.toml"
@@ -21,17 +20,6 @@ XSCHEM = "xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memor
 INCLUDE = re.compile(r"\.include (\S+)$")
 INCLUDES = {"../params.spice", "../select.spice", "../../../netlist/caparray.spice",
             "../../../netlist/ota_fc.spice", "../../../netlist/bias_cgm.spice"}
-
-@pytest.fixture
-def spec_with(tmp_path, root):
-    """The committed spec with its bit count replaced, read through the spec reader."""
-    def load(bits):
-        path = tmp_path / f"bits_{bits}.toml"
-        text = (root / "specs/pga1db.toml").read_text()
-        path.write_text(re.sub(r"(?m)^bits = \d+", f"bits = {bits}", text))
-        return spec_module.load(path)
-    return load
-
 
 # Counts per bit count
 

@@ -5,13 +5,19 @@ import math
 
 import pytest
 
-from incgm import caps, gmid, spice, switches
+from incgm import caps, gmid, ota, spice, switches
+
+
+def sized(root):
+    record = json.loads((root / "design/pga1db/params.json").read_text())
+    gm1 = ota.design_gm1(record["ota"]["id1_ua"] * 1e-6, record["ota"]["gm_id1"])
+    return record["caps"]["c0_ff"], gm1
 
 
 @pytest.fixture(scope="module")
 def plan(root, spec, kit, tables):
-    c0 = json.loads((root / "design/pga1db/params.json").read_text())["caps"]["c0_ff"]
-    return switches.plan(spec, tables, caps.design(spec, kit, c0_ff=c0))
+    c0, gm1 = sized(root)
+    return switches.plan(spec, tables, caps.design(spec, kit, c0_ff=c0), gm1)
 
 
 def gate_pair_deck(kit, w_n, w_p, volts):
@@ -65,16 +71,63 @@ def test_summing_reset_is_an_nmos_alone(plan):
     assert reset.w_p_um == 0 and reset.ng_p == 0
 
 
-def test_every_switch_within_its_time_constant(plan, root, spec, kit):
-    c0 = json.loads((root / "design/pga1db/params.json").read_text())["caps"]["c0_ff"]
-    array = caps.design(spec, kit, c0_ff=c0)
-    by_name = {segment.name: segment.drawn_ff * 1e-15 for segment in array.columns}
+def test_every_switch_within_its_time_constant(plan):
     for switch in plan:
+        print(f"{switch.role} {switch.segment}: {switch.w_n_um}/{switch.w_p_um} um, "
+              f"{switch.worst_ohm / 1e3:.2f} of {switch.target_ohm / 1e3:.2f} kOhm")
         assert switch.worst_ohm <= switch.target_ohm * (1 + 1e-9), (switch.role, switch.segment)
-        if switch.role == "vcm":
-            tau = switch.worst_ohm * by_name[switch.segment]
-            print(f"{switch.segment}: vcm switch {switch.w_n_um}/{switch.w_p_um} um, {tau * 1e12:.0f} ps")
-            assert tau <= switch.target_ohm * by_name[switch.segment] * (1 + 1e-9)
+
+
+def test_targets_against_a_hand_calculation(plan, root, spec, kit):
+    # 20 MS/s, 1 ns non-overlap: a 24 ns amplify phase; half the 0.1 % band gives ln(2000) = 7.6009
+    c0, gm1 = sized(root)
+    array = caps.design(spec, kit, c0_ff=c0)
+    drawn = {segment.name: segment.drawn_ff * 1e-15 for segment in array.columns}
+    held = 0.2 * 24e-9 / math.log(2000)
+    sampling = (24e-9 - 0.5e-9) / math.log(2000)
+    by_role = {(switch.role, switch.segment): switch for switch in plan}
+    print(f"held {held * 1e12:.1f} ps, sampling {sampling * 1e12:.1f} ps")
+    assert by_role["vcm", "c7"].target_ohm == pytest.approx(held / drawn["c7"], rel=1e-9)
+    assert by_role["select", "c7"].target_ohm == pytest.approx(0.3 * sampling / drawn["c7"], rel=1e-9)
+    assert by_role["idle", "c7"].target_ohm == pytest.approx(0.75 * sampling / drawn["c7"], rel=1e-9)
+    load = 0.5e-12 + drawn["cf"]
+    summing = sum(drawn.values())
+    expected = min(0.25 * sampling / summing, 0.25 * load / (1.2 * gm1 * drawn["cf"]))
+    assert by_role["sum", "vcmi"].target_ohm == pytest.approx(expected, rel=1e-9)
+    hold = 1.2 * gm1 * by_role["sum", "vcmi"].worst_ohm * drawn["cf"]
+    assert by_role["out", "vcm"].target_ohm == pytest.approx(sampling / (load + 110e-15 + hold), rel=1e-9)
+
+
+def test_vcm_switches_cover_the_plate_travel(plan, root, spec, kit):
+    # C0 comes back from the whole input swing at code 0, a segment from its lowest code's input
+    c0, _ = sized(root)
+    array = caps.design(spec, kit, c0_ff=c0)
+    for code, segment in enumerate(array.segments):
+        switch = next(s for s in plan if s.role == "vcm" and s.segment == segment.name)
+        travel = 0.2 * array.feedback.drawn_ff / array.sampled_ff(code)
+        assert switch.high_v - spec.vcm == pytest.approx(travel) and spec.vcm - switch.low_v == pytest.approx(travel)
+    assert next(s for s in plan if s.role == "vcm" and s.segment == "c0").high_v == pytest.approx(0.74)
+
+
+def test_off_capacitance_against_the_tables(tables):
+    switch = switches.Switch("out", "vcm", 20.0, 10.0, 4, 2, 0.34, 0.74, 1.0, 1.0)
+    nmos = tables.get("sg13_lv_nmos", "tt", 27).lookup("cdd", 0.13, 0.0, 0.0, 0.54)
+    pmos = tables.get("sg13_lv_pmos", "tt", 27).lookup("cdd", 0.13, 0.0, 0.0, 1.2 - 0.54)
+    value = switches.off_capacitance(tables, switch, 0.54)
+    print(f"{value * 1e15:.2f} fF, {nmos * 1e15:.3f} and {pmos * 1e15:.3f} fF/um")
+    assert value == pytest.approx(20 * nmos + 10 * pmos)
+    assert 0.3e-15 < nmos < 3e-15 and 0.3e-15 < pmos < 3e-15
+
+
+def test_loads_are_the_resets_open_capacitance(root, spec, kit, tables):
+    c0, gm1 = sized(root)
+    array = caps.design(spec, kit, c0_ff=c0)
+    summing, output = switches.loads(spec, tables, array, gm1)
+    resets = {switch.role: switch for switch in switches.resets(spec, tables, array, gm1)}
+    assert summing == pytest.approx(switches.off_capacitance(tables, resets["sum"], spec.vcmi))
+    assert output == pytest.approx(switches.off_capacitance(tables, resets["out"], spec.vcm))
+    record = json.loads((root / "design/pga1db/params.json").read_text())["stage"]["switch_ff"]
+    assert record == {"sum": pytest.approx(summing * 1e15), "out": pytest.approx(output * 1e15)}
 
 
 def test_impossible_target_fails(tables):

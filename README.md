@@ -3,8 +3,8 @@
 incgm sizes, draws and hands off a digitally programmed, fully differential switched-capacitor
 gain stage and its bias on IHP SG13G2 (1.2 V devices). It reads a spec file, builds its own
 gm/ID tables from ngspice, sizes the capacitor-segment array together with the gain-boosted
-folded-cascode OTA and its SC CMFB (the constant-gm bias comes in a later release), writes the
-xschem parameter include, draws the layout with klayout.db and hands the block to `signoff`. The first release is one stage with 1 dB steps and 4 gain bits
+folded-cascode OTA and its SC CMFB and the constant-gm bias, sizes the switches and clocks of the
+stage, writes the xschem parameter include, draws the layout with klayout.db and hands the block to `signoff`. The first release is one stage with 1 dB steps and 4 gain bits
 (0 to 15 dB) at 20 MS/s, described by `specs/pga1db.toml`.
 
 ## Requirements
@@ -31,12 +31,13 @@ and then the tests, which are pytest, the bias block's benches, the checks of th
 `make` first installs the pinned Python packages of `pyproject.toml` into a venv in
 `build/venv`, and installs them again whenever `pyproject.toml` changes. It then runs
 `incgm tables` (gm/ID tables of the kit's devices at every process corner and temperature, in
-`build/gmid/`), `incgm size` (the capacitor array, the OTA and its bias block, written to
-`design/pga1db/`),
+`build/gmid/`), `incgm size` (the capacitor array, the OTA and its bias block, the switches and
+clocks, written to `design/pga1db/`),
 `incgm select` (the selection sources `select.spice` from the selection words `words.txt`),
 `incgm schematic` (the schematics and testbenches whose shape follows the bit count, written
 from `templates/` to `design/pga1db/xschem/` and `design/pga1db/benches/`, and the bias block's
-schematic, whose resistors take as many rppd bodies as the sizing gives them), `make netlist`
+schematic, whose resistors take as many rppd bodies as the sizing gives them, and the stage's
+schematics), `incgm bench` (the stage testbench), `make netlist`
 (xschem netlists in `netlist/`), `incgm layout` (writes `build/gds/`) and `incgm check-layout`
 (the dummy-ring check of the array, and the guard-ring and common-centroid check of the OTA's
 input pair). CI runs `.ci/run`, which does all of the above from a clean clone.
@@ -102,17 +103,73 @@ the start-up device out of the schematic, must make its start-up bench find the 
 `benches/ibias.spice` is the sign-off's bench of the stretch row `bias_vs_supply`: the block's
 current at 1.08 and 1.32 V against 1.2 V.
 
-## Switches
+## Stage
 
-`incgm size` also sizes the stage's transmission gates (`incgm/switches.py`) and records them in
-`params.json`. Each is sized at ss, -40 C and the least supply, where a gate pair conducts least,
-over the voltages it passes: the vcm switches of the bottom plates take the share of the
-amplify phase's time constant that the OTA's sizing holds for them (0.2), the input switches
-and the summing node's reset switch to vcmi share the sampling time constant, and the output's
-reset switch clears the load and Cf. The resistance comes from the tables' conductance at
-VDS = 0 (a 10/10 um pair at 0.54 V: 7.34 kOhm predicted, 7.96 kOhm in ngspice). The summing
-node's reset is an NMOS alone, because at vcmi a PMOS hardly conducts. The switches enter no
-schematic yet, and their capacitance is not yet in the OTA's feedback factor and load.
+The stage (cell `pga1db`) holds both capacitor arrays, a switch bank beside each, the clock
+generator, the OTA and the bias block. `incgm/stage.py` holds its topology and
+`incgm schematic SPEC --stage PARAMS` draws it from `templates/xschem/` (`pga1db`, `swbank`,
+`clkgen`) for the spec's bit count. `make netlist` writes `netlist/pga1db.spice`, which holds every
+cell below the top.
+
+| port | what it is |
+|---|---|
+| `inp`, `inn` | differential input, sampled in p1 |
+| `outp`, `outn` | differential output, valid at the end of p2 |
+| `vcm` | output and bottom-plate common mode |
+| `vcmi` | OTA input common mode; the summing nodes are reset to it |
+| `s1` to `s15` | thermometer selects; C0 is always selected (words in `design/pga1db/words.txt`) |
+| `p1`, `p1e`, `p2` | sample, early sample (falls first) and amplify clocks, non-overlapping |
+| `VDD`, `VSS` | supply |
+
+C0's bottom plate is each side's bus. In p1 a transmission gate on p1 ties the bus to the input,
+and each selected segment reaches the bus through its select switch, a gate pair held by its
+select for the whole sample, so a segment samples through two switches in series. An idle switch,
+held by the select's complement, keeps an unselected segment on vcm in p1, and in p2 a vcm switch
+on each segment ties every bottom plate to vcm. The summing node's reset to vcmi opens on p1e,
+before the input switches, and the output's reset to vcm resets Cf on p1. The clock generator
+buffers each clock and gives its complement with inverters of its own, and inverts each select.
+A select may change in p2 only, as the stage bench changes it.
+
+`incgm/switches.py` sizes every switch at ss, -40 C and the least supply, where a gate pair
+conducts least, over the voltages it passes (the vcm switches over the plate's whole return from
+the input it sampled). The bus, select and summing-node switches share the sampling time constant
+(0.45, 0.3 and 0.25 of it), each vcm switch takes the part of the amplify phase's time constant
+that the OTA's sizing holds for the switches, and the idle switches get the selected path's time
+constant. In p1 the OTA holds its output against the output's reset through Cf, as far as the
+summing node's reset lets the summing node move, so that reset is sized to keep this load below a
+quarter of the load and Cf, and the output's reset is sized for it. The two resets' open
+capacitance counts in the OTA's feedback factor and load (`params.json` `stage.switch_ff`: 2.1 fF
+on each summing node and 42.9 fF on each output), so the OTA is sized with it. A gate pair's
+predicted resistance lies within 8 % of ngspice at one point (`tests/test_switches.py`).
+
+| target | what it does |
+|---|---|
+| `make bench` | writes `design/pga1db/benches/stage.spice`, the stage testbench, from the spec and the sizing |
+| `make check-invariant` | from `netlist/pga1db.spice` and `words.txt`, the capacitance on each summing node and Cf at every code, and the sampled capacitance against a^k C0 (0.1 %); part of `make test` |
+| `make check-stage-corners` | the stage bench at the five process corners at 27 C, every figure against the locked limits; the planted faults of the stage bench are caught here |
+| `make check-stage-crossings` | the stage bench at every MOS corner at -40 and 85 C and at the rppd and MIM extremes against them, all at the least supply; it writes `doc/stage_crossings.txt` and stays out of CI |
+
+### The stage testbench
+
+`design/pga1db/benches/stage.spice` is the sign-off's bench `stage`: one run prints every figure
+of rows 1 to 5, so each condition costs one run. It drives the ports only and, at the start, holds
+the SC CMFB's node where the output resets carry no current (a DC sweep finds that level), because
+that node has no DC path. Its cycles, at the spec's clock rate:
+
+| cycles | what they give |
+|---|---|
+| code 0, no input | the output offset, taken from every gain |
+| each code, 0.3 V of output, signs alternating | `step_db` for each step and `code0_db` |
+| top code, 0.1 Vpp of output | the small-signal gain of the swing test |
+| codes 0, 7 and 15, +0.4 V and then -0.4 V, each held | `err_pct` at the end of a normal amplify phase against the held output, and `static_err_pct` |
+| top code, 0.85 to 1.0 Vpp, signs alternating, held | `vpp`: each sign's ladder holds while every rung settles within 0.1 % and stays within 0.1 dB of the small-signal gain; the lesser sign's ladder is the figure |
+
+A held amplify phase lasts ten of the sizing's slowest predicted time constants longer (27.3 ns).
+`idd_ma` is the mean supply current over the three cycles at the top code. After each run,
+`python3 -m incgm.biaswindow` judges the bias by that current against the sizing's prediction for
+the OTA and its bias at the same condition (`idd_ratio`, 0.85 to 1.15, the project's row
+`bias_window`), and the bench prints every other figure whether or not the bias holds. The time
+step was chosen against a run with tight tolerances (`doc/budget.rst`).
 
 ## Layout
 
@@ -176,7 +233,7 @@ key or table, or a missing required key is an error.
 | `[stage] swing_vpp` | V | 0.05 to 2.4 | the differential output swing: half of it is the step the OTA slews and the step bench's target, and each output's swing edge (a quarter of it) sets the margins and the gain at the edges |
 | `[stage] load_pf` | pF | 0.01 to 20 | the load on each output in the sizing and the OTA benches |
 | `[stage] noise_uv` | uV | 1 to 1e5, optional | output noise target at code 0: C0 grows toward it while the current and area limits allow |
-| `[stage] idd_max_ma` | mA | 0.01 to 100 | supply-current limit: the OTA and its bias block take at most 0.9 of it where the bias gives the most current (the OTA 0.78 while it is sized, which also caps ID1 in the search) |
+| `[stage] idd_max_ma` | mA | 0.01 to 100 | supply-current limit: the OTA and its bias block take at most 0.97 of it where the bias gives the most current (the OTA 0.85 while it is sized, which also caps ID1 in the search); the switches and clocks draw under 1 % of the stage's current |
 | `[stage] area_max_um2` | um2 | 100 to 1e7 | area limit: the two arrays take at most 0.6 of it, which ends the C0 search |
 | `[clock] nonoverlap_ns` | ns | 0 to 100, less than half a phase | the gap between p1 and p2 |
 | `[clock] early_ns` | ns | 0 to 100, well inside a phase | how much earlier p1e falls than p1 |
