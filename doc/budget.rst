@@ -438,10 +438,36 @@ Whole CI run
 ------------
 
 ``.ci/run`` on a clean clone with an empty HOME, timed by ``/usr/bin/time -v bash .ci/run``,
-took 572 s of wall time on the 8 cores of this machine. It spent 1942.2 CPU-s of user time and
-67.2 CPU-s of system time in all its processes. Run one after another on one core, that work
-would take 34 minutes, so on 2 cores CI ends in about 17 minutes, inside the hour until the
-stage benches arrive. The run took 368 s before the bias block was built. Since then it also
-sizes twice, draws and extracts the bias block, runs ``make check-bias``, its two faults and the
-sign-off's ``ibias`` bench, and draws the other stages' bias blocks in ``make cases``. The
-extracted OTA's and the extracted bias block's benches stay out of CI.
+took 2008 s (33.5 minutes) of wall time on the 8 cores of this machine. It spent 10504 CPU-s of
+user time and 137 CPU-s of system time in all its processes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - part
+     - wall time, 8 cores
+     - what it runs
+   * - build and ``make cases``
+     - 485 s
+     - the tables, the committed design's views, netlists and layouts, and seven other stages'
+       sizings (each now tries further input pairs where the first one's swing does not fit)
+   * - pytest
+     - 334 s
+     - 688 tests, among them the stage bench at tt and a tight run of its middle code's held
+       cycles (``tests/test_stage_sim.py``, about 3 CPU-minutes)
+   * - ``make check-bias``, ``check-invariant``, ``check-cases``, ``check-parasitics``
+     - about 330 s
+     - as before, and the invariant of the stage's netlist
+   * - ``signoff run``: spec check
+     - 697 s
+     - 85 runs of the stage bench on the schematic netlist
+   * - ``signoff run``: faults
+     - 262 s
+     - ten faults, three of them running the stage bench at the five corners on a clean and a
+       patched copy (``make check-stage-corners``)
+
+Run one after another on one core, this work would take 177 minutes, so on 2 cores CI would need
+about 90 minutes, past the hour. The spec check's 85 runs are most of it (96 CPU-minutes), which
+is why ``signoff/pending`` holds the bench's cost (``incgm:budget:stage_bench``). On the 8 cores
+of this machine CI ends inside the hour. The run took 572 s before the stage was built.

@@ -44,7 +44,7 @@ Findings of the first review
        bootstrapping: the widest, the bus switch, is 45/45 um. The project's gm/ID tables give
        6.7 kOhm at tt, 27 C, 1.2 V and 89 kOhm at ss, -40 C, 1.08 V with the signal at 0.55 V for
        a 1/0.13 um pair, about half of the review's figures.
-     - ``tests/test_switches.py`` (every target by hand, a gate pair against ngspice at one point,
+     - ``tests/test_switches.py`` (every target against a hand calculation, a gate pair against ngspice at one point,
        the open capacitance against the tables); the stage bench at ss, -40 C, 1.08 V
        (``doc/stage_crossings.txt``: 0.0158 % and -0.0174 dB) and in ``signoff run`` (schematic).
    * - 3
@@ -364,7 +364,7 @@ mended is named.
      - The summing node's reset is sized to keep that load below a quarter of the load and Cf
        (10 um, 235 Ohm), and the output's reset is sized for the load, Cf, the OTA's own output
        and that hold (25/25 um). Code 0 is now -0.017 dB and the least step 0.993 dB there.
-     - ``tests/test_switches.py`` (both targets by hand); ``doc/stage_crossings.txt``.
+     - ``tests/test_switches.py`` (both targets against a hand calculation); ``doc/stage_crossings.txt``.
    * - 28
      - high
      - With the resets mended, err_pct reached 0.186 % at code 0 at ss, -40 C, 1.08 V. The vcm

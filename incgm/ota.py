@@ -94,7 +94,7 @@ NOISE_C0_STEP = 1.05
 C0_STEP = 1.1               # the C0 ladder from the least C0, at most C0_STEPS long; without a
 C0_STEPS = 80               # settling design it stops C0_WORSE_STEPS past its closest miss
 C0_WORSE_STEPS = 3
-ALTERNATIVES = 6             # pairs tried after the least-current one does not fit
+ALTERNATIVES = 6            # pairs tried after the least-current one does not fit
 
 
 class OtaError(Exception):

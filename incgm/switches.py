@@ -135,11 +135,11 @@ def plan(spec, tables, array, gm1):
     # The bus carries every selected segment and the open switches on it: size its switch again
     # on its own capacitance until it settles
     top = array.sampled_ff(len(array.words) - 1) * 1e-15
-    on_bus = (sum(off_capacitance(tables, switch, spec.vcm) for switch in selects)
-              + off_capacitance(tables, vcms[0], spec.vcm))
+    on_bus = (sum(off_capacitance(tables, switch, spec.vcm, spec.vdd) for switch in selects)
+              + off_capacitance(tables, vcms[0], spec.vcm, spec.vdd))
     bus = None
     for _ in range(BUS_ROUNDS):
-        load = top + on_bus + (off_capacitance(tables, bus, spec.vcm) if bus else 0.0)
+        load = top + on_bus + (off_capacitance(tables, bus, spec.vcm, spec.vdd) if bus else 0.0)
         bus = size(tables, vdd, "bus", "c0", *signal, BUS_SHARE * sampling / load)
     switches = [bus, vcms[0]] + [switch for group in zip(selects, vcms[1:], idles) for switch in group]
     switches += resets(spec, tables, array, gm1)
@@ -167,14 +167,14 @@ def resets(spec, tables, array, gm1):
     return [summing_reset, output_reset]
 
 
-def off_capacitance(tables, switch, volts, l_um=LENGTH_UM):
+def off_capacitance(tables, switch, volts, vdd, l_um=LENGTH_UM):
     """Capacitance an open gate pair puts on one of its nodes at volts, from the tables' drain
-    capacitance (junction and overlap) at VGS = 0 and tt, 27 C."""
+    capacitance (junction and overlap) at VGS = 0 and tt, 27 C, its PMOS's bulk on vdd."""
     total = 0.0
     for kind, width in ((NMOS, switch.w_n_um), (PMOS, switch.w_p_um)):
         if width > 0:
             table = tables.get(kind, "tt", 27)
-            bulk = volts if kind == NMOS else 1.2 - volts
+            bulk = volts if kind == NMOS else vdd - volts
             total += width * table.lookup("cdd", l_um, 0.0, 0.0, min(max(bulk, 0.0), 1.0))
     return total
 
@@ -182,5 +182,5 @@ def off_capacitance(tables, switch, volts, l_um=LENGTH_UM):
 def loads(spec, tables, array, gm1):
     """The switches' capacitance on each summing node and each output, F."""
     gates = {switch.role: switch for switch in resets(spec, tables, array, gm1)}
-    return (off_capacitance(tables, gates["sum"], spec.vcmi),
-            off_capacitance(tables, gates["out"], spec.vcm))
+    return (off_capacitance(tables, gates["sum"], spec.vcmi, spec.vdd),
+            off_capacitance(tables, gates["out"], spec.vcm, spec.vdd))

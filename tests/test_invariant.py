@@ -129,7 +129,7 @@ def test_hand_calculation(root, reference, tmp_path, kit, spec):
     length = {row["name"]: float(row["length_um"]) for row in rows}
     drawn = {row["name"]: float(row["drawn_ff"]) for row in rows}
 
-    # Convert the kit's MIM figures by hand: F/m2 to fF/um2 and F/m to fF/um
+    # Convert the kit's MIM figures outside the kit reader: F/m2 to fF/um2 and F/m to fF/um
     def prefixed(text):
         scale = {"m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
         return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
@@ -139,7 +139,7 @@ def test_hand_calculation(root, reference, tmp_path, kit, spec):
     print(f"kit: {area:.6g} fF/um2 and {perimeter:.6g} fF/um")
     assert (area, perimeter) == pytest.approx((kit.mim_area_ff, kit.mim_perimeter_ff), rel=1e-12)
 
-    # Compute C = ca W L + 2 cp (W + L) by hand from the table's lengths
+    # Compute C = ca W L + 2 cp (W + L) directly from the table's lengths
     def by_hand(name):
         return area * width[name] * length[name] + 2 * perimeter * (width[name] + length[name])
 
@@ -147,7 +147,7 @@ def test_hand_calculation(root, reference, tmp_path, kit, spec):
     sampled_7 = sum(by_hand(f"c{k}") for k in range(8))
     summing = cf + sum(by_hand(f"c{k}") for k in range(16))
     a = 10 ** (spec.step_db / 20)
-    print(f"by hand: C0 {c0:.4f} fF, Cf {cf:.4f} fF, C0..C7 {sampled_7:.4f} fF, a^7 C0 {a ** 7 * c0:.4f} fF, "
+    print(f"hand calculation: C0 {c0:.4f} fF, Cf {cf:.4f} fF, C0..C7 {sampled_7:.4f} fF, a^7 C0 {a ** 7 * c0:.4f} fF, "
           f"summing node {summing:.4f} fF")
     assert sampled_7 == pytest.approx(a ** 7 * c0, rel=1e-3)
     assert all(abs(by_hand(name) - drawn[name]) < 1e-4 for name in drawn)

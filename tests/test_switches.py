@@ -113,7 +113,7 @@ def test_off_capacitance_against_the_tables(tables):
     switch = switches.Switch("out", "vcm", 20.0, 10.0, 4, 2, 0.34, 0.74, 1.0, 1.0)
     nmos = tables.get("sg13_lv_nmos", "tt", 27).lookup("cdd", 0.13, 0.0, 0.0, 0.54)
     pmos = tables.get("sg13_lv_pmos", "tt", 27).lookup("cdd", 0.13, 0.0, 0.0, 1.2 - 0.54)
-    value = switches.off_capacitance(tables, switch, 0.54)
+    value = switches.off_capacitance(tables, switch, 0.54, 1.2)
     print(f"{value * 1e15:.2f} fF, {nmos * 1e15:.3f} and {pmos * 1e15:.3f} fF/um")
     assert value == pytest.approx(20 * nmos + 10 * pmos)
     assert 0.3e-15 < nmos < 3e-15 and 0.3e-15 < pmos < 3e-15
@@ -124,8 +124,8 @@ def test_loads_are_the_resets_open_capacitance(root, spec, kit, tables):
     array = caps.design(spec, kit, c0_ff=c0)
     summing, output = switches.loads(spec, tables, array, gm1)
     resets = {switch.role: switch for switch in switches.resets(spec, tables, array, gm1)}
-    assert summing == pytest.approx(switches.off_capacitance(tables, resets["sum"], spec.vcmi))
-    assert output == pytest.approx(switches.off_capacitance(tables, resets["out"], spec.vcm))
+    assert summing == pytest.approx(switches.off_capacitance(tables, resets["sum"], spec.vcmi, spec.vdd))
+    assert output == pytest.approx(switches.off_capacitance(tables, resets["out"], spec.vcm, spec.vdd))
     record = json.loads((root / "design/pga1db/params.json").read_text())["stage"]["switch_ff"]
     assert record == {"sum": pytest.approx(summing * 1e15), "out": pytest.approx(output * 1e15)}
 

@@ -83,10 +83,13 @@ from the gm/ID tables and predicts every branch current, level and node at every
 - The core, the start-up's mirror s2 and every leg have fingers of 2.5 um: the kit's lv devices carry a
   current per um that depends on the finger's width (in ngspice a 16.9 um NMOS carries 14.4 uA
   as one finger and 9.3 uA as four at the same VGS), so mirrored devices share it.
-- The block is predicted to draw 124 uA at tt, 27 C, 1.2 V (ngspice: 119.6 uA, `make check-bias`).
-  With it the OTA is predicted to draw 1.092 mA at ss, 85 C, 1.2 V with low rppd, where row 5
-  is budgeted, and 1.207 mA at the worst, ff, 85 C with low rppd, 0.293 mA below the 1.5 mA
-  limit before the switches and clocks (`incgm size`, `design/pga1db/predicted.json`).
+- The block is predicted to draw 122.9 uA at tt, 27 C, 1.2 V (ngspice: 118.8 uA, `make check-bias`,
+  which holds each of its currents within 10 % of the prediction). With it the OTA is predicted to draw 1.217 mA at
+  ss, 85 C, 1.2 V with low rppd, where row 5 is budgeted, and 1.345 mA at the worst, ff, 85 C
+  with low rppd, 0.155 mA below the 1.5 mA limit before the switches and clocks (`incgm size`,
+  `design/pga1db/predicted.json`). The stage bench measures 1.002 mA at tt, 27 C, 1.2 V, 0.4 %
+  above the prediction for the OTA and its bias, and 1.234 mA at the worst locked condition
+  (ff, 85 C, 1.2 V; `signoff run`, spec check).
 - The sizing runs twice: first with every OTA current scaled by the core's current, then with
   each line's current as the sized block gives it. Where the block's own levels leave an OTA
   margin below its floor (20 mV and the 4 mV model allowance), `incgm size` prints it and
