@@ -175,24 +175,37 @@ Table build
 ``make tables`` (``incgm tables --out build/gmid``) runs one deck per process corner and
 temperature, 15 in all, each holding both device types at the ten lengths and sweeping VGS and
 VDS from 0 to 1.2 V in 25 mV steps at VSB of 0 to 0.6 V in 0.1 V steps and 0.8 and 1.0 V
-(21,609 points a deck). The decks run on a pool as wide as the cores, one thread each.
+(21,609 points a deck). The same run builds the narrow fingers' tables that the switches are
+sized from: one more deck per corner and temperature with both device types as single fingers
+of 0.5, 0.75, 1, 1.5, 2, 3 and 4 um at 0.13 um, on the same VGS and VSB steps and with VDS at 0,
+0.6 and 1.2 V (1,323 points a deck). The decks run on a pool as wide as the cores, one thread
+each.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 50
+   :widths: 40 30 30
 
    * - figure
-     - ``make tables``, 8 cores
-   * - ngspice CPU-s, sum over 15 decks
+     - ``make tables``, 8 cores, before the narrow fingers
+     - ``taskset -c 0-2 make tables``, 3 cores
+   * - ngspice CPU-s, sum over the 15 main decks
      - 113.5 (167 with other jobs on the machine)
+     - 124.6 (165.3 with other jobs on the machine)
+   * - ngspice CPU-s, sum over the 15 narrow fingers' decks
+     - none
+     - 6.9 (8.1 with other jobs on the machine)
    * - CPU-s to convert the raw files
      - 23.4
+     - 22.8
    * - wall time
      - 19.3 s on 8 workers, 84 s with ``--jobs 2``
+     - 52.3 s on 3 workers
    * - disk
      - 426 MB of tables in ``build/gmid``, and up to 680 MB of raw files until they are converted
+     - 20 MB more for the 210 narrow fingers' tables
 
-On 2 cores the build takes under 1.5 minutes of the hour.
+On 2 cores the build takes under 1.5 minutes of the hour, and the narrow fingers add about 5 %
+to its ngspice time.
 
 Raw-file reader
 ---------------
@@ -307,7 +320,7 @@ runs. The figures are the ngspice CPU time of each run from that command on this
    * - start-up
      - 1.3 to 2.5
      - an operating point, then a 40 us transient from 0 V with the ports loaded by the OTA's
-       gates, at most 20 ns a step
+       gates, and vbcm by the CMFB's two switched capacitors, at most 20 ns a step
    * - the 65 runs
      - 85.5 (ngspice)
      - well under a minute on 2 cores

@@ -41,12 +41,14 @@ Findings of the first review
        +- 0.2 V for the input's, the plate's return from its sampled input for the vcm switches),
        each within its share of the sampling or amplify phase's time constant. The two resets'
        open capacitance counts in beta and CL,eff, so the OTA is sized with it. No switch needed
-       bootstrapping: the widest, the bus switch, is 45/45 um. The project's gm/ID tables give
-       6.7 kOhm at tt, 27 C, 1.2 V and 89 kOhm at ss, -40 C, 1.08 V with the signal at 0.55 V for
-       a 1/0.13 um pair, about half of the review's figures.
-     - ``tests/test_switches.py`` (every target against a hand calculation, a gate pair against ngspice at one point,
-       the open capacitance against the tables); the stage bench at ss, -40 C, 1.08 V
-       (``doc/stage_crossings.txt``: 0.0158 % and -0.0174 dB) and in ``signoff run`` (schematic).
+       bootstrapping: the widest, the bus switch, is 45/45 um. The project's gm/ID tables, with
+       their own tables of narrow fingers (finding 33), give 5.36 kOhm at tt, 27 C, 1.2 V and
+       181 kOhm at ss, -40 C, 1.08 V with the signal at 0.55 V for a 1/0.13 um pair, against
+       5.37 and 184 kOhm in ngspice with 0.1 mV across the pair, which confirms the review's figure.
+     - ``tests/test_switches.py`` (every target against a hand calculation, gate pairs against ngspice
+       with 0.1 mV across them, the open capacitance against the tables); the stage bench at ss,
+       -40 C, 1.08 V (``doc/stage_crossings.txt``: 0.0152 % and -0.0110 dB) and in ``signoff run``
+       (schematic).
    * - 3
      - high
      - One common mode cannot serve an NMOS input pair (vcm >= 0.65 V at ss, -40 C) and the
@@ -394,3 +396,86 @@ mended is named.
        switch on p1, a vcm switch on p2, and an idle switch held by the select's complement, so
        the clocks reach every segment through shared lines and each select needs one inverter.
      - ``make check-invariant`` (every code, both phases).
+   * - 31
+     - medium
+     - The most ID1 the supply limit allows was taken as the tail and the two sources, 3 ID1 at the
+       bias's greatest scale, 293.7 uA at 1.5 mA, but pga1db's OTA draws 1.275 mA, its share of
+       the limit, at 211.3 uA, because the boosters and each bias line's own current count too. The
+       C0 walk only took pairs that settle below that ceiling, so its path followed the limit: a
+       6 dB, 2-bit stage at 20 MS/s needed 1.682 mA under limits of 1.6 to 1.9 mA and 1.933 mA under 2.0 to
+       2.2 mA, where the first design would have fitted 2.0 mA.
+     - The ceiling is the ID1 at which the OTA's branches draw its share of the limit at the worst
+       condition, found by halving. Each pair's least settling ID1 comes from one fixed ladder,
+       whatever the ceiling. The walk is tried under a fixed grid of limits from the spec's down
+       (1.2 % apart, 40 of them) and the first design that fits the spec's limit is taken, so a
+       looser limit never refuses what a tighter one sized within the grid. pga1db sizes to the
+       same design as before. The 6 dB stage is refused at 1.5 and 2.0 mA with the current it
+       needs and the ceiling its pair allows (at 2.0 mA the design sized again on its own bias block's
+       currents needs 1.924 mA), and sized at 2.3 mA.
+     - ``tests/test_ota.py`` (the ceiling against the branches at the worst condition, the grid,
+       the limits in both orders with the walk stood in); ``tests/cases/refused/pga6db15.toml`` and
+       ``pga6db20.toml`` in ``make cases``.
+   * - 32
+     - medium
+     - The bias block's start-up prediction and its start-up bench loaded vbcm with the gates of
+       the OTA's sources (m3, 12.8 pF by W L Cox), but vbcm meets no gate of the OTA. The
+       sample-phase switches put one switched capacitor (30 fF) per output on it, with its other
+       plate on vcm, and the CMFB's node drives the sources. vbcm was the slowest line of the
+       prediction, 592 ns of slewing and 315 ns of settling of the 1034 ns predicted at tt, 27 C,
+       1.2 V, and 1036 and 344 ns of 1520 ns at ss, -40 C, 1.08 V. The bench carried the same
+       load, and ngspice came out 28 to 44 % shorter than predicted at -40 C.
+     - ``bias.port_loads`` puts the CMFB's two switched capacitors (60 fF, to VDD) on vbcm, and
+       the prediction and the bench both take their loads from it. The other ports are the
+       gates the schematics put on them. Wiring and the switches' junctions are left out on
+       every port. The predicted start-up fell to 407 ns at tt, 27 C, 1.2 V, while every fast
+       ramp in ngspice settled in 0.69 to 0.77 us (0.94 us at tt, -40 C, 1.08 V before), 43.5
+       to 114.7 % longer. Once s1 lets go, the core relaxes from several times its current and
+       every line follows it, which the 12.8 pF had hidden.
+
+       The prediction now takes the core's relaxation (``bias.relaxation``). ng holds 7.65 pF
+       of gates at tt, 27 C, 1.2 V by the tables' cgg (23.6 pF by W L Cox, because the mirror
+       runs near weak inversion), and the loop gain of 0.40 slows its pole at N1's gm, with
+       pg's pole beside it, to 139 ns (116 to 157 ns over the start-up conditions, against
+       114 to 142 ns fitted to p1's current in ngspice). Near weak inversion gm follows the
+       current, so the core's current x falls as dx/dt = -x (x - 1) / tau and reaches 1 % in
+       tau ln(101 (1 - 1 / x0)). The overdrive x0 is taken with s1's gate on VSS (11.2 at
+       tt, 27 C). In ngspice the core peaks at only 1.6 to 5.3 times its current, because the
+       ramp leaves su near 0.27 V, and the last line (m6 or b6) settles 31 to 62 ns after p1.
+       The two terms the model leaves out about cancel. The predicted start-up is 755 ns at
+       tt, 27 C, 1.2 V and 723 to 809 ns over the 20 conditions, and ngspice lies within
+       -7.5 and +4.7 % of it on every fast ramp. The OTA's power-up prediction starts after
+       the relaxation too, and the OTA's power-up in ngspice at the five corners comes 15.4 to
+       17.3 % sooner than predicted (4.0 to 7.0 % before), within the 25 % limit.
+     - ``tests/test_bias.py`` (vbcm's load against two 30 fF capacitors, the netlist's switches
+       onto them and the drawn MIMs, it fails with the gates' load, and the core's relaxation
+       and its loop gain); ``tests/test_biassim.py`` (the bench's loads, and the start-up
+       worked out by hand with the core's relaxation, 755.3 ns at tt, 27 C, 1.2 V);
+       ``make check-bias`` (65 runs, every fast ramp within 25 % of its prediction);
+       ``make check-powerup-corners``.
+   * - 33
+     - high
+     - The switches were sized from the gm/ID tables' conductance per um, which comes from one
+       5 um finger, but the select, vcm and idle switches of c1 to c15 were single fingers of
+       0.5 to 4.98 um. At ss, -40 C, 1.08 V a narrow NMOS finger conducts far less per um: with
+       0.1 mV across it, ngspice showed 2.8 times the predicted resistance at 1 um, 1.9 times at
+       2 um and 1.18 times at 4 um (the PMOS 1.15, 1.04 and 1.01 times), and a 0.67/0.67 um pair
+       302 kOhm against 110 kOhm predicted, so those switches' time constants were longer than
+       their shares. The test of a gate pair against ngspice drove 1 uA through it, a large-signal
+       point whose own error made the narrow pair look close, and so the fault went unseen.
+     - ``incgm tables`` also builds tables of single fingers of 0.5 to 4 um at 0.13 um (15 more
+       decks, 6.9 ngspice CPU-s). The switches take each device's finger count and read one
+       finger's conductance and drain capacitance between the neighbouring tabled widths, the
+       5 um table at 5 um and above, and a finger below 0.5 um is an error. Because resistance no
+       longer scales as 1/W, each ratio's narrowest drawn pair is found by a search on width and
+       the least total width is kept. The narrow switches grew (select c1 from 1.115 to
+       1.805 um, idle c1 from 0.5 to 1.22 um), the vcm switches of c9 to c13 and the select of
+       c15 became a narrow NMOS with a PMOS of whole fingers, and the bus switch, the resets and
+       the OTA are unchanged. The stage bench meets every row at the five corners and the 16
+       crossings (worst err_pct 0.0367 % and least step 0.9963 dB at ss, -40 C, high rppd and
+       MIM).
+     - ``tests/test_switches.py`` (0.67/0.67, 2/2 and 10/10 um pairs and a 1 um NMOS alone against
+       ngspice with 0.1 mV across them, within 8 %; each ratio's narrowest pair; the least total
+       width with the ratios in both orders; a finger below the least tabled width);
+       ``tests/test_gmid.py`` (narrow tables against ``.op``, the width interpolation at and just
+       inside the ends, a missing or garbled narrow table); ``make check-stage-corners``;
+       ``doc/stage_crossings.txt``.

@@ -298,11 +298,13 @@ MIX_DIODE_L_UM = 1.0
 # (toxo 2.24 nm for the NMOS, 1.97 nm for the PMOS)
 COX_FF_UM2 = {NMOS: 15.4, PMOS: 17.5}
 # OTA devices on each port besides the masters' lines, and how many of each the OTA holds (two
-# halves, two boosters of each kind, both of a booster's branches on its fold and cascode gates).
-# vbcm reaches m3 through the switched-capacitor CMFB, so m3's gates stand for its load.
+# halves, two boosters of each kind, both of a booster's branches on its fold and cascode gates)
 LEVEL_LOADS = {"vrefn": ("bn1",), "vrefp": ("bp1",), "vcnb": ("bn5",), "vcpb": ("bp5",)}
-OTA_COUNTS = {"m0": 1, "m6": 2, "m3": 2, "bn0": 2, "bp0": 2, "bn6": 4, "bp6": 4,
+OTA_COUNTS = {"m0": 1, "m6": 2, "bn0": 2, "bp0": 2, "bn6": 4, "bp6": 4,
               "bn1": 2, "bp1": 2, "bn5": 4, "bp5": 4}
+# Ports that reach no OTA gate, with the CMFB's switched capacitors on each. vbcm charges one Cs
+# per output in the sample phase, with its other plate on vcm; the sources' gates hang on cmfb.
+SWITCHED_LOADS = {"vbcm": 2}
 SETTLE_BAND = 0.01          # the start-up is over when every master is within this of its end
 FOLD_CASCODE_VDS = 0.3      # a booster cascode's VDS, where its fold level is read
 MIX_DIODE_GM_ID = 15.0
@@ -623,8 +625,13 @@ def table(block):
 # Start-up
 
 def port_loads(devices):
-    """The OTA's gate capacitance on each port, F, W L Cox each, and the rail its sources sit on."""
-    lines = {line.net: line.devices for line in LINES}
+    """The OTA's capacitance on each port, F, and the rail it is taken to: W L Cox of the gates
+    on a line or level, the switched capacitors on a port of the CMFB. Wiring and the switches'
+    junctions are left out."""
+    # Import here, because ota imports this module
+    from .ota import CMFB_CS_FF
+
+    lines = {line.net: line.devices for line in LINES if line.net not in SWITCHED_LOADS}
     out = {}
     for port, names in {**lines, **LEVEL_LOADS}.items():
         kinds = {devices[name].kind for name in names}
@@ -634,14 +641,28 @@ def port_loads(devices):
         total = sum(OTA_COUNTS[name] * devices[name].w_um * devices[name].l_um * COX_FF_UM2[kind] * 1e-15
                     for name in names)
         out[port] = (total, "VDD" if kind == PMOS else "VSS")
+
+    # Switched capacitors to the rail the line's master sits on, from which its swing is reckoned
+    masters = {line.net: line.master for line in LINES}
+    for port, count in SWITCHED_LOADS.items():
+        kind = TOPOLOGY[masters[port]][0]
+        out[port] = (count * CMFB_CS_FF * 1e-15, "VDD" if kind == PMOS else "VSS")
     return out
 
 
 def startup_time(block, devices, condition, out):
     """Time from the supply's arrival until every master is within SETTLE_BAND of its current:
-    cs charged by s2 until s1 lets go, then the slowest diode line slewing its load over its
-    gate voltage with its leg's current and settling at its master's gm. The follower lines'
-    masters sit behind their filter resistors, so their loads charge from the follower."""
+    cs charged by s2 until s1 lets go, then the later of the core's relaxation from the
+    overdrive s1 left it at and the slowest diode line slewing its load over its gate voltage
+    with its leg's current and settling at its master's gm. The follower lines' masters sit
+    behind their filter resistors, so their loads charge from the follower."""
+    released, lines = startup_parts(block, devices, condition, out)
+    return released + max(lines.values())
+
+
+def startup_parts(block, devices, condition, out):
+    """The start-up's two parts: the time until s1 lets go, and each part's time from then, by
+    net: the core's relaxation under ng and each diode line under its own."""
     core = block.core
     tables = {kind: core.tables.get(kind, condition.corner, int(condition.temp)) for kind in (PMOS, NMOS)}
     loads = port_loads(devices)
@@ -653,8 +674,8 @@ def startup_time(block, devices, condition, out):
     s2 = block.parts["s2"]
     released = charge * (condition.vdd - state["vsg1"]) / (state["i1"] * s2.w_um / block.parts["p1"].w_um)
 
-    # Slew and settle each diode line
-    slowest = 0.0
+    # Relax the core, then slew and settle each diode line
+    lines = {"ng": relaxation(block, tables, state, condition.vdd)}
     for line in LINES:
         if line.follower:
             continue
@@ -664,5 +685,45 @@ def startup_time(block, devices, condition, out):
         part = block.parts[line.master]
         vds = gate if not line.level else out["levels"][line.level]
         gm = part.w_um * tables[part.kind].lookup("gm", part.l_um, gate, min(max(vds, 0.0), 1.2))
-        slowest = max(slowest, load * gate / current + math.log(1 / SETTLE_BAND) * load / gm)
-    return released + slowest
+        lines[line.net] = load * gate / current + math.log(1 / SETTLE_BAND) * load / gm
+    return released, lines
+
+
+def relaxation(block, tables, state, vdd):
+    """Time for the core to come from the overdrive s1 leaves it at to within SETTLE_BAND of its
+    current, s. ng holds the gates of the core's mirror and of every NMOS leg, and its pole
+    C / gm of N1 is slowed by the loop's positive gain L to tau, with pg's pole beside it. Near
+    weak inversion gm follows the current, so the core's current x (over its own) falls as
+    dx/dt = -x (x - 1) / tau, and from any large overdrive it takes about tau ln(1 / band)."""
+    parts = block.parts
+    vgsn, vsg1, drop = state["vgsn"], state["vsg1"], state["drop"]
+
+    def small(name, quantity, vgs, vds, vsb=0.0):
+        part = parts[name]
+        return part.w_um * tables[part.kind].lookup(quantity, part.l_um, vgs, vds, vsb)
+
+    # Each node's gates at its diode's level; wiring and junctions are left out
+    def gates(node, level):
+        return sum(small(name, "cgg", level, level) for name, (_, _, gate, *_) in TOPOLOGY.items() if gate == node)
+    ng = gates("ng", vgsn) / small("n1", "gm", vgsn, vgsn)
+    pg = gates("pg", vsg1) / small("p1", "gm", vsg1, vsg1)
+
+    # Loop gain: N2 into P1's diode, P2 degenerated by r and by its own body
+    p2 = (vsg1 - drop, vdd - drop - vgsn, drop)
+    degenerated = small("p2", "gm", *p2) / (1 + (small("p2", "gm", *p2) + small("p2", "gmb", *p2))
+                                             * drop / state["i2"])
+    gain = (small("n2", "gm", vgsn, vdd - vsg1) / small("n1", "gm", vgsn, vgsn)
+            * degenerated / small("p1", "gm", vsg1, vsg1))
+    if not 0 <= gain < 1:
+        raise BiasError(f"the core's loop gain is {gain:.3f}, so it has no stable operating point")
+
+    # Slow root of (1 + s ng) (1 + s pg) = gain
+    tau = (ng + pg + math.sqrt((ng - pg) ** 2 + 4 * ng * pg * gain)) / (2 * (1 - gain))
+
+    # Overdrive: n1 carries s1's current besides P2's while cs is empty. The tables end at
+    # 1.2 V, so s1's VSG is taken there at a greater supply; the overdrive enters only through
+    # ln(1 - 1 / x).
+    s1 = parts["s1"]
+    fed = table_current(tables[PMOS], s1.l_um, s1.w_um, min(vdd, 1.2), vdd - vgsn)
+    overdrive = 1 + fed / state["i2"]
+    return tau * math.log((1 - 1 / overdrive) * (1 + SETTLE_BAND) / SETTLE_BAND)

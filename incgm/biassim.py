@@ -1,7 +1,6 @@
 # Bias block benches
 
 import argparse
-import dataclasses
 import math
 import re
 import sys
@@ -10,7 +9,7 @@ from pathlib import Path
 
 import numpy
 
-from . import bias, compare, kit, ota, spec, spice
+from . import bias, compare, kit, ota, pending, spec, spice
 
 CELL = "bias_cgm"
 MODELS = (bias.NMOS, bias.PMOS)
@@ -18,10 +17,8 @@ BIAS_WINDOW = 0.10          # every core, leg and master current against its pre
 LEVEL_TOLERANCE_MV = 6.0    # ngspice sits 1.7 to 4.0 mV under the prediction at every op condition
 LEVELS = {"vrefn": ("vrefn", bias.NMOS), "vrefp_drop": ("vrefp", bias.PMOS)}     # from VSS, below VDD
 PREDICTION_LIMIT = 0.25     # gm of the core's diode and the start-up time against the sizing's
-# The start-up time against its prediction: a listed miss
-STARTUP_MISS = ("the prediction slews each diode line's load at its final leg current, but s1 "
-                "overdrives the loop two to three times while cs charges, so the cold start is "
-                "faster than predicted (signoff/pending incgm:check:predicted_bias)")
+# The start-up time against its prediction, within the limit or the range its row states
+STARTUP_ROW = "incgm:check:predicted_bias"
 STARTUP_BAND = 0.01         # the end of a start-up run against its .op, and the settling band
 DEAD_SHARE = 0.1            # a current under this share of its prediction at the end never started
 BENCHES = ("op", "startup")
@@ -268,7 +265,7 @@ def startup_deck(condition, netlist, ports, devices, ramp, port_loads, steps=FAS
     lines = header(f"{CELL} start-up, a {ramp * 1e9:g} ns supply ramp,", condition, netlist)
     lines += [f"VDD vdd 0 DC {condition.vdd:g} PWL(0 0 {ramp:g} {condition.vdd:g})", instance(ports)]
 
-    # Load each port with the OTA's gates on it
+    # Load each port with the OTA's capacitance on it
     for port, (capacitance, rail) in port_loads.items():
         lines.append(f"CL{port.upper()} {port} {rail} {capacitance:.4g}")
     lines += [f".options reltol={steps.reltol:g} vntol={steps.vntol:g} abstol={steps.abstol:g}", "",
@@ -318,7 +315,7 @@ def judge_op(output, predicted, label, devices):
     return rows
 
 
-def judge_startup(output, raw_path, predicted, where, extracted=False):
+def judge_startup(output, raw_path, predicted, where, extracted=False, row_key=STARTUP_ROW):
     """Rows of one start-up run: each current at the end within STARTUP_BAND of the .op's, and
     the start-up time, which must leave the currents HOLD settled before STOP."""
     names = startup_devices(extracted)
@@ -347,20 +344,26 @@ def judge_startup(output, raw_path, predicted, where, extracted=False):
     print(f"biassim: {where}: settled {elapsed * 1e6:.3f} us after the supply reached 90 %, {last} last")
     rows.append(compare.Row(where, "t_start_us", 1e6 * elapsed, most=1e6 * (STOP - HOLD - start)))
     if where.endswith("fast"):
-        rows.append(startup_prediction(where, elapsed, 1e-9 * number(predicted, "startup_ns", where)))
+        rows.append(startup_prediction(where, elapsed, 1e-9 * number(predicted, "startup_ns", where), row_key))
     return rows
 
 
-def startup_prediction(where, elapsed, predicted):
-    """The start-up time against its prediction, within PREDICTION_LIMIT or a listed miss."""
+def startup_prediction(where, elapsed, predicted, row_key=STARTUP_ROW):
+    """The start-up time against its prediction, within PREDICTION_LIMIT or within the range
+    that the row row_key of signoff/pending states for it at this condition."""
+    try:
+        listing = pending.listing(row_key)
+    except pending.PendingError as error:
+        raise BiassimError(str(error)) from None
     row = compare.Row(where, "t_start_predicted_us", 1e6 * elapsed, predicted=1e6 * predicted,
                       limit=PREDICTION_LIMIT)
-    return dataclasses.replace(row, listed=STARTUP_MISS) if abs(row.error) > PREDICTION_LIMIT else row
+    return compare.listed(row, listing)
 
 
 def startup_rows(where, extracted=False):
-    """The rows a start-up run must judge; the time against its prediction may be listed."""
-    return [(where, f"i_{name}_end_ua") for name in startup_devices(extracted)] + [(where, "t_start_us")]
+    """The rows a start-up run must judge: the fast ramp's time against its prediction too."""
+    rows = [(where, f"i_{name}_end_ua") for name in startup_devices(extracted)] + [(where, "t_start_us")]
+    return rows + ([(where, "t_start_predicted_us")] if where.endswith("fast") else [])
 
 
 # Runs
@@ -389,7 +392,7 @@ def folder_name(label):
 
 
 def check(labels=None, spec_path="specs/pga1db.toml", design="design/pga1db", netlist="netlist/bias_cgm.spice",
-          folder="build/biassim", benches=BENCHES, width=None, steps=FAST, extracted=False):
+          folder="build/biassim", benches=BENCHES, width=None, steps=FAST, extracted=False, row_key=STARTUP_ROW):
     """The benches on the block's netlist. An extracted netlist runs the start-up only, judged by
     the block's supply current, because its devices have lost their names."""
     given = spec.load(spec_path)
@@ -449,7 +452,7 @@ def check(labels=None, spec_path="specs/pga1db.toml", design="design/pga1db", ne
                 report.rows += judge_op(result.output, predicted[label], label, devices)
             else:
                 report.rows += judge_startup(result.output, Path(run_folder) / "startup.raw",
-                                             predicted[label], where, extracted)
+                                             predicted[label], where, extracted, row_key)
         except BiassimError as error:
             report.problems.append(str(error))
     return report
@@ -469,6 +472,8 @@ def main(argv=None):
     parser.add_argument("--conditions", nargs="+", metavar="LABEL",
                         help="condition labels as predicted.json names them (default: every condition of the bench)")
     parser.add_argument("--width", type=int, help="ngspice runs at once (default: one a core)")
+    parser.add_argument("--startup-row", default=STARTUP_ROW, metavar="KEY",
+                        help=f"the signoff/pending row whose ranges the start-up time may lie in (default {STARTUP_ROW})")
     parser.add_argument("--extracted", action="store_true",
                         help="the netlist is an extraction: run the start-up only, judged by the supply current")
     parser.add_argument("--tight", action="store_true",
@@ -478,11 +483,10 @@ def main(argv=None):
     print(f"biassim: {' and '.join(benches)} benches of {args.netlist}")
     try:
         report = check(args.conditions, args.spec, args.design, args.netlist, args.folder, benches,
-                       width=args.width, steps=TIGHT if args.tight else FAST, extracted=args.extracted)
+                       width=args.width, steps=TIGHT if args.tight else FAST, extracted=args.extracted,
+                       row_key=args.startup_row)
     except (BiassimError, spec.SpecError, kit.KitError) as error:
-        print(f"biassim: {error}", file=sys.stderr)
-        print(f"biassim {CELL}: FAIL")
-        return 1
+        return compare.cannot_run(f"biassim {CELL}", error)
     return compare.verdict(report, f"biassim {CELL}")
 
 

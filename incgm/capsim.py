@@ -224,8 +224,7 @@ def main(argv=None):
     try:
         report = check(args.netlist, args.design, args.select, args.spec, args.folder)
     except (CapsimError, spec.SpecError, kit.KitError, caps.CapsError) as error:
-        print(f"capsim: {error}", file=sys.stderr)
-        return 2
+        return compare.cannot_run(f"capsim {CELL}", error)
     return compare.verdict(report, f"capsim {CELL}")
 
 

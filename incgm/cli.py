@@ -1,11 +1,12 @@
 # incgm command line
 
 import argparse
+import json
 import sys
 from pathlib import Path
 from types import SimpleNamespace
 
-from . import caps, emit, gmid, kit, netlist, ota, spec, stage, switches
+from . import caps, emit, gmid, kit, netlist, ota, spec, stage, summary, switches
 
 
 def command_size(args):
@@ -18,18 +19,33 @@ def command_size(args):
     command = f"incgm size {args.spec}"
     folder = Path(args.out or f"design/{given.name}")
     emit.write_all(folder, emit.size_outputs(design.array, given, command, design, gates))
-    drawn, where = ota.most_current(design, given)
-    total, hottest = ota.most_total(design, given)
     print(f"incgm size: C0 = {design.array.c0_ff:.2f} fF, W = {design.array.width_um} um, "
           f"ring gap {design.array.ring_gap_um} um; OTA ID1 = {design.id1 * 1e6:.1f} uA at "
-          f"L = {design.l1} um, gm/ID {design.gm_id1:g}, {design.supply_current * 1e6:.0f} uA at tt, 27 C "
-          f"and {drawn * 1e6:.0f} uA at {where.label}; with its bias {total * 1e3:.3f} mA at {hottest}, "
-          f"{given.idd_max_ma - total * 1e3:.3f} mA below the limit; worst settling at {design.worst.label}; "
-          f"wrote {folder}/")
+          f"L = {design.l1} um, gm/ID {design.gm_id1:g}; wrote {folder}/")
     for text in design.shortfalls:
         print(f"incgm size: short of the booster offset guard: {text}")
     for text in design.floor_misses:
         print(f"incgm size: below the margin floor at the bias block's own levels: {text}")
+
+    # End on the summary, read back from what was written
+    print_summary(given, args.spec, folder)
+    return 0
+
+
+def print_summary(given, spec_path, folder, gds=None):
+    params = summary.read(folder / "params.json")
+    predicted = summary.read(folder / "predicted.json")
+    drawn = summary.drawn_areas(gds, folder / "params.json") if gds else None
+    lines = summary.table(params, predicted, given, drawn)
+    print(f"incgm summary: {folder}/ against {spec_path}")
+    for line in lines:
+        print(line)
+
+
+def command_summary(args):
+    given = spec.load(args.spec)
+    folder = Path(args.design or f"design/{given.name}")
+    print_summary(given, args.spec, folder, args.gds)
     return 0
 
 
@@ -76,8 +92,34 @@ def command_bench(args):
     return 0
 
 
+class DesignError(Exception):
+    pass
+
+
+def design_params(args):
+    """The params.json to draw or check: --params as given, or the spec's design in design/NAME/.
+    With both, params.json must be the spec's own design."""
+    if not args.params and not args.spec:
+        raise DesignError("give the spec file (--spec SPEC, whose design is design/NAME/params.json) "
+                          "or the design itself (--params PARAMS)")
+    given = spec.load(args.spec) if args.spec else None
+    path = Path(args.params or f"design/{given.name}/params.json")
+    if not path.is_file():
+        how = f"; size it first (incgm size {args.spec})" if not args.params else ""
+        raise DesignError(f"{path} does not exist{how}")
+    if given is not None:
+        try:
+            name = json.loads(path.read_text())["spec"]["name"]
+        except (OSError, ValueError, KeyError, TypeError) as error:
+            raise DesignError(f"{path}: not a sized design ({error!r})") from None
+        if name != given.name:
+            raise DesignError(f"{path} is the design of {name}, not of {given.name} ({args.spec})")
+    return path
+
+
 def command_layout(args):
     from .layout import bias as bias_layout, caparray, ota as ota_layout
+    params = design_params(args)
     cells = args.cells or ["caparray", "ota_fc"]
     unknown = sorted(set(cells) - {"caparray", "ota_fc", "bias_cgm"})
     if unknown:
@@ -90,13 +132,13 @@ def command_layout(args):
               file=sys.stderr)
         return 2
     if "caparray" in cells:
-        path = caparray.write(args.params, args.out)
+        path = caparray.write(params, args.out)
         print(f"incgm layout: wrote {path}")
     for cell, module in (("ota_fc", ota_layout), ("bias_cgm", bias_layout)):
         if cell not in cells:
             continue
         try:
-            path, width, height = module.write(args.params, args.netlist or f"netlist/{cell}.spice", args.out)
+            path, width, height = module.write(params, args.netlist or f"netlist/{cell}.spice", args.out)
         except (ota_layout.OtaLayoutError, bias_layout.BiasLayoutError) as error:
             print(f"incgm layout: {error}", file=sys.stderr)
             return 2
@@ -107,7 +149,8 @@ def command_layout(args):
 
 def command_check_layout(args):
     from . import layoutcheck
-    report = layoutcheck.check(args.gds, args.params, args.cell)
+    params = design_params(args)
+    report = layoutcheck.check(args.gds or f"build/gds/{args.cell}.gds", params, args.cell)
     for line in report.lines:
         print(line)
     print(f"check-layout {args.cell}: {'PASS' if report.passed else 'FAIL'}")
@@ -142,6 +185,10 @@ def command_tables(args):
     print(f"incgm tables: wrote {len(summary.files)} tables to {args.out}/ in {summary.wall_seconds:.1f} s "
           f"on {summary.workers} workers; CPU: ngspice {summary.cpu_seconds:.1f} s, "
           f"conversion {summary.python_cpu_seconds:.1f} s")
+    if summary.narrow:
+        print(f"incgm tables: also wrote {len(summary.narrow['files'])} tables of narrow fingers at "
+              f"{gmid.NARROW_LENGTH_UM:g} um from {len(summary.narrow['decks'])} decks of "
+              f"{summary.narrow['points_per_deck']} points; ngspice {summary.narrow['cpu_seconds']:.1f} CPU-s")
     if args.plots:
         return command_plot_tables(argparse.Namespace(tables=args.out, out=None, vds=0.3))
     return 0
@@ -182,16 +229,24 @@ def main(argv=None):
     layout = sub.add_parser("layout", help="draw the capacitor array, the OTA and the bias with klayout.db")
     layout.add_argument("cells", nargs="*", metavar="CELL",
                         help="caparray, ota_fc or bias_cgm (default caparray and ota_fc)")
-    layout.add_argument("--params", default="design/pga1db/params.json")
+    layout.add_argument("--spec", help="the spec file, whose design in design/NAME/ is drawn")
+    layout.add_argument("--params", help="the design's params.json, in place of the spec's")
     layout.add_argument("--netlist", help="the cell's numeric netlist (default netlist/CELL.spice)")
     layout.add_argument("--out", default="build/gds")
     layout.set_defaults(run=command_layout)
 
     check = sub.add_parser("check-layout", help="the dummy-ring check on the array, the guard-ring check on the OTA")
-    check.add_argument("--gds", default="build/gds/caparray.gds")
-    check.add_argument("--params", default="design/pga1db/params.json")
+    check.add_argument("--spec", help="the spec file, whose design in design/NAME/ is checked")
+    check.add_argument("--params", help="the design's params.json, in place of the spec's")
+    check.add_argument("--gds", help="the drawn cell (default build/gds/CELL.gds)")
     check.add_argument("--cell", default="caparray")
     check.set_defaults(run=command_check_layout)
+
+    brief = sub.add_parser("summary", help="the sizing's summary table, with the drawn areas of the OTA and bias")
+    brief.add_argument("spec")
+    brief.add_argument("--design", help="the sized design's folder (default design/NAME)")
+    brief.add_argument("--gds", metavar="FOLDER", help="where incgm layout drew ota_fc.gds and bias_cgm.gds")
+    brief.set_defaults(run=command_summary)
 
     net = sub.add_parser("netlist", help="put numbers into an xschem netlist")
     net.add_argument("raw")
@@ -232,7 +287,8 @@ def main(argv=None):
     try:
         return args.run(args)
     except (spec.SpecError, kit.KitError, caps.CapsError, emit.EmitError, ota.OtaError,
-            switches.SwitchError, stage.StageError, netlist.NetlistError, gmid.GmidError) as error:
+            switches.SwitchError, stage.StageError, netlist.NetlistError, gmid.GmidError,
+            summary.SummaryError, DesignError) as error:
         print(f"incgm {args.command}: {error}", file=sys.stderr)
         return 2
 

@@ -3,7 +3,8 @@
 import json
 import math
 import re
-from dataclasses import dataclass, field
+import sys
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from . import spice
@@ -80,7 +81,8 @@ def worst(items, figure, pick=max):
 @dataclass(frozen=True)
 class Row:
     """One simulated figure, judged against a prediction within a relative limit, or against a
-    least or greatest value. A listed row is a known miss: printed with its reason, never failing."""
+    least or greatest value. A listed row is a known miss: outside its bounds it passes only
+    within the range its signoff/pending row states."""
     where: str
     figure: str
     simulated: float
@@ -89,6 +91,7 @@ class Row:
     least: float = None
     most: float = None
     listed: str = ""
+    listed_range: object = None
 
     @property
     def error(self):
@@ -98,7 +101,7 @@ class Row:
 
     @property
     def judged(self):
-        return not self.listed and (self.limit is not None or self.least is not None or self.most is not None)
+        return self.limit is not None or self.least is not None or self.most is not None
 
     @property
     def slack(self):
@@ -117,12 +120,29 @@ class Row:
     def holds(self):
         return math.isfinite(self.simulated) and self.slack >= 0
 
+    @property
+    def excused(self):
+        """A miss within its listed range."""
+        return (self.listed_range is not None and self.judged and not self.holds()
+                and self.listed_range.contains(self.simulated, self.predicted))
+
     def verdict(self):
-        if self.listed:
-            return "listed miss" if not self.holds() else "listed, holds"
         if not self.judged:
             return "-"
-        return "PASS" if self.holds() else "MISS"
+        if self.holds():
+            return "PASS"
+        if self.excused:
+            return "listed miss"
+        return "MISS, outside its listed range" if self.listed_range is not None else "MISS"
+
+
+def listed(row, listing):
+    """The row with the range that its signoff/pending row (a pending.Listing, or None) states
+    for it, if the row states one."""
+    span = listing.range_for(row.where, row.figure) if listing else None
+    if span is None:
+        return row
+    return replace(row, listed=f"signoff/pending {listing.key} (range {span.text})", listed_range=span)
 
 
 @dataclass
@@ -138,7 +158,7 @@ class Report:
 
     @property
     def misses(self):
-        return [row for row in self.judged if not row.holds()]
+        return [row for row in self.judged if not row.holds() and not row.excused]
 
     @property
     def missing(self):
@@ -149,7 +169,8 @@ class Report:
         return bool(self.judged) and not self.problems and not self.missing and not self.misses
 
     def worst(self):
-        return worst(self.judged, lambda row: row.slack, pick=min)[0]
+        """The judged row with the least slack, leaving out the listed misses."""
+        return worst([row for row in self.judged if not row.excused], lambda row: row.slack, pick=min)[0]
 
     def lines(self):
         out = [f"{'where':<22} {'figure':<18} {'predicted':>10} {'bound':>12} {'simulated':>11} "
@@ -163,11 +184,11 @@ class Report:
             error = f"{100 * row.error:+.2f}" if row.error is not None else ""
             out.append(f"{row.where:<22} {row.figure:<18} {predicted:>10} {bound:>12} "
                        f"{row.simulated:11.4g} {error:>8}  {row.verdict()}")
-            if row.listed:
+            if row.listed and not row.holds():
                 out.append(f"{'':<22} listed: {row.listed}")
         out += [f"problem: {problem}" for problem in self.problems]
         out += [f"missing: {where} {figure}" for where, figure in self.missing]
-        if self.judged:
+        if any(not row.excused for row in self.judged):
             row = self.worst()
             out.append(f"least slack: {row.where} {row.figure} ({100 * row.slack:+.2f} % of its bound)")
         for name, seconds in self.cpu_seconds.items():
@@ -175,9 +196,33 @@ class Report:
         return out
 
 
+# Verdicts. Each miss is printed once more on a line of its own, and a failing verdict counts
+# what failed, so that a listed check's gate can read them through make.
+CANNOT_RUN = 3
+
+
+def miss_line(row):
+    predicted = "-" if row.predicted is None else f"{row.predicted:.10g}"
+    return f"miss: {row.where} | {row.figure} | {row.simulated:.10g} | {predicted}"
+
+
 def verdict(report, tool):
     """Print the report and its verdict line; the exit code."""
     for line in report.lines():
         print(line)
-    print(f"{tool}: {'PASS' if report.passed else 'FAIL'}")
-    return 0 if report.passed else 1
+    if report.passed:
+        print(f"{tool}: PASS")
+        return 0
+    for row in report.misses:
+        print(miss_line(row))
+    print(f"{tool}: FAIL ({len(report.misses)} misses, {len(report.problems)} problems, "
+          f"{len(report.missing)} missing)")
+    return 1
+
+
+def cannot_run(tool, error):
+    """A check whose inputs cannot be read, or that stops before it judges anything."""
+    sys.stdout.flush()
+    print(f"{tool.split()[0]}: {error}", file=sys.stderr)
+    print(f"{tool}: CANNOT RUN")
+    return CANNOT_RUN

@@ -233,7 +233,8 @@ def predicted_json(design, command):
     data = {"generated_by": command, "worst": design.worst.label, "shortfalls": design.shortfalls,
             "floor_misses": design.floor_misses,
             "conditions": {label: {key: round(value, 6) for key, value in figures.items()}
-                           for label, figures in design.predictions.items()}}
+                           for label, figures in design.predictions.items()},
+            "mismatch": design.mismatch}
     return json.dumps(data, indent=1) + "\n"
 
 

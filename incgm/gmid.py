@@ -31,6 +31,12 @@ FORMAT = 1
 WIDTH_UM = 5.0
 LENGTHS_UM = (0.13, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 4.0)
 
+# Narrow single fingers at the switches' length, where the 5 um finger's density does not hold.
+# Only VDS = 0 is read from them, so a coarse VDS step keeps their decks small.
+NARROW_LENGTH_UM = 0.13
+NARROW_WIDTHS_UM = (0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0)
+NARROW_VDS_STEP = 0.6
+
 # A deck never sweeps more points than this (every VSB step counted)
 MAX_POINTS = 200_000
 CURVES_KEPT = 20_000      # curves cached per table before the cache starts again
@@ -52,6 +58,7 @@ class GmidError(Exception):
 @dataclass(frozen=True)
 class Grid:
     lengths_um: tuple = LENGTHS_UM
+    widths_um: tuple = (WIDTH_UM,)
     vgs_step: float = 0.025
     vds_step: float = 0.025
     v_max: float = 1.2
@@ -79,6 +86,9 @@ class Grid:
         lengths = numpy.asarray(self.lengths_um, dtype=float)
         if len(lengths) == 0 or numpy.any(numpy.diff(lengths) <= 0) or lengths[0] < 0.13:
             raise GmidError(f"lengths {list(self.lengths_um)} um must rise from at least 0.13 um")
+        widths = numpy.asarray(self.widths_um, dtype=float)
+        if len(widths) == 0 or numpy.any(numpy.diff(widths) <= 0) or widths[0] <= 0 or widths[-1] > WIDTH_UM:
+            raise GmidError(f"finger widths {list(self.widths_um)} um must rise within 0 to {WIDTH_UM:g} um")
         vsb = numpy.asarray(self.vsb, dtype=float)
         if len(vsb) == 0 or numpy.any(numpy.diff(vsb) <= 0) or vsb[0] < 0 or vsb[-1] > self.v_max:
             raise GmidError(f"VSB steps {list(self.vsb)} V must rise within 0 to {self.v_max:g} V")
@@ -88,13 +98,31 @@ class Grid:
         return self
 
 
+def narrow(grid=None, widths=NARROW_WIDTHS_UM):
+    """The narrow fingers' grid: the switches' length, VGS and VSB as the main grid's."""
+    grid = grid or Grid()
+    return Grid(lengths_um=(NARROW_LENGTH_UM,), widths_um=tuple(widths), vgs_step=grid.vgs_step,
+                vds_step=NARROW_VDS_STEP, v_max=grid.v_max, vsb=grid.vsb)
+
+
 def temp_name(temp):
     temp = int(temp)
     return f"m{-temp}" if temp < 0 else str(temp)
 
 
-def file_name(device, corner, temp):
-    return f"{device}_{corner}_{temp_name(temp)}.npz"
+def main_width(width_um):
+    return width_um is None or abs(float(width_um) - WIDTH_UM) < EDGE
+
+
+def fingers_of(width_um):
+    return "" if main_width(width_um) else f" of {float(width_um):g} um fingers"
+
+
+def file_name(device, corner, temp, width_um=None):
+    if main_width(width_um):
+        return f"{device}_{corner}_{temp_name(temp)}.npz"
+    width = f"{float(width_um):g}".replace(".", "p")
+    return f"{device}_{corner}_{temp_name(temp)}_w{width}.npz"
 
 
 # Operating points of one table
@@ -322,24 +350,63 @@ def ratio(top, bottom, what, where):
 
 
 class Tables:
-    """Tables of one folder, opened by device, corner and temperature."""
+    """Tables of one folder, opened by device, corner, temperature and, for the narrow tables,
+    finger width."""
 
-    def __init__(self, folder="build/gmid"):
+    def __init__(self, folder="build/gmid", widths=NARROW_WIDTHS_UM):
         self.folder = Path(folder)
+        self.widths = tuple(float(width) for width in widths)
         self.opened = {}
 
-    def get(self, device, corner, temp):
+    def get(self, device, corner, temp, width_um=None):
         if device not in DEVICES:
             raise GmidError(f"device {device!r} is not one of {', '.join(DEVICES)}")
         if corner not in CORNERS:
             raise GmidError(f"corner {corner!r} is not one of {', '.join(CORNERS)}")
-        key = (device, corner, int(temp))
+        width = WIDTH_UM if main_width(width_um) else float(width_um)
+        if width != WIDTH_UM:
+            tabled = [value for value in self.widths if abs(value - width) < EDGE]
+            if not tabled:
+                raise GmidError(f"no table of {width:g} um fingers; the narrow tables hold "
+                                f"{', '.join(f'{value:g}' for value in self.widths)} um")
+            width = tabled[0]
+        key = (device, corner, int(temp), width)
         if key not in self.opened:
             table = Table.load(self.folder / file_name(*key))
-            if (table.device, table.corner, int(table.temp)) != key:
-                raise GmidError(f"{table.source}: holds {table.name}, not {device} {corner} {temp} C")
+            held = (table.device, table.corner, int(table.temp), float(table.meta["w_um"]))
+            if held != key:
+                raise GmidError(f"{table.source}: holds {table.name}{fingers_of(held[3])}, "
+                                f"not {device} {corner} {temp} C{fingers_of(width)}")
             self.opened[key] = table
         return self.opened[key]
+
+    def finger(self, device, corner, temp, width_um, quantity, l, vgs, vds, vsb=0.0):
+        """A quantity of one finger of width_um: from the main table at 5 um and above, and
+        between the neighbouring tabled widths below. Currents and conductances follow a power of
+        the width there, the rest a line; a finger narrower than the least tabled is an error."""
+        if quantity not in QUANTITIES:
+            raise GmidError(f"unknown quantity {quantity!r}; the table holds {', '.join(QUANTITIES)}")
+        width = float(width_um)
+        scale = (lambda value, at: value * at) if quantity in PER_WIDTH else (lambda value, at: value)
+        if not math.isfinite(width) or width < self.widths[0] - EDGE:
+            raise GmidError(f"{device} {corner} {temp} C: a finger of {width:g} um is narrower than the "
+                            f"narrow tables' least, {self.widths[0]:g} um")
+        if width >= WIDTH_UM - EDGE:
+            return scale(self.lookup(device, corner, temp, quantity, l, vgs, vds, vsb), width)
+
+        # Neighbouring tabled widths, the main table's 5 um finger above the last
+        steps = [*self.widths, WIDTH_UM]
+        index = min(max(bisect.bisect_right(steps, width) - 1, 0), len(steps) - 2)
+        low_width, high_width = steps[index], steps[index + 1]
+        low = scale(self.get(device, corner, temp, low_width).lookup(quantity, l, vgs, vds, vsb), low_width)
+        if abs(width - low_width) < EDGE:
+            return low
+        high = scale(self.get(device, corner, temp, high_width).lookup(quantity, l, vgs, vds, vsb), high_width)
+        if quantity in LOG_IN_VGS and low > 0 and high > 0:
+            power = math.log(width / low_width) / math.log(high_width / low_width)
+            return math.exp((1 - power) * math.log(low) + power * math.log(high))
+        weight = (width - low_width) / (high_width - low_width)
+        return (1 - weight) * low + weight * high
 
     def lookup(self, device, corner, temp, quantity, l, vgs, vds, vsb=0.0):
         return self.get(device, corner, temp).lookup(quantity, l, vgs, vds, vsb)
@@ -366,12 +433,19 @@ def sweep_name(step):
     return f"sweep{step}.raw"
 
 
+def devices_of(grid):
+    """Finger width and length of each instance of a deck, in instance order."""
+    return [(width, length) for width in grid.widths_um for length in grid.lengths_um]
+
+
 def deck(corner, temp, grid, devices=DEVICES, kit=None):
     kit = kit or Kit()
     library = kit.models / "cornerMOSlv.lib"
     stop_vgs = grid.v_max + grid.vgs_step / 2
     stop_vds = grid.v_max + grid.vds_step / 2
-    lines = [f"* gm/ID sweep of {' and '.join(devices)}, corner {corner}, {temp:g} C",
+    fingers = "" if grid.widths_um == (WIDTH_UM,) else \
+        f", single fingers of {', '.join(f'{width:g}' for width in grid.widths_um)} um"
+    lines = [f"* gm/ID sweep of {' and '.join(devices)}, corner {corner}, {temp:g} C{fingers}",
              f".lib {library} mos_{corner}",
              f".temp {temp:g}",
              "",
@@ -387,14 +461,14 @@ def deck(corner, temp, grid, devices=DEVICES, kit=None):
              ""]
     nodes = {"sg13_lv_nmos": "dn gn 0 bn", "sg13_lv_pmos": "dp gp 0 bp"}
     for device in devices:
-        for index, length in enumerate(grid.lengths_um):
+        for index, (width, length) in enumerate(devices_of(grid)):
             lines.append(f"{instance(device, index)} {nodes[device]} {device} "
-                         f"w={WIDTH_UM:g}u l={length:g}u ng=1")
+                         f"w={width:g}u l={length:g}u ng=1")
 
     # Save the operating-point vectors explicitly, because a sweep keeps none by default
     lines += ["", ".control", "set filetype=binary", "save v(gn) v(dn) v(bn)"]
     for device in devices:
-        for index in range(len(grid.lengths_um)):
+        for index in range(len(devices_of(grid))):
             lines.append("save " + " ".join(vector(device, index, name) for name in SAVED))
 
     # Unroll the VSB steps, because ngspice 45 crashed on a dc sweep inside a foreach loop
@@ -407,10 +481,10 @@ def deck(corner, temp, grid, devices=DEVICES, kit=None):
 
 
 def collect(folder, corner, temp, grid, devices=DEVICES, command=""):
-    """Tables of one finished deck, read from its raw files."""
+    """Tables of one finished deck, read from its raw files, by device and finger width."""
     folder = Path(folder)
     vgs, vds = grid.vgs, grid.vds
-    shape = (len(grid.lengths_um), len(vgs), len(vds), len(grid.vsb))
+    shape = (len(devices_of(grid)), len(vgs), len(vds), len(grid.vsb))
     raw_data = {device: {name: numpy.zeros(shape) for name in SAVED} for device in devices}
     version = ""
     for step, vsb in enumerate(grid.vsb):
@@ -433,7 +507,7 @@ def collect(folder, corner, temp, grid, devices=DEVICES, command=""):
                     or numpy.abs(bulk + vsb).max() > 1e-6):
                 raise GmidError(f"{where}: swept voltages do not match the grid")
             for device in devices:
-                for index in range(len(grid.lengths_um)):
+                for index in range(shape[0]):
                     for name in SAVED:
                         values = raw[vector(device, index, name)]
                         raw_data[device][name][index, :, :, step] = values.reshape(len(vds), len(vgs)).T
@@ -441,28 +515,30 @@ def collect(folder, corner, temp, grid, devices=DEVICES, command=""):
             raise GmidError(str(error)) from None
 
     tables = {}
+    count = len(grid.lengths_um)
     for device in devices:
-        saved = raw_data[device]
+        for step, width in enumerate(grid.widths_um):
+            saved = {name: values[step * count:(step + 1) * count] for name, values in raw_data[device].items()}
 
-        # Add the overlaps and the drain junction to PSP's intrinsic capacitances
-        data = {"id": saved["ids"], "gm": saved["gm"], "gds": saved["gds"], "gmb": saved["gmb"],
-                "cgg": saved["cgg"] + saved["cgsol"] + saved["cgdol"],
-                "cgs": saved["cgs"] + saved["cgsol"],
-                "cgd": saved["cgd"] + saved["cgdol"],
-                "cdd": saved["cdd"] + saved["cgdol"] + saved["cjd"],
-                "vth": saved["vth"], "vdsat": saved["vdss"]}
-        for name in PER_WIDTH:
-            data[name] = data[name] / WIDTH_UM
+            # Add the overlaps and the drain junction to PSP's intrinsic capacitances
+            data = {"id": saved["ids"], "gm": saved["gm"], "gds": saved["gds"], "gmb": saved["gmb"],
+                    "cgg": saved["cgg"] + saved["cgsol"] + saved["cgdol"],
+                    "cgs": saved["cgs"] + saved["cgsol"],
+                    "cgd": saved["cgd"] + saved["cgdol"],
+                    "cdd": saved["cdd"] + saved["cgdol"] + saved["cjd"],
+                    "vth": saved["vth"], "vdsat": saved["vdss"]}
+            for name in PER_WIDTH:
+                data[name] = data[name] / width
 
-        # Check the sign, since PSP reports the PMOS in its own frame and every current must be positive
-        conducting = data["id"][:, vgs >= 0.5, :, :][:, :, vds > 0, :]
-        if not numpy.all(conducting > 0):
-            raise GmidError(f"{folder}: {device} has no positive current at VGS >= 0.5 V")
-        axes = {"l_um": numpy.array(grid.lengths_um, dtype=float), "vgs": vgs, "vds": vds,
-                "vsb": numpy.array(grid.vsb, dtype=float)}
-        meta = {"device": device, "corner": corner, "temp": float(temp), "w_um": WIDTH_UM,
-                "ngspice": version, "command": command}
-        tables[device] = Table(axes, data, meta, source=f"{folder} {device}")
+            # Check the sign, since PSP reports the PMOS in its own frame and every current must be positive
+            conducting = data["id"][:, vgs >= 0.5, :, :][:, :, vds > 0, :]
+            if not numpy.all(conducting > 0):
+                raise GmidError(f"{folder}: {device} of {width:g} um has no positive current at VGS >= 0.5 V")
+            axes = {"l_um": numpy.array(grid.lengths_um, dtype=float), "vgs": vgs, "vds": vds,
+                    "vsb": numpy.array(grid.vsb, dtype=float)}
+            meta = {"device": device, "corner": corner, "temp": float(temp), "w_um": float(width),
+                    "ngspice": version, "command": command}
+            tables[device, float(width)] = Table(axes, data, meta, source=f"{folder} {device}")
     return tables
 
 
@@ -474,13 +550,17 @@ class Build:
     python_cpu_seconds: float = 0.0
     wall_seconds: float = 0.0
     workers: int = 0
+    narrow: dict = field(default_factory=dict)
 
 
 def build(out, corners=CORNERS, temps=TEMPS, grid=None, devices=DEVICES, command="incgm tables",
-          kit=None, width=None, keep_raw=False, ngspice="ngspice", runs=None, max_points=MAX_POINTS):
-    """Every (corner, temperature) deck on the pool, then one table file per device."""
+          kit=None, width=None, keep_raw=False, ngspice="ngspice", runs=None, max_points=MAX_POINTS,
+          narrow_widths=NARROW_WIDTHS_UM):
+    """Every (corner, temperature) deck on the pool, the main grid's and the narrow fingers',
+    then one table file per device and finger width."""
     kit = kit or Kit()
     grid = (grid or Grid()).check(max_points)
+    fine = narrow(grid, narrow_widths).check(max_points) if len(narrow_widths) else None
     out = Path(out)
     for corner in corners:
         if corner not in CORNERS:
@@ -496,12 +576,15 @@ def build(out, corners=CORNERS, temps=TEMPS, grid=None, devices=DEVICES, command
         raise GmidError("nothing to build")
 
     # Run every deck, each in its own folder
+    grids = {"main": grid, "narrow": fine} if fine else {"main": grid}
+    runs_of = [(kind, corner, temp) for kind in grids for corner, temp in conditions]
     jobs = []
-    for corner, temp in conditions:
-        folder = Path(runs or out / "runs") / f"{corner}_{temp_name(temp)}"
+    for kind, corner, temp in runs_of:
+        prefix = "" if kind == "main" else f"{kind}_"
+        folder = Path(runs or out / "runs") / f"{prefix}{corner}_{temp_name(temp)}"
         for old in folder.glob("sweep*.raw"):
             old.unlink()
-        jobs.append((deck(corner, temp, grid, devices, kit), folder))
+        jobs.append((deck(corner, temp, grids[kind], devices, kit), folder))
     workers = min(width or spice.workers(), spice.workers(), len(jobs))
     start = time.perf_counter()
     before = resource.getrusage(resource.RUSAGE_SELF)
@@ -512,21 +595,31 @@ def build(out, corners=CORNERS, temps=TEMPS, grid=None, devices=DEVICES, command
     summary = Build(workers=workers)
 
     # Convert the raw files, then drop them
-    def convert(condition, result):
-        corner, temp = condition
-        tables = collect(result.folder, corner, temp, grid, devices, command)
-        paths = [str(table.save(out / file_name(device, corner, temp))) for device, table in tables.items()]
+    def convert(run, result):
+        kind, corner, temp = run
+        tables = collect(result.folder, corner, temp, grids[kind], devices, command)
+        paths = [str(table.save(out / file_name(device, corner, temp, finger)))
+                 for (device, finger), table in tables.items()]
         if not keep_raw:
             for raw in result.folder.glob("sweep*.raw"):
                 raw.unlink()
         return paths
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        converted = list(pool.map(convert, conditions, results))
-    for (corner, temp), result, paths in zip(conditions, results, converted):
-        summary.files += paths
-        summary.decks.append({"corner": corner, "temp": temp, "cpu_seconds": round(result.cpu_seconds, 2)})
-        summary.cpu_seconds += result.cpu_seconds
+        converted = list(pool.map(convert, runs_of, results))
+    if fine:
+        summary.narrow = {"grid": asdict(fine), "points_per_deck": fine.points, "files": [], "decks": [],
+                          "cpu_seconds": 0.0}
+    for (kind, corner, temp), result, paths in zip(runs_of, results, converted):
+        entry = {"corner": corner, "temp": temp, "cpu_seconds": round(result.cpu_seconds, 2)}
+        if kind == "narrow":
+            summary.narrow["files"] += paths
+            summary.narrow["decks"].append(entry)
+            summary.narrow["cpu_seconds"] += result.cpu_seconds
+        else:
+            summary.files += paths
+            summary.decks.append(entry)
+            summary.cpu_seconds += result.cpu_seconds
     summary.wall_seconds = time.perf_counter() - start
     after = resource.getrusage(resource.RUSAGE_SELF)
     summary.python_cpu_seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)

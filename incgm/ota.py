@@ -2,13 +2,14 @@
 
 import json
 import math
+import re
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from scipy.optimize import brentq
 
 from . import bias, caps, compare, emit, gmid, switches
-from .kit import snap
+from .kit import KitError, si_number, snap
 from .layout import floorplan
 
 BOLTZMANN = 1.380649e-23
@@ -84,6 +85,8 @@ WIRING_GATE_FF = 50.0       # wiring on each boosted cascode gate, from the OTA'
 CMFB_CC_FF = 60.0           # SC CMFB: fixed capacitor per output
 CMFB_CS_FF = 30.0           # SC CMFB: switched capacitor per output
 CMFB_CAP_WIDTH_UM = 4.0
+POWERUP_BAND_V = 0.01       # the outputs' common mode from vcm at a valid sample after power-up
+POWERUP_STEPS = 16          # steps of the CMFB node's gate charge over its slew
 SUPPLY_SHARE = 0.97         # the OTA's and the bias block's share of the supply-current limit; the
                             # switches and clocks take the rest, which is ten times what they draw (the
                             # stage bench at tt, 27 C: 1.0019 mA against 0.9975 mA for the OTA and bias)
@@ -95,6 +98,14 @@ C0_STEP = 1.1               # the C0 ladder from the least C0, at most C0_STEPS 
 C0_STEPS = 80               # settling design it stops C0_WORSE_STEPS past its closest miss
 C0_WORSE_STEPS = 3
 ALTERNATIVES = 6            # pairs tried after the least-current one does not fit
+# The settling search climbs ID1 from 10 uA in steps of 1.25, up to a ceiling far above what
+# any stage draws. The C0 walk is tried under a fixed grid of supply limits from the spec's down,
+# and the first design that fits is taken, so a looser limit never refuses what a tighter one sized.
+LADDER_START_A = 10e-6
+LADDER_STEPS = 30
+ID1_CEILING_A = 2e-3
+LIMIT_STEPS_PER_DECADE = 200   # the grid of supply limits the walk is tried under, 1.2 % apart,
+LIMIT_TRIES = 40               # down to 37 % below the spec's
 
 
 class OtaError(Exception):
@@ -160,6 +171,7 @@ class Design:
     worst: Condition = None
     predictions: dict = field(default_factory=dict)  # condition label: figures
     switch_ff: tuple = (0.0, 0.0)   # the open switches' capacitance on each summing node and output
+    mismatch: dict = field(default_factory=dict)     # offset and branch spreads at tt, 27 C
 
     @property
     def c_sum_ff(self):
@@ -802,53 +814,112 @@ def settling_miss(lookup, spec, design, guard):
                          f"the time held for the switches")
 
 
-def top_current(spec, core):
-    """The most ID1 the supply-current limit allows: the tail and the two sources draw
-    (2 + 2 CAS_RATIO) ID1, at the condition where the bias gives the most current."""
-    factor = max(core.scale(corner, temp, res) for corner in CORNERS for temp in TEMPS
-                 for res in ("typ", "bcs"))
-    return CURRENT_SHARE * spec.idd_max_ma * 1e-3 / ((2 + 2 * CAS_RATIO) * factor)
+def supply_conditions(spec):
+    """Where the OTA's supply is judged: every corner and temperature at the nominal supply, with
+    the rppd corners that give the bias its most current."""
+    return [Condition(corner, temp, spec.vdd, res) for corner in CORNERS for temp in TEMPS
+            for res in ("typ", "bcs")]
 
 
-def solve_current(lookup, spec, kit, core, array, l1, gm_id1, guard):
-    """Least ID1 at which every guard condition settles within the budget, or None and the
-    binding constraint at the most current the limit allows."""
+def top_current(lookup, spec, core, ib, l1, gm_id1, limit=None):
+    """The most ID1 at which the OTA, with these boosters, draws no more than its share of the
+    supply-current limit at any condition, branch by branch, found by halving between the ends of
+    the settling search's ladder."""
+    limit = CURRENT_SHARE * spec.idd_max_ma * 1e-3 if limit is None else limit
+    conditions = supply_conditions(spec)
+
+    def drawn(id1):
+        devices = build_devices(lookup, id1, CAS_RATIO * id1, ib, l1, gm_id1)
+        return max(supply_of(scaled_devices(devices, core, condition)) for condition in conditions)
+
+    low, high = LADDER_START_A, ID1_CEILING_A
+    if drawn(low) > limit:
+        return 0.0
+    if drawn(high) <= limit:
+        return high
+    while high / low > 1 + 1e-6:
+        middle = math.sqrt(low * high)
+        if drawn(middle) <= limit:
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+def walk_ceiling(lookup, spec, core, limit):
+    """The most ID1 the settling search may take under this supply limit: the current at which
+    the OTA with its least boosters draws the OTA's share of it. The currents do not depend on the
+    input pair's geometry, so any pair gives it."""
+    key = ("ceiling", id(core), limit)
+    if key not in lookup.cache:
+        lookup.cache[key] = min(ID1_CEILING_A, top_current(lookup, spec, core, BOOSTER_LEAST_A, INPUT_LENGTHS[0],
+                                                           INPUT_GM_ID[0], CURRENT_SHARE * limit))
+    return lookup.cache[key]
+
+
+def walk_limits(spec):
+    """The supply limits the C0 walk is tried under, from the spec's down: a fixed grid, so that a
+    looser limit tries every walk a tighter one tries."""
+    limit = spec.idd_max_ma * 1e-3
+    top = math.floor(LIMIT_STEPS_PER_DECADE * math.log10(limit / 1e-3) + 1e-9)
+    return [1e-3 * 10 ** ((top - step) / LIMIT_STEPS_PER_DECADE) for step in range(LIMIT_TRIES)]
+
+
+def solve_current(lookup, spec, kit, core, array, l1, gm_id1, guard, ceiling=ID1_CEILING_A, explain=True):
+    """Least ID1 at which every guard condition settles within the budget, or None and, explained,
+    the binding constraint at the ceiling. The ladder and its halving do not depend on the
+    ceiling, so a pair's current is the same whatever ceiling it is found under."""
     order = list(guard)
+    lookup.cache[("core", id(core))] = core
+    known = ("least", id(core), array.c0_ff, l1, gm_id1)
+    least, above = lookup.cache.get(known, (None, 0.0))
+    if least is not None and least <= ceiling:
+        return least, None
+    if (least is not None or ceiling <= above) and not explain:
+        return None, None
 
     def settles(id1):
+        key = ("settles", id(core), array.c0_ff, l1, gm_id1, id1)
+        if key in lookup.cache:
+            return lookup.cache[key]
         try:
             design = assemble(lookup, spec, kit, core, array, id1, BOOSTER_LEAST_A, l1, gm_id1)
             overrun, where = settling_overrun(lookup, spec, design, order, stop=1.0)
         except TableError:
             raise
         except OtaError:
+            lookup.cache[key] = False
             return False
 
         # Try the condition that failed first next time
         if overrun > 1.0 and where is not None:
             order.remove(where)
             order.insert(0, where)
-        return overrun <= 1.0
+        lookup.cache[key] = overrun <= 1.0
+        return lookup.cache[key]
 
-    # Check the most current the limit allows: a pair that misses there is out
-    top = top_current(spec, core)
-    if not settles(top):
+    # Check the ceiling: a pair that misses there is out
+    if not settles(ceiling):
+        lookup.cache[known] = (least, max(above, ceiling))
+        if not explain:
+            return None, None
         try:
-            design = assemble(lookup, spec, kit, core, array, top, BOOSTER_LEAST_A, l1, gm_id1)
+            design = assemble(lookup, spec, kit, core, array, ceiling, BOOSTER_LEAST_A, l1, gm_id1)
         except TableError:
             raise
         except OtaError as error:
             return None, Miss(math.inf, str(error))
         return None, settling_miss(lookup, spec, design, guard)
 
-    # Climb a ladder of currents below it, then halve the last step
-    ladder = [id1 for id1 in (10e-6 * 1.25 ** step for step in range(30)) if id1 < top] + [top]
+    # Climb the ladder of currents to the first that settles, then halve the last step
+    ladder = [LADDER_START_A * 1.25 ** step for step in range(LADDER_STEPS)]
     previous = None
     for id1 in ladder:
         if settles(id1):
             break
         previous = id1
     if previous is None:
+        lookup.cache[known] = (id1, above)
         return id1, None
     low, high = previous, id1
     while high / low > 1.005:
@@ -857,6 +928,7 @@ def solve_current(lookup, spec, kit, core, array, l1, gm_id1, guard):
             high = middle
         else:
             low = middle
+    lookup.cache[known] = (high, above)
     return high, None
 
 
@@ -891,21 +963,21 @@ def check_margins(lookup, spec, design):
                 margins[name, condition, sign] = margin
                 claim = margin_claim(design.offsets, name, margin)
                 if claim < MARGIN_V - 1e-9:
-                    problems.append(f"{name} {where}: VDS - Vdsat = {1000 * margin:.1f} mV, needs "
-                                    f"{1000 * (MARGIN_V + allowance(name)):.1f} mV")
+                    problems.append(f"{name} {where}: VDS - Vdsat = {1000 * margin:.2f} mV, needs "
+                                    f"{1000 * (MARGIN_V + allowance(name)):.2f} mV")
                 elif claim < margin_need(design.offsets, name) - 1e-9:
                     short = margin_need(design.offsets, name) - claim
                     if short > shortfalls.get(name, (0.0,))[0]:
-                        shortfalls[name] = (short, f"{name} {where}: claims {1000 * claim:.1f} mV of "
-                                                   f"{1000 * margin_need(design.offsets, name):.1f} mV")
+                        shortfalls[name] = (short, f"{name} {where}: claims {1000 * claim:.2f} mV of "
+                                                   f"{1000 * margin_need(design.offsets, name):.2f} mV")
         middle = 20 * math.log10(evaluate(design, lookup, spec, condition)["gain"])
         edge = 20 * math.log10(edge_gain(edges[+1], edges[-1]))
         if middle < GAIN_MID_DB + GAIN_ALLOWANCE_DB:
-            problems.append(f"DC gain {middle:.1f} dB at mid-swing at {condition.label}, "
-                            f"needs {GAIN_MID_DB + GAIN_ALLOWANCE_DB:g} dB")
+            problems.append(f"DC gain {middle:.2f} dB at mid-swing at {condition.label}, "
+                            f"needs {GAIN_MID_DB + GAIN_ALLOWANCE_DB:.2f} dB")
         if edge < GAIN_EDGE_DB + GAIN_ALLOWANCE_DB:
-            problems.append(f"DC gain {edge:.1f} dB at the swing edges at {condition.label}, "
-                            f"needs {GAIN_EDGE_DB + GAIN_ALLOWANCE_DB:g} dB")
+            problems.append(f"DC gain {edge:.2f} dB at the swing edges at {condition.label}, "
+                            f"needs {GAIN_EDGE_DB + GAIN_ALLOWANCE_DB:.2f} dB")
     return problems, margins, [text for _, text in sorted(shortfalls.values(), reverse=True)]
 
 
@@ -921,12 +993,16 @@ def cap_geometry(kit, target_ff):
     return width, length
 
 
-def best_pair(lookup, spec, kit, core, array, candidates, guard):
-    """The candidate (L1, gm/ID) with the least settling ID1, first found on a tie, as (ID1, L1,
-    gm/ID); or None and the closest miss."""
+def best_pair(lookup, spec, kit, core, array, candidates, guard, ceiling=ID1_CEILING_A, explain=True):
+    """The candidate (L1, gm/ID) with the least settling ID1 up to the ceiling, first found on a
+    tie, as (ID1, L1, gm/ID); or None and the closest miss. A pair that does not settle at the
+    best current found so far cannot be better, so it is tried there once."""
     best, closest = None, None
     for l1, gm_id1 in candidates:
-        id1, miss = solve_current(lookup, spec, kit, core, array, l1, gm_id1, guard)
+        id1, miss = solve_current(lookup, spec, kit, core, array, l1, gm_id1, guard,
+                                  best[0] if best else ceiling, explain=explain and best is None)
+        if id1 is None and best is not None:
+            continue
         if id1 is not None and (best is None or id1 < best[0]):
             best = (id1, l1, gm_id1)
         if miss is not None and (closest is None or miss.score < closest.score):
@@ -939,10 +1015,11 @@ def arrays_area(array, kit):
     return 2 * floorplan.plan(emit.caps_table(array), kit).area_um2
 
 
-def search_c0(lookup, spec, kit, core, ladder, guard, candidates):
-    """Walk C0 up the ladder while the least settling current falls. Returns the chosen
-    (array, (ID1, L1, gm/ID)) or None, the closest miss as (C0, Miss) where nothing settles,
-    and why the walk stopped."""
+def search_c0(lookup, spec, kit, core, ladder, guard, candidates, ceiling=ID1_CEILING_A, explain=True):
+    """Walk C0 up the ladder while the least settling current up to the ceiling falls. Returns
+    the chosen (array, (ID1, L1, gm/ID)) or None, the closest miss as (C0, Miss) where nothing
+    settles, and why the walk stopped. Unexplained, a walk finds no misses and goes on to the end
+    of the ladder or the area limit while nothing settles."""
     chosen, closest, worse = None, None, 0
     for c0 in ladder:
         try:
@@ -958,7 +1035,7 @@ def search_c0(lookup, spec, kit, core, ladder, guard, candidates):
         if chosen is not None:
             _, l1, gm_id1 = chosen[1]
             candidates = [(l1, gm_id1 + step) for step in (-1, 0, 1) if gm_id1 + step in INPUT_GM_ID]
-        best, miss = best_pair(lookup, spec, kit, core, array, candidates, guard)
+        best, miss = best_pair(lookup, spec, kit, core, array, candidates, guard, ceiling, explain)
         if chosen is not None:
             if best is None or best[0] > chosen[1][0] * 1.0001:
                 return chosen, None, f"the current rises past C0 = {chosen[0].c0_ff:.2f} fF"
@@ -969,6 +1046,8 @@ def search_c0(lookup, spec, kit, core, ladder, guard, candidates):
             continue
 
         # Give up once the closest miss has not improved for C0_WORSE_STEPS steps
+        if miss is None:
+            continue
         if closest is None or miss.score < closest[1].score:
             closest, worse = (c0, miss), 0
         else:
@@ -997,9 +1076,7 @@ def guard_conditions(spec):
 
 def most_current(design, spec):
     """Supply current at the nominal supply where the bias gives the most, and its condition."""
-    candidates = [Condition(corner, temp, spec.vdd, res) for corner in CORNERS for temp in TEMPS
-                  for res in ("typ", "bcs")]
-    worst, drawn = compare.worst(candidates, design.supply_at, pick=max)
+    worst, drawn = compare.worst(supply_conditions(spec), design.supply_at, pick=max)
     return drawn, worst
 
 
@@ -1072,22 +1149,39 @@ def size_with(spec, kit, lookup, core, strict):
         ladder = [spec.c0_ff]
     else:
         ladder = [least * 1.001 * C0_STEP ** step for step in range(C0_STEPS)]
-    chosen, closest, stop = search_c0(lookup, spec, kit, core, ladder, guard, everything)
-    if chosen is None and closest is None:
-        raise OtaError(f"the array does not fit: {stop}, and the least C0 the array allows is "
-                       f"{least:.2f} fF")
-    if chosen is None:
-        t_amp = budget(spec)["t_amp"] * 1e9
-        searched = (f"and C0 = {spec.c0_ff:.2f} fF" if spec.c0_ff else
-                    f"at any C0 from {ladder[0]:.2f} fF up ({stop})")
-        text = (f"no input pair settles within the {t_amp:.1f} ns amplify phase with a "
-                f"{spec.load_pf:g} pF load {searched}")
-        if closest is not None:
-            text += (f"; the closest, at C0 = {closest[0]:.2f} fF and ID1 = "
-                     f"{1e6 * top_current(spec, core):.1f} uA, the most the {spec.idd_max_ma:g} mA "
-                     f"limit allows, is {closest[1].text}")
-        raise OtaError(text)
-    design, problems = fitting_design(lookup, spec, kit, core, chosen, guard, everything, limit, strict)
+    # Walk C0 under each limit of the grid from the spec's down, until a design fits the spec's
+    refusal = None
+    for walk_limit in walk_limits(spec):
+        ceiling = walk_ceiling(lookup, spec, core, walk_limit)
+        chosen, closest, stop = search_c0(lookup, spec, kit, core, ladder, guard, everything, ceiling,
+                                          explain=refusal is None)
+        if chosen is None and refusal is not None:
+            raise refusal
+        if chosen is None and closest is None:
+            raise OtaError(f"the array does not fit: {stop}, and the least C0 the array allows is "
+                           f"{least:.2f} fF")
+        if chosen is None:
+            t_amp = budget(spec)["t_amp"] * 1e9
+            searched = (f"and C0 = {spec.c0_ff:.2f} fF" if spec.c0_ff else
+                        f"at any C0 from {ladder[0]:.2f} fF up ({stop})")
+            text = (f"no input pair settles within the {t_amp:.1f} ns amplify phase with a "
+                    f"{spec.load_pf:g} pF load {searched}")
+            if closest is not None:
+                text += (f"; the closest, at C0 = {closest[0]:.2f} fF and ID1 = {1e6 * ceiling:.1f} uA, "
+                         f"where the OTA with its least boosters draws {CURRENT_SHARE:g} of "
+                         f"{1e3 * walk_limit:.3f} mA, is {closest[1].text}")
+            raise OtaError(text)
+        try:
+            design, problems = fitting_design(lookup, spec, kit, core, chosen, guard, everything, limit, strict,
+                                              ceiling)
+        except TableError:
+            raise
+        except OtaError as error:
+            refusal = refusal or error
+            continue
+        break
+    else:
+        raise refusal
     design.floor_misses = problems
 
     # Grow C0 toward the noise target while the current and area keep their margins
@@ -1117,33 +1211,45 @@ def size_with(spec, kit, lookup, core, strict):
     return with_bias(design, lookup, spec, kit)
 
 
-def fitting_design(lookup, spec, kit, core, chosen, guard, everything, limit, strict):
+def fitting_design(lookup, spec, kit, core, chosen, guard, everything, limit, strict, ceiling=ID1_CEILING_A):
     """The chosen pair's design, or where its current or, strict, its swing does not fit, the
-    next pairs in order of their settling current at the same C0, ALTERNATIVES of them at most.
-    The first pair's refusal is the one given when none fits."""
+    next pairs in order of their settling current up to the ceiling at the same C0, ALTERNATIVES
+    of them at most. The first pair's refusal is the one given when none fits."""
     array, best = chosen
     tried, first = 0, None
     ranked = None
     while True:
-        design = relevel(settled_design(lookup, spec, kit, core, array, best, guard), lookup, spec)
-        drawn, where = most_current(design, spec)
-        problems, _, design.shortfalls = check_margins(lookup, spec, design)
-        if drawn > limit:
-            refusal = (f"the OTA needs {drawn * 1e3:.3f} mA at {where.label}, more than "
-                       f"{CURRENT_SHARE:g} of the {spec.idd_max_ma:g} mA limit")
-        elif problems and strict:
-            refusal = "the swing does not fit: " + "; ".join(problems[:4])
-        else:
-            return design, problems
+        key = ("refused", id(core), array.c0_ff, best, limit, strict)
+        refusal = lookup.cache.get(key)
+        if refusal is None:
+            design = relevel(settled_design(lookup, spec, kit, core, array, best, guard), lookup, spec)
+            drawn, where = most_current(design, spec)
+            problems, _, design.shortfalls = check_margins(lookup, spec, design)
+            if drawn > limit:
+                top = top_current(lookup, spec, design.core, design.ib, design.l1, design.gm_id1)
+                refusal = (f"the OTA needs {drawn * 1e3:.3f} mA at {where.label}, more than "
+                           f"{CURRENT_SHARE:g} of the {spec.idd_max_ma:g} mA limit: it settles at ID1 = "
+                           f"{1e6 * design.id1:.1f} uA, and the limit allows {1e6 * top:.1f} uA with its pair "
+                           f"(L1 = {design.l1} um, gm/ID {design.gm_id1:g})")
+            elif problems and strict:
+                refusal = "the swing does not fit: " + "; ".join(problems[:4])
+            else:
+                return design, problems
+            lookup.cache[key] = refusal
         first = first or refusal
         tried += 1
         if ranked is None:
-            settling = [(solve_current(lookup, spec, kit, core, array, l1, gm_id1, guard)[0], l1, gm_id1)
-                        for l1, gm_id1 in everything]
-            ranked = sorted(pair for pair in settling if pair[0] is not None and pair[1:] != best[1:])
+            ranked = ranked_pairs(lookup, spec, kit, core, array, best, guard, everything, ceiling)
         if tried > ALTERNATIVES or not ranked:
             raise OtaError(first)
         best = ranked.pop(0)
+
+
+def ranked_pairs(lookup, spec, kit, core, array, best, guard, everything, ceiling):
+    """Every other pair that settles at this C0 up to the ceiling, least current first."""
+    settling = [(solve_current(lookup, spec, kit, core, array, l1, gm_id1, guard, ceiling, explain=False)[0],
+                 l1, gm_id1) for l1, gm_id1 in everything]
+    return sorted(pair for pair in settling if pair[0] is not None and pair[1:] != best[1:])
 
 
 def with_predictions(design, lookup, spec, kit):
@@ -1153,6 +1259,7 @@ def with_predictions(design, lookup, spec, kit):
         with_bias(design, lookup, spec, kit)
     design.predictions = {condition.label: predict(design, lookup, spec, condition)
                           for condition in predicted_conditions(spec)}
+    design.mismatch = mismatch(design, lookup, spec, kit)
     design.worst, _ = compare.worst(conditions(spec),
                                     lambda condition: design.predictions[condition.label]["tau_ns"], pick=max)
     return design
@@ -1213,6 +1320,7 @@ def predict(design, lookup, spec, condition):
         "closed_loop_mhz": 1e-6 * figures["omega_c"] / (2 * math.pi),
         "supply_ua": 1e6 * design.supply_at(condition),
         **bias_figures(design, condition, half),
+        "powerup_ns": 1e9 * powerup_time(design, lookup, spec, condition, half),
         "noise_uv": 1e6 * noise(design, spec, figures, half),
         "least_margin_mv": 1e3 * min(min(upper["margins"].values()), min(lower["margins"].values())),
     }
@@ -1239,6 +1347,54 @@ def bias_figures(design, condition, half):
     figures["bias_ua"] = 1e6 * block["supply"]
     figures["total_ua"] = 1e6 * (design.supply_at(condition) + block["supply"])
     return figures
+
+
+def cmfb_gates(design, lookup, condition, vsg, vds):
+    """Both sources' gate capacitance on the CMFB node at this VSG, F."""
+    device = design.devices["m3"]
+    return 2 * device.w_um * lookup.table(device.kind, condition).lookup("cgg", device.l_um, vsg, vds)
+
+
+def powerup_time(design, lookup, spec, condition, half):
+    """Time from the supply's arrival to the first sample with every branch in its window and
+    the outputs' common mode within POWERUP_BAND_V of vcm, s. The bias lines come up first, then
+    the CMFB node slews down from where the supply's ramp left it, a share of the switched
+    capacitors' charge each cycle, while the outputs sit on the NMOS cascodes' sources in every
+    amplify phase; once the sources conduct, the output common mode settles geometrically by
+    Cc / (Cc + Cs) a cycle."""
+    try:
+        block = bias.predict(design.bias, design.devices, condition, half["tail"],
+                             condition.vdd - half["source_p"], condition.vdd - half["source_n"])
+        released, lines = bias.startup_parts(design.bias, design.devices, condition, block)
+    except bias.BiasError as error:
+        raise OtaError(str(error)) from None
+
+    # Bias lines of the OTA's branches
+    started = released + max(lines.values())
+
+    # CMFB node after the ramp: the sources' gates to VDD against Cc to the reset outputs
+    cc, cs = CMFB_CC_FF * 1e-15, CMFB_CS_FF * 1e-15
+    vdd, vds = condition.vdd, block["levels"]["vrefp_drop"]
+    off = cmfb_gates(design, lookup, condition, 0.0, vds)
+    start = (off * vdd + 2 * cc * spec.vcm) / (off + 2 * cc)
+    final = vdd - block["v_vbcm"]
+    if not start > final:
+        raise OtaError(f"the CMFB node starts at {start:.3f} V at {condition.label}, not above its "
+                       f"level of {final:.3f} V, which the power-up model does not cover")
+
+    # Mean gate capacitance over the slew, from the gate charge
+    steps = POWERUP_STEPS
+    gates = [cmfb_gates(design, lookup, condition, (vdd - start) + (start - final) * k / steps, vds)
+             for k in range(steps + 1)]
+    mean = (sum(gates) - (gates[0] + gates[-1]) / 2) / steps
+
+    # Cycles of slewing toward the outputs' floor, then of linear settling to the band
+    drop = spec.vcm - block["levels"]["vrefn"]
+    share = 2 * cs / (mean + 2 * cc + 2 * cs)
+    pull = drop * mean / (mean + 2 * cc)
+    slewing = math.log((start - final + pull) / pull) / -math.log(1 - share)
+    settling = max(0.0, math.log(drop / POWERUP_BAND_V) / math.log(1 + cs / cc))
+    return started + (slewing + settling) / (spec.fs_mhz * 1e6)
 
 
 # The committed design, read back
@@ -1273,3 +1429,233 @@ def load(params, spec, kit, tables):
                     budget(spec), core, booster_offsets(lookup, kit, devices),
                     switch_ff=switch_load(lookup, spec, array, design_gm1(id1 * 1e-6, gm_id1)))
     return through_bias(design, lookup, spec, kit, settle=False), lookup
+
+
+# Mismatch at tt, 27 C and the nominal supply, from the kit's mismatch cards
+
+MISMATCH_FILE = "sg13g2_moslv_mismatch.lib"
+MISMATCH_STEP = 1e-3        # relative step of the core's loop current for its slope
+
+
+@dataclass(frozen=True)
+class Cards:
+    """One device kind's mismatch cards as the kit's models apply them: threshold (V um) and
+    current factor (um) over the root of the gate area, and width and length (um) absolute."""
+    threshold: float
+    factor: float
+    width: float
+    length: float
+
+
+def mismatch_cards(kit):
+    try:
+        path = kit.file(f"ngspice/models/{MISMATCH_FILE}")
+        text = path.read_text()
+    except KitError as error:
+        raise OtaError(str(error)) from None
+    except OSError as error:
+        raise OtaError(f"{path}: cannot read the mismatch cards ({error.strerror})") from None
+
+    # Read each card by kind
+    cards = {}
+    for kind in (NMOS, PMOS):
+        values = {}
+        for card in ("delvto", "factuo", "dw", "dl"):
+            key = f"{kind.replace('sg13_', 'sg13g2_')}_{card}_mm"
+            found = re.search(rf"^\.param\s+{key}\s*=\s*(\S+)", text, re.MULTILINE | re.IGNORECASE)
+            try:
+                values[card] = si_number(found.group(1)) if found else None
+            except KitError as error:
+                raise OtaError(f"{path}: {key}: {error}") from None
+            if values[card] is None:
+                raise OtaError(f"{path}: no {key}")
+        cards[kind] = Cards(values["delvto"], values["factuo"], 1e6 * values["dw"], 1e6 * values["dl"])
+    return cards
+
+
+def current_spread(cards, device, gm_id):
+    """Relative sigma of a device's current at a fixed gate voltage. A length error counts as
+    -dL/L, the long-channel rule, because the tables are too coarse in L to give the slope."""
+    card = cards[device.kind]
+    area = device.w_um * device.l_um
+    return math.sqrt(((gm_id * card.threshold) ** 2 + card.factor ** 2) / area
+                     + (card.length / device.l_um) ** 2 + (card.width / device.w_um) ** 2)
+
+
+def summed(*terms):
+    """A weighted sum of spreads. A spread maps each independent source to its share of a
+    relative current error, so sources that two currents share add before they square."""
+    total = {}
+    for weight, spread in terms:
+        for source, share in spread.items():
+            total[source] = total.get(source, 0.0) + weight * share
+    return total
+
+
+def sigma_of(spread):
+    return math.sqrt(sum(share ** 2 for share in spread.values()))
+
+
+def gm_id_at(table, l_um, vgs, vds, vsb=0.0):
+    return table.lookup("gm", l_um, vgs, vds, vsb) / table.lookup("id", l_um, vgs, vds, vsb)
+
+
+def core_spread(design, lookup, cards, condition):
+    """The constant-gm loop's current error from its own devices. Each device's error is taken to
+    P2's gate as a voltage and moves the loop's balance by its slope in the log of the current.
+    The kit's rppd mismatch is left out, because a body of the core's size moves by a few tenths
+    of a percent."""
+    core, parts = design.bias.core, design.bias.parts
+    state = core.state(condition.corner, condition.temp, condition.res, condition.vdd)
+    ptable, ntable = lookup.table(PMOS, condition), lookup.table(NMOS, condition)
+    vsg1, vgsn, drop = state["vsg1"], state["vgsn"], state["drop"]
+    gm_id = {"p1": gm_id_at(ptable, parts["p1"].l_um, vsg1, vsg1),
+             "p2": gm_id_at(ptable, parts["p2"].l_um, vsg1 - drop, condition.vdd - drop - vgsn, drop),
+             "n1": gm_id_at(ntable, parts["n1"].l_um, vgsn, vgsn)}
+    gm_id["n2"] = gm_id["n1"]
+    own = {name: current_spread(cards, parts[name], gm_id[name]) for name in ("p1", "p2", "n1", "n2")}
+
+    # Slope of the balance in the log of the loop current
+    resistor = core.resistance(condition.temp, condition.res)
+    balance = [core.mismatch(condition.corner, condition.temp, state["i2"] * (1 + sign * MISMATCH_STEP),
+                             resistor, condition.vdd) for sign in (1, -1)]
+    slope = (balance[0] - balance[1]) / (math.log(1 + MISMATCH_STEP) - math.log(1 - MISMATCH_STEP))
+
+    # P2's own error, and P1's and the mirror's through P1's gate
+    ratio = gm_id["p2"] / gm_id["p1"]
+    moves = {"p2": 1.0, "p1": -ratio, "n2": ratio, "n1": -ratio}
+    return {f"bias {name}": -moves[name] * own[name] / slope for name in moves}
+
+
+def line_spreads(design, lookup, cards, condition, gm_id):
+    """Each gate line's master current as a spread: the core, the leg's mirror from ng (and for
+    a PMOS leg, lr's and p3's mirror too), by line. gm_id holds the OTA devices', which their
+    masters share."""
+    block, parts = design.bias, design.bias.parts
+    figures = bias.predict(block, design.devices, condition, *design.tails)
+    state = block.core.state(condition.corner, condition.temp, condition.res, condition.vdd)
+    ptable, ntable = lookup.table(PMOS, condition), lookup.table(NMOS, condition)
+    vsg3 = bias.table_vgs(ptable, parts["p3"].l_um, figures["i_lr"] / parts["p3"].w_um, what="p3")
+    gm_id_n = gm_id_at(ntable, parts["n1"].l_um, state["vgsn"], state["vgsn"])
+    gm_id_p = gm_id_at(ptable, parts["p3"].l_um, vsg3, vsg3)
+
+    def own(name, value):
+        return current_spread(cards, parts[name], value)
+    core = core_spread(design, lookup, cards, condition)
+    reference = summed((1, core), (-1, {"bias n1": own("n1", gm_id_n)}))
+    pmos_reference = summed((1, reference), (1, {"bias lr": own("lr", gm_id_n)}),
+                            (-1, {"bias p3": own("p3", gm_id_p)}))
+    lines = {}
+    for line in bias.LINES:
+        leg = parts[line.leg]
+        if leg.kind == PMOS:
+            current = summed((1, pmos_reference), (1, {f"bias {line.leg}": own(line.leg, gm_id_p)}))
+        else:
+            current = summed((1, reference), (1, {f"bias {line.leg}": own(line.leg, gm_id_n)}))
+        master = own(line.master, gm_id[line.devices[0]])
+        lines[line.net] = summed((1, current), (-1, {f"bias {line.master}": master}))
+    return lines
+
+
+def branch_spreads(design, lookup, spec, kit):
+    """Each branch's current error at tt, 27 C, where the OTA benches judge it: in p1, with the
+    summing nodes and outputs reset. Each OTA device takes its line's master current times its
+    own error less the master's. A cascode branch carries its sink less its input device, so
+    both count three and two times over; the sources split the cascodes' sum, which the bench's
+    CMFB level sets, by their own difference; a booster's output branch is the mean of its two
+    folds less half its tail, its mirror load's error halved, because the booster's input takes
+    up the rest."""
+    typical = Condition("tt", 27, spec.vdd)
+    cards = mismatch_cards(kit)
+    half = evaluate(design, lookup, spec, typical)
+    points = half["points"]
+    gm_id = {name: point["gm"] / point["id"] for name, point in points.items()}
+    lines = line_spreads(design, lookup, cards, typical, gm_id)
+    current = {name: device.current for name, device in scaled_devices(design.devices, design.core, typical).items()}
+    nets = {device: line.net for line in bias.LINES for device in line.devices}
+
+    def own(name, instance):
+        return {instance: current_spread(cards, design.devices[name], gm_id[name])}
+
+    def on_line(name, instance):
+        return summed((1, lines[nets[name]]), (1, own(name, instance)))
+
+    # Main branches of each half
+    tail = on_line("m0", "m0")
+    split = summed((0.5, own("m1", "m1a")), (-0.5, own("m1", "m1b")))
+    branches = {"tail": tail}
+    for half_name, sign in (("a", 1), ("b", -1)):
+        sink = on_line("m6", f"m6{half_name}")
+        pair = summed((1, tail), (sign, split))
+        branches[f"sink_{half_name}"] = sink
+        branches[f"cas_{half_name}"] = summed((current["m6"] / current["m5"], sink),
+                                              (-current["m1"] / current["m5"], pair))
+    sources = summed((0.5, own("m3", "m3a")), (-0.5, own("m3", "m3b")))
+    common = summed((0.5, branches["cas_a"]), (0.5, branches["cas_b"]))
+    branches["source_a"] = summed((1, common), (1, sources))
+    branches["source_b"] = summed((1, common), (-1, sources))
+
+    # Booster branches: tail, output fold, and output branch
+    for booster, tail_name, fold, load, cascode in (("n", "bn0", "bn6", "bn3", "bn5"),
+                                                    ("p", "bp0", "bp6", "bp3", "bp5")):
+        for half_name in "ab":
+            where = f"{booster}{half_name}"
+            booster_tail = on_line(tail_name, f"{tail_name} {where}")
+            folds = [on_line(fold, f"{fold}{side} {where}") for side in "od"]
+            mirror = summed((0.5, own(load, f"{load}o {where}")), (-0.5, own(load, f"{load}d {where}")))
+            scale = current[fold] / current[cascode]
+            branches[f"btail{booster}_{half_name}"] = booster_tail
+            branches[f"fold{booster}_{half_name}"] = folds[0]
+            branches[f"boost{booster}_{half_name}"] = summed(
+                (scale / 2, folds[0]), (scale / 2, folds[1]),
+                (-current[tail_name] / 2 / current[cascode], booster_tail), (1, mirror))
+    return branches
+
+
+def offset_terms(design, lookup, spec, kit):
+    """The OTA's input offset sigma by contributor, V. Where the output is free (p2), a current
+    error in one half must be met by the input pair, so each device's error counts through its
+    current over gm1: the input pair, the sinks and the sources. A cascode's threshold moves only
+    its source, which its booster holds, so it counts nothing. A booster's input offset moves the
+    node it holds, and with it the current of the devices under it by their gds. The bias lines
+    feed both halves alike and count nothing. In p1 the summing nodes and outputs are reset, so
+    the difference between a half's source and cascode currents flows into the output reset and
+    nothing of the offset is stored: p2 shows all of it."""
+    typical = Condition("tt", 27, spec.vdd)
+    cards = mismatch_cards(kit)
+    half = evaluate(design, lookup, spec, typical)
+    points, gm1 = half["points"], half["gm1"]
+    current = {name: device.current for name, device in scaled_devices(design.devices, design.core, typical).items()}
+
+    def device(name):
+        gm_id = points[name]["gm"] / points[name]["id"]
+        return math.sqrt(2) * current[name] * current_spread(cards, design.devices[name], gm_id) / gm1
+    boosted_n = (points["m6"]["gds"] + points["m1"]["gds"]) / gm1
+    boosted_p = points["m3"]["gds"] / gm1
+    return {"m1": device("m1"), "m6": device("m6"), "m3": device("m3"),
+            "booster_n": math.sqrt(2) * boosted_n * design.offsets["n"],
+            "booster_p": math.sqrt(2) * boosted_p * design.offsets["p"]}
+
+
+def mismatch(design, lookup, spec, kit):
+    """The OTA's output offset sigma in the amplify phase and each branch's current sigma, at tt,
+    27 C and the nominal supply. The offset is the input offset over the feedback factor, the
+    noise gain of a stage whose summing nodes are reset without the OTA."""
+    typical = Condition("tt", 27, spec.vdd)
+    try:
+        terms = offset_terms(design, lookup, spec, kit)
+        branches = branch_spreads(design, lookup, spec, kit)
+    except bias.BiasError as error:
+        raise OtaError(str(error)) from None
+    except gmid.GmidError as error:
+        raise TableError(str(error)) from None
+    beta = loop(design, spec, evaluate(design, lookup, spec, typical))["beta"]
+    offset = math.sqrt(sum(value ** 2 for value in terms.values()))
+    kinds = {name.rsplit("_", 1)[0] for name in branches}
+    return {"condition": typical.label, "beta": round(beta, 6),
+            "input_offset_sigma_mv": round(1e3 * offset, 4),
+            "offset_sigma_mv": round(1e3 * offset / beta, 4),
+            "offset_terms_mv": {name: round(1e3 * value / beta, 4) for name, value in terms.items()},
+            "branch_sigma": {kind: round(max(sigma_of(spread) for name, spread in branches.items()
+                                             if name.rsplit("_", 1)[0] == kind), 5)
+                             for kind in sorted(kinds)}}

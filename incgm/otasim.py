@@ -3,10 +3,11 @@
 import argparse
 import math
 import re
+import statistics
 import sys
 from pathlib import Path
 
-from . import caps, compare, kit, ota, spec, spice
+from . import caps, compare, kit, ota, pending, spec, spice
 
 LIMIT = 0.25                # predicted against simulated gm, GBW and settling time
 BIAS_WINDOW = 0.10          # each branch current against the bias block's prediction,
@@ -23,9 +24,9 @@ PREDICTED = (
     ("gm1_ms", "gm1_ms", "gm1", 1e3),
     ("gbw_mhz", "gbw_mhz", "gbw_1pole_hz", 1e-6),
 )
-# The unity-gain crossing against the same GBW: a listed miss
-UGF_MISS = ("the boosted cascodes' doublet between 200 and 700 MHz bends the crossing down, "
-            "which the one-pole GBW leaves out (signoff/pending incgm:check:predicted_ugf)")
+# The unity-gain crossing against the same GBW, within the limit or the range its row states
+UGF_ROW = "incgm:check:predicted_ugf"
+EXTRACTED_UGF_ROW = "incgm:check:ota_extracted"
 # Limits: figure, bench figure, least value, predicted key
 LEAST = (
     ("a0_db", "a0_db", ota.GAIN_MID_DB, "a0_db_mid"),
@@ -66,14 +67,25 @@ def number(predicted, key, where):
 
 # Bench output
 
-def check_bias(output, where, windows=(BIAS_WINDOW, BOOSTER_WINDOW)):
+def branch_windows(windows=(BIAS_WINDOW, BOOSTER_WINDOW), widened=None):
+    """Each branch's window: its group's, and under mismatch its own widening on top (by branch
+    without its half, as mismatch_windows gives them)."""
+    widened = widened or {}
+    allowed = {}
+    for branches, window in zip((MAIN_BRANCHES, BOOSTER_BRANCHES), windows):
+        for name in branches:
+            allowed[name] = window + widened.get(name.rsplit("_", 1)[0], 0.0)
+    return allowed
+
+
+def check_bias(output, where, windows=(BIAS_WINDOW, BOOSTER_WINDOW), widened=None):
     """Every branch current within its window of its sized value; else no figure of the run counts."""
     figures = read_figures(output, [f"bias_{name}" for name in BRANCHES] + ["bias_off"], where)
-    for branches, window in zip((MAIN_BRANCHES, BOOSTER_BRANCHES), windows):
-        branch, error = compare.worst(branches, lambda name: abs(figures[f"bias_{name}"] - 1))
-        if error > window:
-            raise OtasimError(f"{where}: the bias is off, {branch} carries {figures[f'bias_{branch}']:.3f} "
-                              f"of its sized current (window {100 * window:g} %), so no figure is read")
+    allowed = branch_windows(windows, widened)
+    branch, slack = compare.worst(BRANCHES, lambda name: allowed[name] - abs(figures[f"bias_{name}"] - 1), pick=min)
+    if slack < 0:
+        raise OtasimError(f"{where}: the bias is off, {branch} carries {figures[f'bias_{branch}']:.3f} "
+                          f"of its sized current (window {100 * allowed[branch]:.3g} %), so no figure is read")
     if figures["bias_off"] != 0:
         raise OtasimError(f"{where}: the bench found its bias off, so no figure is read")
     return figures
@@ -115,7 +127,7 @@ def predictions_judged(extracted):
     return tuple(entry for entry in PREDICTED if not (extracted and entry[2] == "gm1"))
 
 
-def compare_condition(where, predicted, offsets, ac, steps, extracted=False):
+def compare_condition(where, predicted, offsets, ac, steps, extracted=False, ugf_row=UGF_ROW):
     """Rows of one condition from its prediction, the claimed margins and its benches' figures;
     steps holds the step bench's figures by code. The extracted OTA has no gm or margin probes."""
     rows = []
@@ -130,8 +142,13 @@ def compare_condition(where, predicted, offsets, ac, steps, extracted=False):
     for code, step in steps.items():
         rows.append(compare.Row(where, f"t_settle_ns_c{code}", step["t_settle_ns"], predicted=settling,
                                 limit=LIMIT))
-    rows.append(compare.Row(where, "ugf_mhz", ac["gbw_hz"] * 1e-6, predicted=number(predicted, "gbw_mhz", where),
-                            limit=LIMIT, listed=UGF_MISS))
+    try:
+        listing = pending.listing(ugf_row)
+    except pending.PendingError as error:
+        raise OtasimError(str(error)) from None
+    ugf = compare.Row(where, "ugf_mhz", ac["gbw_hz"] * 1e-6, predicted=number(predicted, "gbw_mhz", where),
+                      limit=LIMIT)
+    rows.append(compare.listed(ugf, listing))
     for name, figure, least, key in LEAST:
         rows.append(compare.Row(where, name, ac[figure], predicted=number(predicted, key, where), least=least))
     for name in () if extracted else MARGINS:
@@ -147,7 +164,7 @@ def compare_condition(where, predicted, offsets, ac, steps, extracted=False):
 
 
 def expected_rows(labels, codes, extracted=False):
-    judged = [name for name, *_ in predictions_judged(extracted)] + [name for name, *_ in LEAST]
+    judged = [name for name, *_ in predictions_judged(extracted)] + ["ugf_mhz"] + [name for name, *_ in LEAST]
     judged += [] if extracted else [f"margin_{name}_mv" for name in MARGINS]
     judged += [f"t_settle_ns_c{code}" for code in codes]
     return {(label, name) for label in labels for name in judged}
@@ -281,7 +298,7 @@ def bias_nodes(figures, vdd, label):
 
 def check(labels=None, spec_path="specs/pga1db.toml", design="design/pga1db", select=None,
           netlists="netlist", bias=None, folder="build/otasim", width=None,
-          sample=False, extracted=None, codes=None):
+          sample=False, extracted=None, codes=None, ugf_row=UGF_ROW):
     given = spec.load(spec_path)
     design = Path(design)
     select = design / "select.spice" if select is None else Path(select)
@@ -361,10 +378,157 @@ def check(labels=None, spec_path="specs/pga1db.toml", design="design/pga1db", se
             for code in codes:
                 run = f"{label} step code {code}"
                 steps[code] = step_figures(read_figures(outputs[label, "step", code].output, STEP_FIGURES, run), run)
-            report.rows += compare_condition(label, predictions[label], offsets, ac, steps, bool(extracted))
+            report.rows += compare_condition(label, predictions[label], offsets, ac, steps, bool(extracted), ugf_row)
         except OtasimError as error:
             report.problems.append(str(error))
     return report
+
+
+# Mismatch: the step bench at tt, 27 C with the kit's mismatch on, one run per fixed seed
+
+MISMATCH_SIGMAS = 4.0       # a branch's window under mismatch: its own and this many of its sigma
+OFFSET_LIMIT = 0.25         # the output offset's sigma over the seeds against the sizing's
+LEAST_SEEDS = 10            # fewer seeds leave a sigma undecided
+MISMATCH_CODE = 0
+OFFSET_FIGURES = ("v_final_pos", "v_final_neg")
+MODEL_SECTIONS = (("cornerMOSlv", "mos"), ("cornerCAP", "cap"), ("cornerRES", "res"))
+BRANCH_KINDS = tuple(dict.fromkeys(name.rsplit("_", 1)[0] for name in BRANCHES))
+
+
+def read_mismatch(path):
+    """The sizing's output offset sigma (mV), its branch sigmas and the condition of both."""
+    data = read_json(path, "predictions")
+    entry = data.get("mismatch") if isinstance(data, dict) else None
+    if not isinstance(entry, dict):
+        raise OtasimError(f"{path}: no mismatch prediction")
+    where = f"{path} mismatch"
+    offset = number(entry, "offset_sigma_mv", where)
+    if not isinstance(entry.get("branch_sigma"), dict):
+        raise OtasimError(f"{where}: no branch_sigma")
+    sigmas = {kind: number(entry["branch_sigma"], kind, f"{where} branch_sigma") for kind in BRANCH_KINDS}
+    low = [name for name, value in [("offset_sigma_mv", offset), *sigmas.items()] if not value > 0]
+    if low:
+        raise OtasimError(f"{where}: {', '.join(low)} not above zero")
+    return offset, sigmas, entry.get("condition")
+
+
+def mismatch_windows(sigmas, windows=(BIAS_WINDOW, BOOSTER_WINDOW)):
+    """Each branch kind's widening under mismatch. A window of 100 % or more would pass a branch
+    that carries nothing, so it cannot judge that branch."""
+    widened = {kind: MISMATCH_SIGMAS * sigma for kind, sigma in sigmas.items()}
+    blind = [name for name, window in branch_windows(windows, widened).items() if window >= 1]
+    if blind:
+        raise OtasimError(f"the mismatch windows of {', '.join(blind)} reach 100 %, so they cannot "
+                          f"judge those branches")
+    return widened
+
+
+def seed_deck(text, seed, bench):
+    """The deck with the kit's mismatch sections and one fixed seed, as the sign-off tool draws
+    its mismatch samples."""
+    for library, prefix in MODEL_SECTIONS:
+        text = replace_line(text, rf"^\.lib\s+{library}\.lib\s+({prefix}_[a-z]+)\s*$",
+                            rf".lib {library}.lib \1_mismatch", bench)
+    return replace_line(text, r"^\.temp\s+\S+\s*$", rf"\g<0>\n.option seed={seed}", bench)
+
+
+def seed_figures(output, where, widened):
+    """One seed's branch currents, settling and output offset (mV): the mean of the two held
+    outputs, one of each sign, which leaves the gain out."""
+    branches = check_bias(output, where, widened=widened)
+    step = step_figures(read_figures(output, STEP_FIGURES, where), where)
+    held = read_figures(output, OFFSET_FIGURES, where)
+    return {"offset_mv": 1e3 * (held["v_final_pos"] + held["v_final_neg"]) / 2, **step,
+            **{name: branches[f"bias_{name}"] for name in BRANCHES}}
+
+
+def offset_row(where, offsets, predicted, limit=OFFSET_LIMIT):
+    """The offset's sample sigma over the seeds against the predicted sigma."""
+    if len(offsets) < LEAST_SEEDS:
+        raise OtasimError(f"{where}: {len(offsets)} seeds with figures, fewer than the {LEAST_SEEDS} "
+                          f"that decide a sigma")
+    return compare.Row(where, "offset_sigma_mv", statistics.stdev(offsets), predicted=predicted, limit=limit)
+
+
+def spread_rows(where, measured, sigmas):
+    """Each branch kind's current sigma over the seeds, both halves pooled, beside the sizing's;
+    these are shown and not judged, because the windows judge every seed."""
+    rows = []
+    for kind in BRANCH_KINDS:
+        names = [name for name in BRANCHES if name.rsplit("_", 1)[0] == kind]
+        variance = statistics.fmean(statistics.variance([seed[name] for seed in measured.values()])
+                                    for name in names)
+        rows.append(compare.Row(where, f"{kind}_sigma_pct", 100 * math.sqrt(variance), predicted=100 * sigmas[kind]))
+    return rows
+
+
+def seed_lines(measured, widened):
+    """Each seed's output offset, settling and the branch nearest its window."""
+    allowed = branch_windows(widened=widened)
+    lines = [f"{'seed':>4} {'offset mV':>10} {'settle ns':>10} {'err %':>9}  nearest its window"]
+    for seed, figures in measured.items():
+        branch, _ = compare.worst(BRANCHES, lambda name: allowed[name] - abs(figures[name] - 1), pick=min)
+        lines.append(f"{seed:>4} {figures['offset_mv']:>+10.2f} {figures['t_settle_ns']:>10.2f} "
+                     f"{figures['err_pct']:>9.5f}  {branch} {figures[branch]:.3f} "
+                     f"(window {100 * allowed[branch]:.3g} %)")
+    return lines
+
+
+def check_mismatch(seeds, spec_path="specs/pga1db.toml", design="design/pga1db", select=None,
+                   netlists="netlist", bias=None, folder="build/otasim_mismatch", width=None):
+    """ota_step at tt, 27 C, the nominal supply and code 0 for seeds 1 to seeds; the report, and
+    each seed's figures by seed."""
+    if seeds < LEAST_SEEDS:
+        raise OtasimError(f"{seeds} seeds cannot decide a sigma; run at least {LEAST_SEEDS}")
+    given = spec.load(spec_path)
+    design = Path(design)
+    targets = {"ota_fc.spice": Path(netlists) / "ota_fc.spice", "caparray.spice": Path(netlists) / "caparray.spice",
+               "params.spice": design / "params.spice",
+               "select.spice": design / "select.spice" if select is None else Path(select),
+               "bias_cgm.spice": Path(bias or Path(netlists) / "bias_cgm.spice")}
+    bench = design / "benches" / "ota_step.spice"
+    for name, path in list(targets.items()) + [(bench.name, bench)]:
+        if not Path(path).is_file():
+            raise OtasimError(f"{path}: missing ({name})")
+    condition = ota.Condition("tt", 27, given.vdd)
+    label = condition.label
+    predicted_offset, sigmas, recorded = read_mismatch(design / "predicted.json")
+    if recorded != label:
+        raise OtasimError(f"{design / 'predicted.json'}: the mismatch is predicted at {recorded!r}, not at {label}")
+    widened = mismatch_windows(sigmas)
+
+    # Write the deck once, with the bench's own windows at the widest branch's of each group
+    figures = read_predicted(design / "predicted.json", label)
+    allowed = branch_windows(widened=widened)
+    gains = code_gains(given, design / "params.json")
+    settings = {**expected_branches(figures, label), "bias_window": max(allowed[name] for name in MAIN_BRANCHES),
+                "booster_window": max(allowed[name] for name in BOOSTER_BRANCHES),
+                "t_hold": hold_time(given, figures), "v_target": given.swing_vpp / 2,
+                "settle_band": given.settling_pct / 100, "code_under_test": MISMATCH_CODE,
+                "gain_code": gains[MISMATCH_CODE]}
+    text = deck(bench, condition, targets, settings)
+    numbers = list(range(1, seeds + 1))
+    jobs = [(seed_deck(text, seed, bench), Path(folder) / f"seed_{seed}") for seed in numbers]
+
+    # Run the seeds side by side, then read each
+    report = compare.Report([], expected={(label, "offset_sigma_mv")})
+    measured = {}
+    for seed, result in zip(numbers, spice.run_many(jobs, width=width, keep_going=True)):
+        where = f"{label} seed {seed}"
+        try:
+            if isinstance(result, spice.SpiceError):
+                raise OtasimError(f"{where}: ngspice: {str(result).splitlines()[0]}")
+            report.cpu_seconds[f"seed {seed}"] = result.cpu_seconds
+            measured[seed] = seed_figures(result.output, where, widened)
+        except OtasimError as error:
+            report.problems.append(str(error))
+    try:
+        report.rows.append(offset_row(label, [seed["offset_mv"] for seed in measured.values()], predicted_offset))
+    except OtasimError as error:
+        report.problems.append(str(error))
+    if len(measured) > 1:
+        report.rows += spread_rows(label, measured, sigmas)
+    return report, measured, widened
 
 
 def main(argv=None):
@@ -382,23 +546,47 @@ def main(argv=None):
     parser.add_argument("--folder", default="build/otasim")
     parser.add_argument("--extracted", metavar="NETLIST",
                         help="run the benches on this extracted ota_fc netlist, at the corners and crossings")
+    parser.add_argument("--ugf-row", default=UGF_ROW, metavar="KEY",
+                        help=f"the signoff/pending row whose range the unity-gain crossing may lie in (default {UGF_ROW})")
     parser.add_argument("--codes", nargs="+", type=int, metavar="CODE",
                         help="settling codes of the step bench (default: 0, the middle and the top code)")
     parser.add_argument("--sample", action="store_true",
                         help="only tt at 27 C and the condition of the longest predicted settling")
+    parser.add_argument("--mismatch", type=int, metavar="SEEDS",
+                        help="run ota_step at tt, 27 C with the kit's mismatch on for seeds 1 to SEEDS, and "
+                             "judge the output offset's sigma against the sizing's")
     args = parser.parse_args(argv)
+    if args.mismatch is not None:
+        if args.conditions or args.extracted or args.sample or args.codes:
+            parser.error("--mismatch runs ota_step at tt, 27 C and code 0 alone")
+        return main_mismatch(args)
     print("otasim: ota_ac, and ota_step at the settling codes, at the corners and crossings"
           + (f", with the OTA from {args.extracted} in the benches for a netlist without device names"
              if args.extracted else ""))
     try:
         report = check(args.conditions, args.spec, args.design, args.select, args.netlists,
                        bias=args.bias, folder=args.folder, sample=args.sample, extracted=args.extracted,
-                       codes=args.codes)
+                       codes=args.codes, ugf_row=args.ugf_row)
     except (OtasimError, spec.SpecError, kit.KitError) as error:
-        print(f"otasim: {error}", file=sys.stderr)
-        print("otasim ota_fc: FAIL")
-        return 1
+        return compare.cannot_run("otasim ota_fc", error)
     return compare.verdict(report, "otasim ota_fc" + (f" from {args.extracted}" if args.extracted else ""))
+
+
+def main_mismatch(args):
+    tool = "otasim ota_fc mismatch"
+    print(f"otasim: ota_step at tt, 27 C, code 0, with the kit's mismatch on, seeds 1 to {args.mismatch}")
+    try:
+        report, measured, widened = check_mismatch(args.mismatch, args.spec, args.design, args.select,
+                                                   args.netlists, bias=args.bias, folder=args.folder)
+    except (OtasimError, spec.SpecError, kit.KitError) as error:
+        return compare.cannot_run(tool, error)
+    for line in seed_lines(measured, widened):
+        print(line)
+    offsets = [seed["offset_mv"] for seed in measured.values()]
+    if offsets:
+        print(f"output offset over {len(offsets)} seeds: mean {statistics.fmean(offsets):+.2f} mV, "
+              f"from {min(offsets):+.2f} to {max(offsets):+.2f} mV")
+    return compare.verdict(report, tool)
 
 
 if __name__ == "__main__":

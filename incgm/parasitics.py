@@ -54,14 +54,15 @@ def wiring(path):
 
 
 def check(path, limit=LIMIT):
+    """Each assumed net's wiring against the sizing's; a netlist without one of them is no
+    extraction of the OTA, so nothing in it is judged."""
     totals = wiring(path)
-    rows, problems = [], []
-    for net, assumed in ASSUMED.items():
-        if net not in totals:
-            problems.append(f"{path}: no capacitance on {net}")
-            continue
-        rows.append(compare.Row("ota_fc extracted", f"wiring_{net}_ff", totals[net], predicted=assumed, limit=limit))
-    return compare.Report(rows, problems, expected={("ota_fc extracted", f"wiring_{net}_ff") for net in ASSUMED})
+    absent = [net for net in ASSUMED if net not in totals]
+    if absent:
+        raise ParasiticsError(f"{path}: no capacitance on {', '.join(absent)}, so its nets are not the OTA's")
+    rows = [compare.Row("ota_fc extracted", f"wiring_{net}_ff", totals[net], predicted=assumed, limit=limit)
+            for net, assumed in ASSUMED.items()]
+    return compare.Report(rows, expected={("ota_fc extracted", f"wiring_{net}_ff") for net in ASSUMED})
 
 
 def main(argv=None):
@@ -72,9 +73,7 @@ def main(argv=None):
     try:
         report = check(args.netlist)
     except ParasiticsError as error:
-        print(f"parasitics: {error}", file=sys.stderr)
-        print("parasitics ota_fc: FAIL")
-        return 1
+        return compare.cannot_run("parasitics ota_fc", error)
     return compare.verdict(report, "parasitics ota_fc")
 
 

@@ -18,6 +18,7 @@ OUTPUTS = {
     "benches/caparray_cap.spice": ("benches/caparray_cap.spice.j2", False),
     "benches/ota_ac.spice": ("benches/ota_ac.spice.j2", False),
     "benches/ota_step.spice": ("benches/ota_step.spice.j2", False),
+    "benches/ota_powerup.spice": ("benches/ota_powerup.spice.j2", False),
     "benches/ota_ac_extracted.spice": ("benches/ota_ac.spice.j2", True),
     "benches/ota_step_extracted.spice": ("benches/ota_step.spice.j2", True),
 }

@@ -7,12 +7,14 @@ from . import gmid
 
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
-LENGTH_UM = 0.13
-FINGER_UM = 5.0             # the tables' finger; wider switches are whole fingers of it
+LENGTH_UM = gmid.NARROW_LENGTH_UM
+FINGER_UM = gmid.WIDTH_UM   # the tables' finger; wider switches are whole fingers of it
 LEAST_WIDTH_UM = 0.5
 RATIOS = (0.0, 1.0, 1.5, 2.0, 2.5, 3.0)     # PMOS width over NMOS width, the one with the least
                                             # total width wins; 0 is an NMOS switch alone
 POINTS = 9                  # voltages across each switch's range where its resistance is judged
+GRID_UM = 0.005             # drawn width step of a narrow finger
+MOST_WIDTH_UM = 2000.0      # the widest NMOS the search tries before it gives up
 # Shares of the sampling time constant: the bus switch carries every selected segment, and each
 # segment's select switch sits in series with it; the summing node's reset takes the rest
 BUS_SHARE = 0.45
@@ -47,54 +49,94 @@ class Switch:
     worst_ohm: float
 
 
-def on_resistance(tables, corner, temp, vdd, volts, w_n_um, w_p_um, l_um=LENGTH_UM):
+def per_finger(tables, device, corner, temp, width_um, fingers, quantity, l_um, vgs, vds, vsb):
+    """A quantity of a device of `fingers` equal fingers, from one finger's figure, because a
+    finger narrower than the tables' 5 um has a density of its own."""
+    if fingers < 1 or width_um <= 0:
+        raise SwitchError(f"{device} of {width_um:g} um in {fingers} fingers is not a device")
+    finger = tables.finger(device, corner, int(temp), width_um / fingers, quantity, l_um, vgs, vds, vsb)
+    return fingers * finger
+
+
+def on_resistance(tables, corner, temp, vdd, volts, w_n_um, w_p_um, ng_n, ng_p, l_um=LENGTH_UM):
     """Resistance of a gate pair fully on, passing volts, from the tables' conductance at VDS = 0:
     the NMOS with VGS = VDD - V and its source V above its bulk, the PMOS with VSG = V and its
-    source VDD - V below its bulk."""
-    nmos, pmos = tables.get(NMOS, corner, int(temp)), tables.get(PMOS, corner, int(temp))
+    source VDD - V below its bulk. A width of 0 leaves that device out."""
     conductance = 0.0
-    if vdd - volts > 0:
-        conductance += w_n_um * nmos.lookup("gds", l_um, min(vdd - volts, 1.2), 0.0, min(max(volts, 0.0), 1.0))
-    if volts > 0:
-        conductance += w_p_um * pmos.lookup("gds", l_um, min(volts, 1.2), 0.0, min(max(vdd - volts, 0.0), 1.0))
+    if w_n_um > 0 and vdd - volts > 0:
+        conductance += per_finger(tables, NMOS, corner, temp, w_n_um, ng_n, "gds", l_um,
+                                  min(vdd - volts, 1.2), 0.0, min(max(volts, 0.0), 1.0))
+    if w_p_um > 0 and volts > 0:
+        conductance += per_finger(tables, PMOS, corner, temp, w_p_um, ng_p, "gds", l_um,
+                                  min(volts, 1.2), 0.0, min(max(vdd - volts, 0.0), 1.0))
     if conductance <= 0:
         return math.inf
     return 1.0 / conductance
 
 
-def worst_resistance(tables, corner, temp, vdd, low_v, high_v, w_n_um, w_p_um):
+def worst_resistance(tables, corner, temp, vdd, low_v, high_v, w_n_um, w_p_um, ng_n, ng_p):
     """The most resistance over low_v to high_v, and the voltage where it lies."""
     points = [low_v + (high_v - low_v) * index / (POINTS - 1) for index in range(POINTS)]
-    values = [(on_resistance(tables, corner, temp, vdd, volts, w_n_um, w_p_um), volts) for volts in points]
+    values = [(on_resistance(tables, corner, temp, vdd, volts, w_n_um, w_p_um, ng_n, ng_p), volts)
+              for volts in points]
     return max(values)
 
 
 def whole(width_um):
     """A width as one narrow finger, or whole fingers of the tables' width."""
     if width_um <= FINGER_UM:
-        return max(LEAST_WIDTH_UM, math.ceil(width_um * 200) / 200), 1
+        return max(LEAST_WIDTH_UM, round(math.ceil(width_um / GRID_UM - 1e-9) * GRID_UM, 3)), 1
     count = math.ceil(width_um / FINGER_UM - 1e-9)
     return count * FINGER_UM, count
 
 
+def pair(width_um, ratio):
+    """The drawn gate pair for an NMOS width and a PMOS-to-NMOS ratio."""
+    w_n, ng_n = whole(width_um)
+    w_p, ng_p = whole(ratio * w_n) if ratio else (0.0, 0)
+    return w_n, w_p, ng_n, ng_p
+
+
+def narrowest(tables, vdd, low_v, high_v, target_ohm, ratio):
+    """The narrowest drawn pair of one ratio that meets target_ohm, or None. A narrow finger
+    conducts less per um than a wide one, so the width is searched for rather than scaled."""
+    corner, temp = WORST
+
+    def meets(width_um):
+        return worst_resistance(tables, corner, temp, vdd, low_v, high_v, *pair(width_um, ratio))[0] <= target_ohm
+
+    # Double the width until the pair meets its target, then halve the step down to the drawn grid
+    low, high = 0.0, LEAST_WIDTH_UM
+    while not meets(high):
+        if high > MOST_WIDTH_UM:
+            return None
+        low, high = high, 2 * high
+    while high - low > GRID_UM * 0.8:
+        middle = (low + high) / 2
+        if meets(middle):
+            high = middle
+        else:
+            low = middle
+    return pair(high, ratio)
+
+
 def size(tables, vdd, role, segment, low_v, high_v, target_ohm):
     """The narrowest gate pair whose resistance stays at or below target_ohm from low_v to high_v
-    at ss, -40 C and this supply; the PMOS-to-NMOS ratio that needs the least width wins."""
+    at ss, -40 C and this supply; of the PMOS-to-NMOS ratios, the pair with the least total width
+    wins, the first ratio on a tie."""
     if target_ohm <= 0 or not math.isfinite(target_ohm):
         raise SwitchError(f"{role} switch of {segment}: a target of {target_ohm:g} Ohm cannot be met")
     corner, temp = WORST
     try:
-        unit = {ratio: worst_resistance(tables, corner, temp, vdd, low_v, high_v, 1.0, ratio)[0]
-                for ratio in RATIOS}
+        pairs = [narrowest(tables, vdd, low_v, high_v, target_ohm, ratio) for ratio in RATIOS]
     except gmid.GmidError as error:
         raise SwitchError(f"{role} switch of {segment}: {error}") from None
-    if not any(math.isfinite(value) for value in unit.values()):
-        raise SwitchError(f"{role} switch of {segment}: no gate pair conducts over {low_v:g} to "
-                          f"{high_v:g} V at {corner}, {temp} C, {vdd:g} V")
-    ratio = min(RATIOS, key=lambda r: unit[r] * (1 + r))
-    w_n, ng_n = whole(unit[ratio] / target_ohm)
-    w_p, ng_p = whole(ratio * w_n) if ratio else (0.0, 0)
-    worst, _ = worst_resistance(tables, corner, temp, vdd, low_v, high_v, w_n, w_p)
+    pairs = [found for found in pairs if found is not None]
+    if not pairs:
+        raise SwitchError(f"{role} switch of {segment}: no gate pair up to {MOST_WIDTH_UM:g} um meets "
+                          f"{target_ohm:g} Ohm over {low_v:g} to {high_v:g} V at {corner}, {temp} C, {vdd:g} V")
+    w_n, w_p, ng_n, ng_p = min(pairs, key=lambda found: found[0] + found[1])
+    worst, _ = worst_resistance(tables, corner, temp, vdd, low_v, high_v, w_n, w_p, ng_n, ng_p)
     return Switch(role, segment, w_n, w_p, ng_n, ng_p, low_v, high_v, target_ohm, worst)
 
 
@@ -169,13 +211,13 @@ def resets(spec, tables, array, gm1):
 
 def off_capacitance(tables, switch, volts, vdd, l_um=LENGTH_UM):
     """Capacitance an open gate pair puts on one of its nodes at volts, from the tables' drain
-    capacitance (junction and overlap) at VGS = 0 and tt, 27 C, its PMOS's bulk on vdd."""
+    capacitance (junction and overlap) per finger at VGS = 0 and tt, 27 C, its PMOS's bulk on vdd."""
     total = 0.0
-    for kind, width in ((NMOS, switch.w_n_um), (PMOS, switch.w_p_um)):
+    for kind, width, fingers in ((NMOS, switch.w_n_um, switch.ng_n), (PMOS, switch.w_p_um, switch.ng_p)):
         if width > 0:
-            table = tables.get(kind, "tt", 27)
             bulk = volts if kind == NMOS else vdd - volts
-            total += width * table.lookup("cdd", l_um, 0.0, 0.0, min(max(bulk, 0.0), 1.0))
+            total += per_finger(tables, kind, "tt", 27, width, fingers, "cdd", l_um, 0.0, 0.0,
+                                min(max(bulk, 0.0), 1.0))
     return total
 
 

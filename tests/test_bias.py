@@ -173,6 +173,52 @@ def test_params_json_records_the_block(root):
     assert set(record["resistors"]) == set(bias.RESISTOR_NETS)
 
 
+def test_vbcm_carries_the_cmfb_switched_capacitors(root, kit, committed):
+    # vbcm meets no gate of the OTA: the sample-phase switches put one Cs per output on it, whose
+    # other plate sits on vcm, and the sources' gates (m3, 12.8 pF) hang on cmfb
+    text = (root / "netlist/ota_fc.spice").read_text().split(".subckt ota_fc", 1)[1].split(".ends", 1)[0]
+    cards = [line.split() for line in text.splitlines() if line.startswith("X")]
+    mos = [card for card in cards if len(card) > 5 and card[5] in (bias.NMOS, bias.PMOS)]
+    assert mos and not [card[0] for card in mos if card[2] == "vbcm"]
+    switched = {card[1] if card[3] == "vbcm" else card[3] for card in mos if "vbcm" in (card[1], card[3])}
+    plates = [card for card in cards if "cap_cmim" in card and switched & set(card[1:3])]
+    print(f"vbcm switches onto {', '.join(sorted(switched))}, plates of {', '.join(card[0] for card in plates)}")
+    assert len(switched) == len(plates) == bias.SWITCHED_LOADS["vbcm"] == 2
+
+    # Two capacitors of 30 fF against the sizing's load and the drawn MIMs
+    load, rail = bias.port_loads(committed.devices)["vbcm"]
+    m3 = committed.devices["m3"]
+    gates = 2 * m3.w_um * m3.l_um * 17.5e-15
+    drawn = 2 * kit.mim_capacitance(*committed.cmfb["cs"]) * 1e-15
+    print(f"vbcm: {load * 1e15:.2f} fF to {rail}, drawn {drawn * 1e15:.2f} fF, m3's gates {gates * 1e12:.3f} pF")
+    assert 2 * ota.CMFB_CS_FF == 60.0
+    assert 1e15 * load == pytest.approx(60.0, rel=1e-9)
+    assert 1e15 * load == pytest.approx(1e15 * drawn, rel=0.01) and rail == "VDD"
+    assert load < gates / 100
+
+
+def core_tables(committed, corner, temp):
+    return {kind: committed.bias.core.tables.get(kind, corner, temp) for kind in (bias.NMOS, bias.PMOS)}
+
+
+@pytest.mark.parametrize("corner, temp, vdd", [("tt", 27, 1.2), ("ss", -40, 1.08), ("ff", 85, 1.32)])
+def test_core_relaxes_within_its_band_from_any_overdrive(committed, corner, temp, vdd):
+    # From a large overdrive the core takes about tau ln(101); from none it would take nothing
+    block = committed.bias
+    state = block.core.state(corner, temp, "typ", vdd)
+    relaxed = bias.relaxation(block, core_tables(committed, corner, temp), state, vdd)
+    print(f"{corner}, {temp} C, {vdd} V: the core relaxes in {relaxed * 1e9:.1f} ns")
+    assert 400e-9 < relaxed < 800e-9
+
+
+def test_core_without_its_resistor_has_no_relaxation(committed):
+    # No drop across r leaves P2 four times P1's gm, a loop gain above 1
+    block = committed.bias
+    state = dict(block.core.state("tt", 27, "typ", 1.2), drop=0.0)
+    with pytest.raises(bias.BiasError, match="loop gain"):
+        bias.relaxation(block, core_tables(committed, "tt", 27), state, 1.2)
+
+
 def test_supply_budget_at_the_hottest_low_rppd(root):
     # Row 5 is budgeted at 85 C with low rppd at the nominal supply: the OTA and the bias
     # together stay below the 1.5 mA limit with room for the switches and clocks

@@ -337,30 +337,85 @@ def test_import_walk_finds_a_drawing_import(tmp_path):
 
 # Other stages' checks against the pending list
 
-def fake_case_make(folder, failing):
-    """A make stand-in for one case's check: fails the checks named in failing."""
+CASE_ROW = ("incgm:case:pga2db:{check}  listed miss: the step settles 35.4 % sooner than predicted "
+            "(range t_settle_ns_c*: -35.5 to -35.3 %)\n")
+CASE_OUTPUTS = {
+    "pass": "otasim ota_fc: PASS",
+    "miss": "miss: ss -40 C 1.08 V | t_settle_ns_c0 | 14.29 | 22.12\n"
+            "otasim ota_fc: FAIL (1 misses, 0 problems, 0 missing)",
+    "far": "miss: ss -40 C 1.08 V | t_settle_ns_c0 | 12.0 | 22.12\n"
+           "otasim ota_fc: FAIL (1 misses, 0 problems, 0 missing)",
+    "cannot": "otasim: build/cases/pga2db/design/predicted.json: not JSON\notasim ota_fc: CANNOT RUN",
+}
+
+
+def fake_case_make(folder, outcomes):
+    """A make stand-in for one case's check: prints what each named check printed, and fails as
+    make does, with 2, where that check failed."""
     script = folder / "case_make"
-    script.write_text("#!/bin/sh\n"
-                      "for word in \"$@\"; do last=$word; done\n"
-                      f"case \" {' '.join(failing)} \" in *\" $last \"*) echo \"$last: FAIL\"; exit 1 ;; esac\n"
-                      "echo \"$last: PASS\"\n")
+    lines = ["#!/bin/sh", "for word in \"$@\"; do last=$word; done", "case $last in"]
+    for check, outcome in outcomes.items():
+        status = 0 if outcome == "pass" else 2
+        lines.append(f"  {check}) printf '%s\\n' '{CASE_OUTPUTS[outcome]}'; exit {status} ;;")
+    lines += ["esac", "echo 'otasim ota_fc: PASS'", ""]
+    script.write_text("\n".join(lines))
     script.chmod(script.stat().st_mode | stat.S_IEXEC)
     return str(script)
 
 
-@pytest.mark.parametrize("failing, listed, passes, says", [
-    ((), (), True, "pga2db: check-ota passes"),
-    (("check-ota",), (), False, "pga2db: check-ota FAILS"),
-    (("check-ota",), ("check-ota",), True, "check-ota fails, a listed miss"),
-    (("check-caps",), ("check-ota",), False, "pga2db: check-caps FAILS"),
-    ((), ("check-caps",), True, "check-caps passes, listed on signoff/pending"),
+@pytest.mark.parametrize("outcomes, listed, passes, says", [
+    ({}, (), True, "incgm:case:pga2db:check-ota passes"),
+    ({"check-ota": "miss"}, (), False, "incgm:case:pga2db:check-ota FAILS"),
+    ({"check-ota": "miss"}, ("check-ota",), True, "incgm:case:pga2db:check-ota fails, a listed miss"),
+    ({"check-ota": "far"}, ("check-ota",), False, "outside the row's range"),
+    ({"check-ota": "cannot"}, ("check-ota",), False, "otasim ota_fc cannot run"),
+    ({"check-caps": "miss"}, ("check-ota",), False, "incgm:case:pga2db:check-caps FAILS"),
+    # A planted stale row: nothing fails under it
+    ({}, ("check-caps",), False, "incgm:case:pga2db:check-caps FAILS: the check passes, so nothing fails under its row"),
 ])
-def test_case_failures_must_be_listed(tree, failing, listed, passes, says):
+def test_case_failures_must_be_listed(tree, outcomes, listed, passes, says):
     (tree / "signoff").mkdir()
     (tree / "build/cases/pga2db").mkdir(parents=True)
-    (tree / "signoff/pending").write_text("".join(f"incgm:case:pga2db:{check}  listed miss: figures\n"
-                                                 for check in listed))
+    (tree / "signoff/pending").write_text("".join(CASE_ROW.format(check=check) for check in listed))
     result = make(tree, "CASES=pga2db", "REFUSED=", "--old-file=build/cases/pga2db/built",
-                  f"CASE_MAKE={fake_case_make(tree.parent, failing)}", "check-cases")
+                  f"CASE_MAKE={fake_case_make(tree.parent, outcomes)}", "check-cases")
     assert (result.returncode == 0) is passes
     assert says in result.stdout
+    assert (tree / "build/cases/pga2db/check-ota.txt").read_text().splitlines()[-1].startswith("otasim ota_fc: ")
+
+
+# The extracted OTA's wiring against its row, incgm:check:ota_parasitics
+
+def check_parasitics(tree, root, text):
+    (tree / "signoff").mkdir(exist_ok=True)
+    shutil.copy(root / "signoff/pending", tree / "signoff/pending")
+    extracted = tree / "build/extracted/ota_fc.spice"
+    extracted.parent.mkdir(parents=True, exist_ok=True)
+    extracted.write_text(text)
+    return make(tree, f"--old-file={extracted}", f"EXTRACTED={extracted}", "check-parasitics")
+
+
+@pytest.mark.parametrize("text", ["Cw0 inp VSS 3x\n", "", "Cw0 a__1 VSS 21.75f\nCw1 b VSS 31.07f\n"])
+def test_parasitics_that_cannot_run_fail_whatever_the_row(tree, root, text):
+    # A garbled, an empty and an otherwise-named extraction once passed as "a listed miss"
+    result = check_parasitics(tree, root, text)
+    assert result.returncode != 0
+    assert "parasitics ota_fc: CANNOT RUN" in result.stdout and "a listed miss" not in result.stdout
+    assert "== incgm:check:ota_parasitics FAILS: parasitics ota_fc cannot run" in result.stdout
+
+
+WIRING = {"inp": 21.75, "inn": 31.07, "outp": 105.08, "outn": 102.44, "gna": 42.38, "gnb": 41.8,
+          "gpa": 45.01, "gpb": 47.61}
+
+
+@pytest.mark.parametrize("changed, passes", [({}, True), ({"outp": 120.0}, False), ({"inn": 10.0}, False)])
+def test_parasitics_within_the_rows_ranges(tree, root, changed, passes):
+    # The row's figures stand; a net past them fails, and so does a row whose range no longer misses
+    figures = dict(WIRING, **changed)
+    text = "".join(f"Cw{index} {net} VSS {value}f\n" for index, (net, value) in enumerate(figures.items()))
+    result = check_parasitics(tree, root, text)
+    assert (result.returncode == 0) is passes
+    if passes:
+        assert "== incgm:check:ota_parasitics fails, a listed miss" in result.stdout
+    else:
+        assert "== incgm:check:ota_parasitics FAILS" in result.stdout

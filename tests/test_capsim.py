@@ -125,6 +125,20 @@ def test_missing_netlist_fails(tmp_path):
         run(tmp_path, tmp_path / "none.spice")
 
 
+@pytest.mark.parametrize("text, message", [(None, "cannot read the netlist"), ("", "no .subckt caparray"),
+                                           (".subckt caparray sum out\nXC0 sum b0 cap_cmim w=1u l=1x\n.ends\n",
+                                            "l=1x is not a number")])
+def test_netlist_that_cannot_be_read_cannot_run(tmp_path, capsys, text, message):
+    # A missing, an empty and a garbled netlist: no verdict of FAIL that a listed row could excuse
+    netlist = tmp_path / "caparray.spice"
+    if text is not None:
+        netlist.write_text(text)
+    status = capsim.main(["--netlist", str(netlist), "--folder", str(tmp_path / "run")])
+    out = capsys.readouterr()
+    assert status == compare.CANNOT_RUN and out.out == "capsim caparray: CANNOT RUN\n"
+    assert message in out.err
+
+
 def test_truncated_netlist_fails(tmp_path):
     path = patched(tmp_path, "truncated.spice", lambda text: text.split("XCDE[5]")[0])
     with pytest.raises(capsim.CapsimError, match="has no .ends"):

@@ -1,6 +1,8 @@
 # gm/ID tables: build, look-up and failures
 
+import json
 import math
+import shutil
 import stat
 
 import numpy
@@ -33,7 +35,7 @@ def tiny(tmp_path_factory, kit):
     return gmid.Tables(out)
 
 
-def op_deck(kit, device, l_um, gate, drain, source, bulk):
+def op_deck(kit, device, l_um, gate, drain, source, bulk, width_um=gmid.WIDTH_UM):
     """One device at one bias: the operating point, then AC drives on gate, drain and source."""
     name = f"@n.xm1.n{device}"
     return "\n".join([
@@ -44,7 +46,7 @@ def op_deck(kit, device, l_um, gate, drain, source, bulk):
         f"vd d 0 {drain}",
         f"vs s 0 {source}",
         f"vb b 0 {bulk}",
-        f"xm1 d g s b {device} w={gmid.WIDTH_UM:g}u l={l_um:g}u ng=1",
+        f"xm1 d g s b {device} w={width_um:g}u l={l_um:g}u ng=1",
         ".control",
         "op",
         "let id_op = abs(i(vd))",
@@ -405,7 +407,10 @@ def test_command_line_build_at_minus_40(tmp_path, capsys):
                        "--lengths", "0.5", "--vgs-step", "0.3", "--vds-step", "0.3", "--vsb", "0", "0.3"])
     print(capsys.readouterr().out)
     assert status == 0
-    assert sorted(path.name for path in out.glob("*.npz")) == ["sg13_lv_nmos_ss_m40.npz", "sg13_lv_pmos_ss_m40.npz"]
+    narrow = [f"{device}_ss_m40_w{name}.npz" for device in (NMOS, PMOS)
+              for name in ("0p5", "0p75", "1", "1p5", "2", "3", "4")]
+    assert sorted(path.name for path in out.glob("*.npz")) == sorted(
+        ["sg13_lv_nmos_ss_m40.npz", "sg13_lv_pmos_ss_m40.npz", *narrow])
     table = gmid.open_table(out, PMOS, "ss", -40)
     assert table.meta["command"].startswith("incgm tables --out ")
     assert not list((out / "runs" / "ss_m40").glob("*.raw"))
@@ -476,3 +481,144 @@ SHORT_L_MISS = pytest.mark.xfail(strict=True, reason=(
     pytest.param(NMOS, 0.3, marks=SHORT_L_MISS), (PMOS, 0.3)])
 def test_interpolation_between_points_against_op(tmp_path, built, kit, device, l_um):
     assert off_grid(tmp_path, built, kit, device, l_um) < 0.01
+
+
+# Narrow fingers at the switches' length
+
+@pytest.fixture(scope="module")
+def fingers(tmp_path_factory, kit):
+    """The main tables at 0.13 um and the narrow fingers' tables at tt, 27 C on a coarse grid."""
+    out = tmp_path_factory.mktemp("fingers")
+    grid = gmid.Grid(lengths_um=(0.13,), vgs_step=0.3, vds_step=0.3, vsb=(0.0, 0.3))
+    summary = gmid.build(out, ["tt"], [27], grid, command="test narrow build", kit=kit)
+    print(f"narrow build: {summary.narrow['cpu_seconds']:.2f} CPU-s for {len(summary.narrow['files'])} tables")
+    return gmid.Tables(out)
+
+
+def test_narrow_tables_are_recorded_in_the_manifest(fingers):
+    manifest = json.loads((fingers.folder / "tables.json").read_text())
+    narrow = manifest["narrow"]
+    print(narrow["grid"], narrow["points_per_deck"])
+    assert narrow["grid"]["widths_um"] == list(gmid.NARROW_WIDTHS_UM)
+    assert narrow["grid"]["lengths_um"] == [0.13] and narrow["grid"]["vds_step"] == 0.6
+    assert narrow["points_per_deck"] == 5 * 3 * 2
+    assert sorted(narrow["files"]) == sorted(str(fingers.folder / gmid.file_name(device, "tt", 27, width))
+                                             for device in (NMOS, PMOS) for width in gmid.NARROW_WIDTHS_UM)
+    assert manifest["files"] == [str(fingers.folder / gmid.file_name(device, "tt", 27)) for device in (NMOS, PMOS)]
+    table = fingers.get(NMOS, "tt", 27, 0.75)
+    assert table.meta["w_um"] == 0.75 and list(table.axes["vds"]) == [0.0, 0.6, 1.2]
+
+
+@pytest.mark.parametrize("device, width", [(NMOS, 1.0), (PMOS, 0.5)])
+def test_narrow_point_against_op(tmp_path, fingers, kit, device, width):
+    # A grid point: L = 0.13 um, |VGS| = 0.6 V, |VDS| = 0.6 V, |VSB| = 0.3 V
+    if device == NMOS:
+        deck = op_deck(kit, device, 0.13, gate=0.6, drain=0.6, source=0, bulk=-0.3, width_um=width)
+    else:
+        deck = op_deck(kit, device, 0.13, gate=0.6, drain=0.6, source=1.2, bulk=1.5, width_um=width)
+    result = spice.run(deck, tmp_path / "op")
+    print(f"{device} of {width} um at L 0.13 um:")
+    assert compare(fingers.get(device, "tt", 27, width), result.measures, 0.13, 0.6, 0.6, 0.3) < 0.01
+
+
+def finger(tables, width, quantity="gds"):
+    return tables.finger(NMOS, "tt", 27, width, quantity, 0.13, 0.6, 0.0, 0.3)
+
+
+def stored(tables, width, quantity="gds"):
+    """One finger's figure straight from the table of its width."""
+    return width * tables.get(NMOS, "tt", 27, width).lookup(quantity, 0.13, 0.6, 0.0, 0.3)
+
+
+@pytest.mark.parametrize("width", [0.5, 1.0, 4.0, 5.0, 7.5])
+def test_finger_at_a_tabled_width_is_the_stored_value(fingers, width):
+    # The least and a middle narrow width, the last narrow one, and the main table at 5 um and above
+    assert finger(fingers, width) == pytest.approx(stored(fingers, min(width, gmid.WIDTH_UM)) * max(width / 5, 1),
+                                                  rel=1e-12, abs=0)
+    assert finger(fingers, width, "cdd") == pytest.approx(
+        stored(fingers, min(width, gmid.WIDTH_UM), "cdd") * max(width / 5, 1), rel=1e-12, abs=0)
+
+
+def test_narrow_fingers_conduct_less_per_um(fingers):
+    densities = [finger(fingers, width) / width for width in (*gmid.NARROW_WIDTHS_UM, gmid.WIDTH_UM)]
+    print([f"{value * 1e6:.2f}" for value in densities])
+    assert densities == sorted(densities) and densities[0] < 0.9 * densities[-1]
+
+
+@pytest.mark.parametrize("width, low, high", [(0.5 + 1e-6, 0.5, 0.75), (5.0 - 1e-6, 4.0, 5.0)])
+def test_finger_just_inside_the_ends(fingers, width, low, high):
+    value = finger(fingers, width)
+    near = stored(fingers, low) if width - low < high - width else stored(fingers, high)
+    assert value == pytest.approx(near, rel=1e-5, abs=0)
+    assert min(stored(fingers, low), stored(fingers, high)) <= value <= max(stored(fingers, low), stored(fingers, high))
+
+
+@pytest.mark.parametrize("width, low, high", [(0.6, 0.5, 0.75), (1.2, 1.0, 1.5), (4.5, 4.0, 5.0)])
+def test_finger_between_tabled_widths(fingers, width, low, high):
+    # The conductance follows a power of the width between neighbours, the capacitance a line
+    power = math.log(width / low) / math.log(high / low)
+    conductance = stored(fingers, low) ** (1 - power) * stored(fingers, high) ** power
+    weight = (width - low) / (high - low)
+    capacitance = (1 - weight) * stored(fingers, low, "cdd") + weight * stored(fingers, high, "cdd")
+    print(f"{width} um: {finger(fingers, width) * 1e6:.3f} uS, {finger(fingers, width, 'cdd') * 1e15:.4f} fF")
+    assert finger(fingers, width) == pytest.approx(conductance, rel=1e-12, abs=0)
+    assert finger(fingers, width, "cdd") == pytest.approx(capacitance, rel=1e-12, abs=0)
+    assert stored(fingers, low) < finger(fingers, width) < stored(fingers, high)
+
+
+def test_finger_below_the_least_tabled_width_fails(fingers):
+    assert finger(fingers, 0.5 - 1e-12) == pytest.approx(stored(fingers, 0.5), rel=1e-12, abs=0)
+    with pytest.raises(gmid.GmidError, match="a finger of 0.499 um is narrower than the narrow tables' least, 0.5 um"):
+        finger(fingers, 0.499)
+
+
+def test_untabled_narrow_width_fails(fingers):
+    with pytest.raises(gmid.GmidError, match="no table of 1.2 um fingers; the narrow tables hold 0.5, 0.75"):
+        fingers.get(NMOS, "tt", 27, 1.2)
+
+
+def test_narrow_lookup_off_the_switch_length_fails(fingers):
+    with pytest.raises(gmid.GmidError, match="l_um = 0.18 is outside the table"):
+        fingers.finger(NMOS, "tt", 27, 1.0, "gds", 0.18, 0.6, 0.0, 0.3)
+
+
+@pytest.fixture
+def copied(tmp_path, fingers):
+    folder = tmp_path / "tables"
+    shutil.copytree(fingers.folder, folder, ignore=shutil.ignore_patterns("runs"))
+    return folder
+
+
+def test_missing_narrow_table_fails(copied):
+    (copied / gmid.file_name(NMOS, "tt", 27, 1.0)).unlink()
+    tables = gmid.Tables(copied)
+    with pytest.raises(gmid.GmidError, match="sg13_lv_nmos_tt_27_w1.npz: no such table"):
+        tables.get(NMOS, "tt", 27, 1.0)
+    with pytest.raises(gmid.GmidError, match="no such table"):
+        tables.finger(NMOS, "tt", 27, 0.9, "gds", 0.13, 0.6, 0.0, 0.3)
+
+
+def test_garbled_narrow_table_fails(copied):
+    path = copied / gmid.file_name(NMOS, "tt", 27, 1.0)
+    data = bytearray(path.read_bytes())
+    middle = len(data) // 2
+    data[middle:middle + 64] = bytes(64)
+    path.write_bytes(bytes(data))
+    with pytest.raises(gmid.GmidError, match="not a readable table"):
+        gmid.Tables(copied).finger(NMOS, "tt", 27, 1.2, "gds", 0.13, 0.6, 0.0, 0.3)
+
+
+def test_main_table_under_a_narrow_name_fails(copied):
+    shutil.copy(copied / gmid.file_name(NMOS, "tt", 27), copied / gmid.file_name(NMOS, "tt", 27, 1.0))
+    with pytest.raises(gmid.GmidError, match="holds sg13_lv_nmos tt 27 C, not sg13_lv_nmos tt 27 C of 1 um fingers"):
+        gmid.Tables(copied).get(NMOS, "tt", 27, 1.0)
+
+
+@pytest.mark.parametrize("widths", [(0.5, 5.01), (1.0, 0.5), (0.0, 1.0), ()])
+def test_finger_widths_outside_the_main_finger_fail(widths):
+    with pytest.raises(gmid.GmidError, match="finger widths .* must rise within 0 to 5 um"):
+        gmid.Grid(widths_um=widths).check()
+
+
+def test_finger_widths_up_to_the_main_finger_pass():
+    assert gmid.Grid(widths_um=(0.5, 5.0)).check().widths_um == (0.5, 5.0)

@@ -82,8 +82,8 @@ def test_feedback_factor_against_a_hand_calculation(design, spec, root):
     assert 0.05 < beta < 0.15
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: with the bias block's own levels m5, m6 and bn5 sit 0.2 to "
-                   "1.3 mV under the 24 mV floor at 85 C, 1.08 V (signoff/pending incgm:check:ota_bias_floor)")
+@pytest.mark.xfail(strict=True, reason="listed miss: with the bias block's own levels m5 and m6 sit 0.2 to 0.5 mV "
+                   "and bn5 4.1 mV under the 24 mV floor at 85 C, 1.08 V (signoff/pending incgm:check:ota_bias_floor)")
 def test_gains_and_margins_hold_at_every_crossing(design, lookup, spec):
     problems, margins, _ = ota.check_margins(lookup, spec, design)
     assert problems == []
@@ -136,8 +136,8 @@ def test_worst_condition_in_both_orders(design, lookup, spec, order):
 def test_best_pair_takes_the_least_current_in_both_orders(monkeypatch, spec, order):
     currents = {(0.13, 20.0): 160e-6, (0.18, 16.0): 150e-6, (0.25, 12.0): 150e-6, (0.13, 8.0): None}
     misses = {(0.13, 8.0): ota.Miss(1.5, "slow"), (0.13, 9.0): ota.Miss(1.2, "closer")}
-    monkeypatch.setattr(ota, "solve_current", lambda *args: (currents.get((args[5], args[6])),
-                                                             misses.get((args[5], args[6]))))
+    monkeypatch.setattr(ota, "solve_current", lambda *args, **kwargs: (currents.get((args[5], args[6])),
+                                                                       misses.get((args[5], args[6]))))
     candidates = list(currents)[::order]
     best, miss = ota.best_pair(None, spec, None, None, None, candidates, [])
     first_of_tie = (0.18, 16.0) if order == 1 else (0.25, 12.0)
@@ -188,6 +188,49 @@ def test_c0_walk_stops_at_the_area_limit(monkeypatch, spec, kit):
     assert "more than 0.6 of the 30000 um2 area limit" in stop
 
 
+def test_walk_limits_are_one_grid_for_every_limit(spec):
+    tight = ota.walk_limits(dataclasses.replace(spec, idd_max_ma=1.5))
+    loose = ota.walk_limits(dataclasses.replace(spec, idd_max_ma=2.0))
+    step = 10 ** (1 / ota.LIMIT_STEPS_PER_DECADE)
+    assert 1.5e-3 / step < tight[0] <= 1.5e-3 and 2.0e-3 / step < loose[0] <= 2.0e-3
+    assert all(high > low for high, low in zip(tight, tight[1:]))
+    # Every walk of the tighter limit that the looser one reaches is the same walk
+    reached = [limit for limit in tight if limit >= loose[-1]]
+    assert reached and all(any(math.isclose(limit, other, rel_tol=1e-12) for other in loose) for limit in reached)
+
+
+def sized_under(monkeypatch, spec, kit, idd_max_ma):
+    """Size with the walk and the fit stood in: under a walk limit of 1.95 mA or more the walk
+    chooses a design that needs 1.933 mA, below it one that needs 1.682 mA."""
+    needs = {"A": 1.933e-3, "B": 1.682e-3}
+    monkeypatch.setattr(ota, "walk_ceiling", lambda lookup, spec, core, limit: limit)
+    monkeypatch.setattr(ota, "search_c0", lambda lookup, spec, kit, core, ladder, guard, candidates, ceiling, **rest:
+                        ((None, "A" if ceiling >= 1.95e-3 else "B"), None, "stand-in"))
+
+    def fitting(lookup, spec, kit, core, chosen, guard, everything, limit, strict, ceiling):
+        name = chosen[1]
+        if needs[name] > limit:
+            raise ota.OtaError(f"design {name} needs {1e3 * needs[name]:.3f} mA")
+        return dataclasses.make_dataclass("Chosen", ["name", ("floor_misses", list, None)])(name), []
+    monkeypatch.setattr(ota, "fitting_design", fitting)
+    monkeypatch.setattr(ota, "with_bias", lambda design, lookup, spec, kit: design)
+    loose = dataclasses.replace(spec, idd_max_ma=idd_max_ma, noise_uv=None)
+    return ota.size_with(loose, kit, None, None, strict=True).name
+
+
+@pytest.mark.parametrize("idd_max_ma, chosen", [(2.0, "B"), (2.3, "A"), (2.28, "A"), (1.999, "B")])
+def test_a_looser_limit_sizes_what_a_tighter_one_sized(monkeypatch, spec, kit, idd_max_ma, chosen):
+    # At 2 mA the first walk's design needs more than 0.85 of the limit, and a walk under a
+    # lower limit finds one that fits
+    assert sized_under(monkeypatch, spec, kit, idd_max_ma) == chosen
+
+
+def test_the_spec_limits_refusal_is_given_when_no_walk_fits(monkeypatch, spec, kit):
+    # Every walk chooses B at 1.9 mA, which needs more than 0.85 of it
+    with pytest.raises(ota.OtaError, match="design B needs 1.682 mA"):
+        sized_under(monkeypatch, spec, kit, 1.9)
+
+
 def test_slewing_past_the_phase_names_the_binding_constraint(design, lookup, spec):
     wide = dataclasses.replace(spec, swing_vpp=40.0)
     miss = ota.settling_miss(lookup, wide, design, [ota.Condition("tt", 27, spec.vdd)])
@@ -196,13 +239,32 @@ def test_slewing_past_the_phase_names_the_binding_constraint(design, lookup, spe
     assert miss.score > 1e3
 
 
-def test_top_current_against_a_hand_calculation(design, spec):
-    #    
-    # bias's greatest scale
+def test_top_current_is_where_the_supply_meets_the_limit(design, lookup, spec):
+    # The design rebuilt at the ceiling draws the OTA's share of the limit, branch by branch:
+    # the tail, both sources and both boosters' branches at the worst condition
+    top = ota.top_current(lookup, spec, design.core, design.ib, design.l1, design.gm_id1)
+    devices = ota.build_devices(lookup, top, ota.CAS_RATIO * top, design.ib, design.l1, design.gm_id1)
+    at_top = dataclasses.replace(design, devices=devices)
+    drawn, where = ota.most_current(at_top, spec)
+    scaled = ota.scaled_devices(devices, design.core, where)
+    branches = (scaled["m0"].current + 2 * scaled["m3"].current
+                + 2 * (scaled["bn0"].current + 2 * scaled["bn3"].current + 2 * scaled["bp6"].current))
+    print(f"ID1 {1e6 * design.id1:.1f} uA, ceiling {1e6 * top:.1f} uA, drawing {1e3 * drawn:.4f} mA at {where.label}")
+    assert branches == pytest.approx(0.85 * 1.5e-3, rel=1e-4)
+    assert drawn == pytest.approx(branches, rel=1e-9)
+
+    # The tail and the two sources alone, 3 ID1 at the bias's greatest scale, would allow far more
     factor = max(design.core.scale(corner, temp, res) for corner in ota.CORNERS for temp in ota.TEMPS
                  for res in ("typ", "bcs"))
-    assert ota.top_current(spec, design.core) == pytest.approx(1.275e-3 / 3 / factor)
-    assert 1.3 < factor < 1.45
+    assert design.id1 < top < 0.9 * 0.85 * 1.5e-3 / 3 / factor
+
+
+def test_top_current_follows_the_limit(design, lookup, spec):
+    # Half the limit leaves less than half the ceiling, because the boosters' current is held
+    top = ota.top_current(lookup, spec, design.core, design.ib, design.l1, design.gm_id1)
+    lower = ota.top_current(lookup, dataclasses.replace(spec, idd_max_ma=spec.idd_max_ma / 2), design.core,
+                            design.ib, design.l1, design.gm_id1)
+    assert lower < top / 2
 
 
 def test_bias_scales_the_currents(design, spec):
@@ -245,7 +307,7 @@ def test_load_that_cannot_settle_fails(design, spec, kit, tables, monkeypatch):
         ota.size(heavy, kit, tables)
     print(error.value)
     assert re.search(r"with a 20 pF load and C0 = 107.09 fF; the closest, at C0 = 107.09 fF and ID1 = "
-                     r"\d+\.\d uA, the most the 1.5 mA limit allows, is L1 = 0.13 um, gm/ID 20: "
+                     r"\d+\.\d uA, where the OTA with its least boosters draws 0.85 of 1.496 mA, is L1 = 0.13 um, gm/ID 20: "
                      r"(slewing takes|the time constant is) .* at \w\w -?\d+ C 1.08 V", str(error.value))
 
 

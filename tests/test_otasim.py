@@ -6,7 +6,7 @@ import shutil
 
 import pytest
 
-from incgm import compare, ota, otasim
+from incgm import compare, ota, otasim, pending
 
 PREDICTED = {"gm1_ms": 3.2, "gbw_mhz": 600.0, "t_settle_ns": 14.0, "a0_db_mid": 77.0,
              "a0_db_edge": 77.0, "pm_deg": 84.0, "err_pct_at_t_amp": 0.0015}
@@ -110,11 +110,72 @@ def rows(ac=None, steps=None, predicted=PREDICTED):
 
 
 def test_a_clean_condition_passes_with_its_listed_miss():
+    # The fixture's crossing lies 31.2 % below the predicted GBW, within the row's range
     report = compare.Report(rows(), expected=otasim.expected_rows(["tt 27 C 1.2 V"], [0, 7, 15]))
     for line in report.lines():
         print(line)
     assert report.passed
-    assert [row.figure for row in report.rows if row.listed] == ["ugf_mhz"]
+    assert [row.figure for row in report.rows if row.excused] == ["ugf_mhz"]
+    assert ("tt 27 C 1.2 V", "ugf_mhz") in otasim.expected_rows(["tt 27 C 1.2 V"], [0, 7, 15])
+
+
+def ugf_row(gbw_hz):
+    return next(row for row in rows(ac_output(gbw_hz=gbw_hz)) if row.figure == "ugf_mhz")
+
+
+@pytest.mark.parametrize("error_pct, verdict", [(-31.2, "listed miss"), (-35.4, "listed miss"), (-29.6, "listed miss"),
+                                                (-35.6, "MISS"), (-29.4, "MISS"), (-24.9, "PASS"),
+                                                (24.9, "PASS"), (32.0, "MISS"), (-60.0, "MISS")])
+def test_crossing_within_the_limit_or_its_listed_range(tmp_path, monkeypatch, error_pct, verdict):
+    # A row that states 30 to 35 % below the predicted 600 MHz, read to the whole percent
+    listing = tmp_path / "pending"
+    listing.write_text(f"{otasim.UGF_ROW}  listed miss: 30 to 35 % below (range ugf_mhz: -35 to -30 %)\n")
+    monkeypatch.setattr(pending, "PATH", listing)
+    row = ugf_row(600e6 * (1 + error_pct / 100))
+    print(f"{error_pct:+.1f} %: {row.verdict()}")
+    assert row.verdict().startswith(verdict)
+
+
+def test_extracted_crossing_takes_the_row_it_is_given(tmp_path, monkeypatch):
+    # 47 % below is the extracted OTA's listed miss and a MISS on the schematic, and 29 % the other way
+    listing = tmp_path / "pending"
+    listing.write_text(f"{otasim.UGF_ROW}  listed miss (range ugf_mhz: -31 to -27 %)\n"
+                       f"{otasim.EXTRACTED_UGF_ROW}  listed miss (range ugf_mhz: -48 to -46 %)\n")
+    monkeypatch.setattr(pending, "PATH", listing)
+    ac = otasim.read_figures(ac_output(gbw_hz=0.53 * PREDICTED["gbw_mhz"] * 1e6), otasim.AC_FIGURES_EXTRACTED, "ac")
+    extracted = otasim.compare_condition("tt 27 C 1.2 V", PREDICTED, OFFSETS, ac, STEPS, extracted=True,
+                                         ugf_row=otasim.EXTRACTED_UGF_ROW)
+    schematic = otasim.compare_condition("tt 27 C 1.2 V", PREDICTED, OFFSETS,
+                                         otasim.read_figures(ac_output(gbw_hz=0.53 * PREDICTED["gbw_mhz"] * 1e6),
+                                                             otasim.AC_FIGURES, "ac"), STEPS)
+    crossing = {name: next(row for row in rows if row.figure == "ugf_mhz")
+                for name, rows in (("extracted", extracted), ("schematic", schematic))}
+    assert crossing["extracted"].verdict().startswith("listed miss")
+    assert crossing["schematic"].verdict().startswith("MISS")
+
+
+def test_crossing_mutated_to_minus_half_the_gbw_fails():
+    # The row once printed -0.5 times the crossing, -206 MHz, as a listed miss
+    row = ugf_row(-0.5 * 4.126790e+08)
+    assert row.simulated == pytest.approx(-206.3, abs=0.1)
+    report = compare.Report(rows(ac_output(gbw_hz=-0.5 * 4.126790e+08)))
+    assert not report.passed and [miss.figure for miss in report.misses] == ["ugf_mhz"]
+
+
+def test_crossing_without_its_row_is_held_to_the_limit(tmp_path, monkeypatch):
+    listing = tmp_path / "pending"
+    listing.write_text("incgm:check:other  listed miss: something else entirely\n")
+    monkeypatch.setattr(pending, "PATH", listing)
+    row = ugf_row(4.126790e+08)
+    assert not row.listed and row.verdict() == "MISS"
+
+
+def test_an_unreadable_row_stops_the_check(tmp_path, monkeypatch):
+    listing = tmp_path / "pending"
+    listing.write_text(f"{otasim.UGF_ROW}  listed miss: (range ugf_mhz -35 to -30 %)\n")
+    monkeypatch.setattr(pending, "PATH", listing)
+    with pytest.raises(otasim.OtasimError, match="is not \\(range"):
+        rows()
 
 
 @pytest.mark.parametrize("figure, value", [("a0_db", 69.99), ("a0_edge_db", 59.99), ("pm_loop_deg", 59.9)])
@@ -243,6 +304,18 @@ def test_missing_prediction_file_fails(tmp_path, root):
         otasim.check(["tt 27 C 1.2 V"], design=design, folder=tmp_path / "run")
 
 
+@pytest.mark.parametrize("sample", [True, False])
+def test_cut_prediction_file_cannot_run(tmp_path, root, capsys, sample):
+    # predicted.json cut to {"conditions": is no verdict of FAIL, which a listed row could excuse
+    design = copied_design(tmp_path, root)
+    (design / "predicted.json").write_text('{"conditions": ')
+    status = otasim.main(["--design", str(design), "--folder", str(tmp_path / "run")]
+                         + (["--sample"] if sample else ["--conditions", "tt 27 C 1.2 V"]))
+    out = capsys.readouterr()
+    assert status == compare.CANNOT_RUN and out.out.splitlines()[-1] == "otasim ota_fc: CANNOT RUN"
+    assert "not JSON" in out.err
+
+
 def test_missing_bench_fails(tmp_path, root):
     design = copied_design(tmp_path, root, "benches/ota_step.spice")
     with pytest.raises(otasim.OtasimError, match="ota_step.spice: missing"):
@@ -325,9 +398,14 @@ def test_supply_check_needs_its_figures():
         otasim.check_supply("supply_ratio = 1.0\nbias_off = 1\n", "ac")
 
 
-def test_extracted_rows_leave_out_the_probes():
-    ac = otasim.read_figures(ac_output(), otasim.AC_FIGURES_EXTRACTED, "ac")
-    rows = otasim.compare_condition("tt 27 C 1.2 V", PREDICTED, OFFSETS, ac, STEPS, extracted=True)
+def test_extracted_rows_leave_out_the_probes(tmp_path, monkeypatch):
+    # The extracted crossing, 47 % below the prediction, within its own row's range
+    listing = tmp_path / "pending"
+    listing.write_text(f"{otasim.EXTRACTED_UGF_ROW}  listed miss (range ugf_mhz: -48 to -46 %)\n")
+    monkeypatch.setattr(pending, "PATH", listing)
+    ac = otasim.read_figures(ac_output(gbw_hz=0.53 * PREDICTED["gbw_mhz"] * 1e6), otasim.AC_FIGURES_EXTRACTED, "ac")
+    rows = otasim.compare_condition("tt 27 C 1.2 V", PREDICTED, OFFSETS, ac, STEPS, extracted=True,
+                                    ugf_row=otasim.EXTRACTED_UGF_ROW)
     figures = {row.figure for row in rows}
     assert "gm1_ms" not in figures and not any(figure.startswith("margin_") for figure in figures)
     report = compare.Report(rows, expected=otasim.expected_rows(["tt 27 C 1.2 V"], [0, 7, 15], extracted=True))

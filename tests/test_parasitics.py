@@ -2,7 +2,7 @@
 
 import pytest
 
-from incgm import ota, parasitics
+from incgm import compare, ota, parasitics
 
 # inp: 4 fF to tail and 3 fF to inn, 2 fF between two of its own pieces (no load)
 SMALL = """* ota_fc, extracted by Magic
@@ -67,5 +67,27 @@ def test_missing_garbled_or_empty_netlist_fails(tmp_path):
 
 
 def test_net_without_wiring_fails(tmp_path):
-    report = parasitics.check(write(tmp_path, "Cw0 inp VSS 10f\nCw1 inn VSS 10f\nCw2 outp VSS 20f\n" + GATES))
-    assert not report.passed and any("no capacitance on outn" in problem for problem in report.problems)
+    with pytest.raises(parasitics.ParasiticsError, match="no capacitance on outn, so its nets are not the OTA's"):
+        parasitics.check(write(tmp_path, "Cw0 inp VSS 10f\nCw1 inn VSS 10f\nCw2 outp VSS 20f\n" + GATES))
+
+
+@pytest.mark.parametrize("text, message", [
+    ("Cw0 inp VSS 3x\n", "3x is not a capacitance"),
+    ("", "no capacitors"),
+    ("Cw0 a__1 VSS 10f\nCw1 b VSS 20f\n", "no capacitance on inp, inn, outp, outn, gna, gnb, gpa, gpb"),
+])
+def test_extraction_that_cannot_be_read_cannot_run(tmp_path, capsys, text, message):
+    # A garbled, an empty and an otherwise-named extraction: no verdict of FAIL that a row could excuse
+    status = parasitics.main(["--netlist", str(write(tmp_path, text))])
+    out = capsys.readouterr()
+    assert status == compare.CANNOT_RUN and out.out == "parasitics ota_fc: CANNOT RUN\n"
+    assert message in out.err
+
+
+def test_misses_are_printed_for_the_gate(tmp_path, capsys):
+    text = (f"Cw0 inp VSS 21.75f\nCw1 inn VSS {ota.WIRING_SUM_FF}f\nCw2 outp VSS {ota.WIRING_OUT_FF}f\n"
+            f"Cw3 outn VSS {ota.WIRING_OUT_FF}f\n" + GATES)
+    assert parasitics.main(["--netlist", str(write(tmp_path, text))]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[-2:] == ["miss: ota_fc extracted | wiring_inp_ff | 21.75 | 10",
+                          "parasitics ota_fc: FAIL (1 misses, 0 problems, 0 missing)"]

@@ -1,11 +1,15 @@
 # incgm
 
 incgm sizes, draws and hands off a digitally programmed, fully differential switched-capacitor
-gain stage and its bias on IHP SG13G2 (1.2 V devices). It reads a spec file, builds its own
-gm/ID tables from ngspice, sizes the capacitor-segment array together with the gain-boosted
-folded-cascode OTA and its SC CMFB and the constant-gm bias, sizes the switches and clocks of the
-stage, writes the xschem parameter include, draws the layout with klayout.db and hands the block to `signoff`. The first release is one stage with 1 dB steps and 4 gain bits
-(0 to 15 dB) at 20 MS/s, described by `specs/pga1db.toml`.
+gain stage and its bias on IHP SG13G2 (1.2 V devices). It reads a spec file and builds its own
+gm/ID tables from ngspice. From them it sizes the capacitor-segment array together with the
+gain-boosted folded-cascode OTA, its SC CMFB and the constant-gm bias block, and then the stage's
+switches and clock generator. It writes the xschem parameter include and the stage's schematic,
+on which the stage testbench runs, draws one side of the array, the OTA and the bias block with
+klayout.db, and hands them to `signoff`. The stage's own layout, which places these blocks with
+the switches and clocks, is not drawn yet, so the stage is measured on its schematic netlist
+only. The first release is one stage with 1 dB steps and 4 gain bits (0 to 15 dB) at 20 MS/s,
+described by `specs/pga1db.toml`.
 
 ## Requirements
 
@@ -42,6 +46,39 @@ schematics), `incgm bench` (the stage testbench), `make netlist`
 (the dummy-ring check of the array, and the guard-ring and common-centroid check of the OTA's
 input pair). CI runs `.ci/run`, which does all of the above from a clean clone.
 
+`make` ends with the sizing's summary, which `incgm size` also prints as its last lines. It gives
+C0 and ID1, each block's current where the supply current at the spec's supply is largest, each
+block's area, the slowest settling and the largest settling error over every condition, and the
+largest output noise at code 0, each against the spec file's limit or target. A row that does not
+meet its limit or target says `miss`. The stage area says `open` while blocks are not drawn,
+because their area is not known before layout. `make size` on the committed spec file ends with:
+
+```
+incgm summary: design/pga1db/ against specs/pga1db.toml
+figure                    value      at                                            limit          verdict
+C0                        107.09 fF
+ID1                       188.4 uA
+OTA current               1181.3 uA  ff 85 C 1.2 V bcs rppd
+bias block current        163.9 uA   ff 85 C 1.2 V bcs rppd
+switches and clocks       0 uA       no static current
+supply current            1.345 mA   ff 85 C 1.2 V bcs rppd                        1.500 mA       met
+capacitor arrays area     17658 um2  two sides, floorplan
+OTA area                             not drawn yet
+bias block area                      not drawn yet
+switches and clocks area             not drawn yet
+stage area                17658 um2  without OTA, bias block, switches and clocks  30000 um2      open
+settling time             18.65 ns   sf -40 C 1.08 V wcs rppd                      24.00 ns       met
+settling error            0.0138 %   sf -40 C 1.08 V wcs rppd                      0.1000 %       met
+output noise              909 uV     ff -40 C 1.32 V                               400 uV target  miss
+```
+
+At the end of `make` the OTA and the bias block are drawn, and the summary takes their areas from
+`build/gds/` (34614 and 9381 um2 in the same run), so the stage area, 61652 um2 without the
+switches and clocks, is a miss against the 30000 um2 limit. `incgm summary SPEC --gds build/gds`
+prints the summary again from `params.json` and `predicted.json` without sizing. The currents,
+settling and noise are the sizing's predictions, and the stage bench's measurements of them stand
+on `signoff/pending`.
+
 Each step has its own prerequisites, so make runs only what a change needs. A change to the
 drawing code re-draws the layout without sizing again, a changed `words.txt` gives a new
 `select.spice` without sizing again, and pytest reads the committed sizing outputs. The
@@ -57,8 +94,25 @@ every branch current against the bias block's prediction at that condition and r
 when one is off. `make check-ota` then
 judges the DC gain (70 dB at mid-swing, 60 dB at the swing edges), the loop's phase margin
 (60 deg), every VDS - VDsat margin the sizing claims, and gm, GBW and settling time against the
-sizing's predictions (25 %). It exits 1 on any miss. The unity-gain crossing is printed as a
-listed miss, which `signoff/pending` holds.
+sizing's predictions (25 %). It exits 1 on any miss. The unity-gain crossing lies further below
+the predicted GBW than 25 %, and passes only within the range that its row on `signoff/pending`
+states.
+
+| target | what it does |
+|---|---|
+| `make check-powerup-corners` | the OTA with its bias block and SC CMFB from 0 V with a 10 ns supply ramp, no node set and the clocks running, at the five corners: the first valid sample against the sizing's `powerup_ns` (25 %), then every branch within its window, the output common mode within 10 mV of vcm and the supply current within 10 % of its prediction; part of `make test` |
+| `make check-powerup` | the same at the five corners and the eight crossings; it writes `doc/ota_powerup.txt` and stays out of CI |
+| `make check-ota-mismatch` | the OTA's step bench at tt, 27 C, 1.2 V with the kit's mismatch on, 20 fixed seeds: each branch within its window widened by 4 of the sigma the sizing predicts for it, and the output offset's sigma against the predicted one (25 %); it writes `doc/ota_mismatch.txt` and stays out of CI |
+
+### Listed misses
+
+A check whose failure is known stands on `signoff/pending` under its key, and its row states the
+range of each figure it excuses, written in the reason as `(range FIGURE: LOW to HIGH UNIT)` or
+`(range FIGURE at WHERE: ...)`, where `%` is the error against the prediction. `incgm/listed.py`
+runs such a check (`make check-parasitics`, `make check-cases`) and lets its failure stand only
+where every miss lies within a range its row states. A check that cannot run (a missing, empty or
+unreadable input, or a crash) fails whatever the row says, and so does a listed check that
+passes, because a row under which nothing fails must be removed.
 
 ## Bias
 
@@ -97,7 +151,7 @@ from the gm/ID tables and predicts every branch current, level and node at every
 
 | target | what it does |
 |---|---|
-| `make check-bias` | the operating point at the five corners and at -40 and 85 C with 1.08 and 1.32 V (every core, leg and master current within 10 % of its prediction, the booster references within 6 mV, gm of the core's diode within 25 %), and the start-up from 0 V with 10 ns and 10 us supply ramps at every corner at -40 and 85 C with 1.08 and 1.32 V, the ports loaded by the OTA's gates (the currents 1 % from the operating point at the end, the start-up time against its prediction) |
+| `make check-bias` | the operating point at the five corners and at -40 and 85 C with 1.08 and 1.32 V (every core, leg and master current within 10 % of its prediction, the booster references within 6 mV, gm of the core's diode within 25 %), and the start-up from 0 V with 10 ns and 10 us supply ramps at every corner at -40 and 85 C with 1.08 and 1.32 V, the ports loaded by the OTA's gates, and vbcm by the CMFB's two switched capacitors (the currents 1 % from the operating point at the end, the start-up time against its prediction) |
 | `make check-bias-crossings` | the operating point at the crossings the corners leave out (ss, -40 C and ff, 85 C at 1.08 V, and the rppd extremes against the MOS corners), judged like `check-bias`; it writes `doc/bias_crossings.txt` and stays out of CI |
 | `make check-bias-extracted` | the start-up on the block that `signoff extract` writes, judged by the block's supply current; a run takes about a CPU-minute there, so it writes `doc/bias_extracted.txt` and stays out of CI |
 
@@ -201,7 +255,8 @@ extraction, which `signoff extract` writes to `build/extracted/ota_fc.spice`:
 | `make check-parasitics` | compares the extracted wiring on the summing nodes and outputs with the sizing's assumption (10 %); part of `make test` |
 | `make check-ota-extracted` | runs the OTA's AC bench and its step bench at code 0 on the extracted netlist at the five corners and the eight crossings, judged like `check-ota` against the same predictions, and writes `doc/ota_extracted.txt`; a step run takes about 6 CPU-minutes, so it stays out of CI |
 
-A failure of `check-parasitics` passes CI only while `signoff/pending` lists it.
+A failure of `check-parasitics` passes CI only within the ranges its row on `signoff/pending`
+states.
 
 ## Other stages
 
@@ -209,17 +264,26 @@ To size another stage, write its spec file and run the same commands on it:
 
     build/venv/bin/python -m incgm size my_stage.toml --out build/my_stage
     build/venv/bin/python -m incgm schematic my_stage.toml --out build/my_stage
+    build/venv/bin/python -m incgm layout caparray --spec my_stage.toml --params build/my_stage/params.json --out build/my_stage/gds
+
+`incgm layout` and `incgm check-layout` take the design from `--spec`, in `design/NAME/` as
+`incgm size` writes it, or from `--params`. Given both, `params.json` must be the spec's own
+design, and given neither, they end with an error.
 
 A spec that cannot be met ends with an error that names the binding constraint and its figures
-(for example the time constant against the share of the amplify phase it needs, or the arrays'
-area against the area limit), exits with status 2 and writes nothing. The Makefile's variables
+(for example the time constant against the share of the amplify phase it needs, the arrays'
+area against the area limit, or the current the OTA needs against the most ID1 that the supply
+limit allows, worked out branch by branch), exits with status 2 and writes nothing. The C0 walk
+is tried under a fixed grid of supply limits from the spec's down, 1.2 % apart, and the first
+design that fits the spec's own limit is taken, so a looser limit never refuses what a tighter
+one sized within that grid's 40 steps. The Makefile's variables
 `SPEC`, `NAME`, `DESIGN`, `NETLISTS` and `WORK` point every step at another stage, which is how
 `make cases` sizes the stages in `tests/cases/stages/` side by side (use `make -j`), writes
 their views and netlists, draws each array and runs its ring check, and checks
 that the ones in `tests/cases/refused/` end with the error their `.says` file gives. `make
 check-cases` then runs `check-caps` and `check-ota` on each stage, the OTA benches at tt and at
 the condition of the longest predicted settling only. A case's check that fails must stand on
-`signoff/pending` as a listed miss.
+`signoff/pending` as a listed miss with the range of each figure it misses.
 
 ## Spec file
 
