@@ -268,8 +268,10 @@ def test_summary_command_ends_on_the_table(root, capsys, monkeypatch):
 
 def test_make_ends_on_the_summary(root):
     # Plan only: the summary must be the last step of make all, after the layout check
-    result = subprocess.run(["make", "-n", "-o", "build/gmid/tables.json", "all"], cwd=root,
-                            capture_output=True, text=True)
+    # Run outside any make that called pytest, whose flags and level would reach this one
+    outside = {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    result = subprocess.run(["make", "--no-print-directory", "-n", "-o", "build/gmid/tables.json", "all"], cwd=root,
+                            capture_output=True, text=True, env=outside)
     steps = result.stdout.strip().splitlines()
     print("\n".join(steps[-3:]))
     assert result.returncode == 0
