@@ -450,9 +450,9 @@ again, and the whole CI run below holds them.
 Whole CI run
 ------------
 
-``.ci/run`` on a clean clone with an empty HOME, timed by ``/usr/bin/time -v bash .ci/run``,
-took 2008 s (33.5 minutes) of wall time on the 8 cores of this machine. It spent 10504 CPU-s of
-user time and 137 CPU-s of system time in all its processes.
+``.ci/run`` on a clean clone of the repairs' commit with an empty HOME, timed by
+``/usr/bin/time -v bash .ci/run``, took 1277 s (21.3 minutes) of wall time on the 8 cores of this
+machine. It spent 5990 CPU-s of user time and 110 CPU-s of system time in all its processes.
 
 .. list-table::
    :header-rows: 1
@@ -462,25 +462,30 @@ user time and 137 CPU-s of system time in all its processes.
      - wall time, 8 cores
      - what it runs
    * - build and ``make cases``
-     - 485 s
-     - the tables, the committed design's views, netlists and layouts, and seven other stages'
-       sizings (each now tries further input pairs where the first one's swing does not fit)
+     - 287 s
+     - the tables with the narrow fingers' tables, the committed design's views, netlists and
+       layouts, five other stages' sizings and four refused specs
    * - pytest
-     - 334 s
-     - 688 tests, among them the stage bench at tt and a tight run of its middle code's held
-       cycles (``tests/test_stage_sim.py``, about 3 CPU-minutes)
-   * - ``make check-bias``, ``check-invariant``, ``check-cases``, ``check-parasitics``
-     - about 330 s
-     - as before, and the invariant of the stage's netlist
+     - 225 s
+     - 1008 tests
+   * - ``make check-bias``, ``check-invariant``, ``check-cases``, ``check-parasitics``,
+       ``check-powerup-corners``
+     - about 190 s
+     - as before, and the OTA's power-up from 0 V at the five corners (about 3 CPU-minutes)
+   * - ``signoff run``: drc, lvs and pex
+     - 42 s
+     - caparray, ota_fc and bias_cgm
    * - ``signoff run``: spec check
-     - 697 s
+     - 358 s
      - 85 runs of the stage bench on the schematic netlist
    * - ``signoff run``: faults
-     - 262 s
+     - 177 s
      - ten faults, three of them running the stage bench at the five corners on a clean and a
        patched copy (``make check-stage-corners``)
 
-Run one after another on one core, this work would take 177 minutes, so on 2 cores CI would need
-about 90 minutes, past the hour. The spec check's 85 runs are most of it (96 CPU-minutes), which
-is why ``signoff/pending`` holds the bench's cost (``incgm:budget:stage_bench``). On the 8 cores
-of this machine CI ends inside the hour. The run took 572 s before the stage was built.
+Run one after another on one core, this work would take about 102 minutes, so on 2 cores CI
+would need about 51 minutes. The run of the stage's own commit, with less work, spent 10504 CPU-s
+and 2008 s of wall time, its spec check 697 s, so this machine's speed moves by more than the
+margin left on 2 cores. The spec check's 85 runs are the largest part, which is why
+``signoff/pending`` holds the bench's cost (``incgm:budget:stage_bench``). On the 8 cores of this
+machine CI ends inside the hour.
