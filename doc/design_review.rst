@@ -449,7 +449,7 @@ mended is named.
      - ``tests/test_bias.py`` (vbcm's load against two 30 fF capacitors, the netlist's switches
        onto them and the drawn MIMs, it fails with the gates' load, and the core's relaxation
        and its loop gain); ``tests/test_biassim.py`` (the bench's loads, and the start-up
-       worked out by hand with the core's relaxation, 755.3 ns at tt, 27 C, 1.2 V);
+       against the test's hand calculation with the core's relaxation, 755.3 ns at tt, 27 C, 1.2 V);
        ``make check-bias`` (65 runs, every fast ramp within 25 % of its prediction);
        ``make check-powerup-corners``.
    * - 33

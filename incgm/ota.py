@@ -100,7 +100,8 @@ C0_WORSE_STEPS = 3
 ALTERNATIVES = 6            # pairs tried after the least-current one does not fit
 # The settling search climbs ID1 from 10 uA in steps of 1.25, up to a ceiling far above what
 # any stage draws. The C0 walk is tried under a fixed grid of supply limits from the spec's down,
-# and the first design that fits is taken, so a looser limit never refuses what a tighter one sized.
+# and the first design that fits is taken, so within the grid's LIMIT_TRIES steps a looser limit
+# never refuses what a tighter one sized.
 LADDER_START_A = 10e-6
 LADDER_STEPS = 30
 ID1_CEILING_A = 2e-3

@@ -375,7 +375,7 @@ def test_startup_time_against_a_hand_calculation(root, spec, kit, tables):
               f"{times[net] * 1e9:.1f} ns")
     expected = released + max(relaxed, *times.values())
     found = bias.startup_time(block, devices, condition, out)
-    print(f"released after {released * 1e9:.1f} ns; start-up {expected * 1e9:.1f} ns by hand, {found * 1e9:.1f} ns")
+    print(f"released after {released * 1e9:.1f} ns; start-up {expected * 1e9:.1f} ns from the hand calculation, {found * 1e9:.1f} ns")
     assert 0 < gain < 1 and max(t_ng, t_pg) < tau
     assert max(times.values()) < relaxed and 0 < released < expected
     assert found == pytest.approx(expected, rel=1e-9)

@@ -34,7 +34,7 @@ def at_root(root, monkeypatch):
 # The prediction
 
 def pelgrom(kit, device, gm_id):
-    """A device's input-referred error by hand: its threshold, and its length error through
+    """A device's input-referred error for the hand calculation: its threshold, and its length error through
     its gm/ID; the current factor and width are a few percent of it and left out."""
     cards = kit_cards(kit)[device.kind]
     threshold = cards["delvto"] / math.sqrt(device.w_um * device.l_um)
