@@ -8,8 +8,9 @@ switches and clock generator. It writes the xschem parameter include and the sta
 on which the stage testbench runs, draws one side of the array, the OTA and the bias block with
 klayout.db, and hands them to `signoff`. The stage's own layout, which places these blocks with
 the switches and clocks, is not drawn yet, so the stage is measured on its schematic netlist
-only. The first release is one stage with 1 dB steps and 4 gain bits (0 to 15 dB) at 20 MS/s,
-described by `specs/pga1db.toml`.
+only. On the extracted OTA, rows 3 and 4 already fail at ss, -40 C, 1.08 V (`signoff/pending`).
+The first release is one stage with 1 dB steps and 4 gain bits (0 to 15 dB) at 20 MS/s, described
+by `specs/pga1db.toml`.
 
 ## Requirements
 
